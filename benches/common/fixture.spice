@@ -1,0 +1,43 @@
+* Common fixture of the macro's benches: the hornbeam macro `xdut` with its bench sources.
+* Each input pin is driven through 10 kohm from VCM_IN +- vid/2; IREF is a 2 uA source with 50 Mohm beside
+* it; VREF comes through 100 ohm; OUT is loaded with 1 pF; TCK through 1 kohm. Codes are parameters:
+* gcode (0..63, 32 nominal), oscode (-63..63: sign on OSS, magnitude on OS5..OS0), tm_en (TEST_EN level).
+* The differential input sources Vd1 and Vd2 carry the DC value vid1, vid2 and the AC or transient signal of
+* a bench (each bench sets their value); VDD carries {vdd} and an AC term for the supply-rejection bench.
+.include $ROOT/top/hornbeam.spice
+.include $ROOT/build/netlist/hb_seq.spice
+.param vcm=0.6 vfs=0.2 vid1=0 vid2=0 gcode=32 oscode=0 tm_en=0 vddac=0
+.param osm='abs(oscode)' oss='oscode < 0 ? 1 : 0'
+VDD vdd 0 dc {vdd} ac {vddac}
+VSS vss 0 0
+Vd1 d1 0 dc {vid1}
+Vd2 d2 0 dc {vid2}
+B1P s1p 0 V='vcm + v(d1)/2'
+B1N s1n 0 V='vcm - v(d1)/2'
+B2P s2p 0 V='vcm + v(d2)/2'
+B2N s2n 0 V='vcm - v(d2)/2'
+R1P s1p inp1 10k
+R1N s1n inn1 10k
+R2P s2p inp2 10k
+R2N s2n inn2 10k
+IIREF 0 iref 2u
+RIREF iref 0 50meg
+VVREF vrefs 0 0.5
+RVREF vrefs vref 100
+COUT out 0 1p
+* code pins: bit k of a code is floor(c/2^k) - 2*floor(c/2^(k+1))
+VG0 g0 0 {vdd*(floor(gcode/1) - 2*floor(gcode/2))}
+VG1 g1 0 {vdd*(floor(gcode/2) - 2*floor(gcode/4))}
+VG2 g2 0 {vdd*(floor(gcode/4) - 2*floor(gcode/8))}
+VG3 g3 0 {vdd*(floor(gcode/8) - 2*floor(gcode/16))}
+VG4 g4 0 {vdd*(floor(gcode/16) - 2*floor(gcode/32))}
+VG5 g5 0 {vdd*(floor(gcode/32) - 2*floor(gcode/64))}
+VOSS oss 0 {vdd*oss}
+VOS0 os0 0 {vdd*(floor(osm/1) - 2*floor(osm/2))}
+VOS1 os1 0 {vdd*(floor(osm/2) - 2*floor(osm/4))}
+VOS2 os2 0 {vdd*(floor(osm/4) - 2*floor(osm/8))}
+VOS3 os3 0 {vdd*(floor(osm/8) - 2*floor(osm/16))}
+VOS4 os4 0 {vdd*(floor(osm/16) - 2*floor(osm/32))}
+VOS5 os5 0 {vdd*(floor(osm/32) - 2*floor(osm/64))}
+xdut vdd vss inp1 inn1 inp2 inn2 iref out vref g0 g1 g2 g3 g4 g5 oss os0 os1 os2 os3 os4 os5 ten tck hornbeam
+RTCK tcks tck 1k

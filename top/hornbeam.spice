@@ -1,0 +1,18 @@
+* hornbeam: microwatt four-quadrant multiplier macro, top level (hand-written; decks include it).
+* Blocks: two hb_gm transconductors, the translinear core hb_core, the subtractor hb_sub, bias and trim
+* hb_bias, test injector hb_inj, the sequencer hb_seq (standard cells, from `make seq`), and the load R_L.
+* Iout = (V(OUT) - V(VREF)) / R_L; Io1 sources into OUT directly, hb_sub's copy of Io2 sinks from it, and
+* hb_bias's offset DAC (IOS) sources or sinks there too.
+.subckt hornbeam VDD VSS INP1 INN1 INP2 INN2 IREF OUT VREF G0 G1 G2 G3 G4 G5 OSS OS0 OS1 OS2 OS3 OS4 OS5
++ TEST_EN TCK
+Xgm1 VDD VSS INP1 INN1 X1 TAIL1 TM hb_gm
+Xgm2 VDD VSS INP2 INN2 X2 TAIL2 TM hb_gm
+Xcore VDD VSS IB2 X1 X2 IX BY OUT IO2 VCP BX hb_core
+Xsub VDD VSS IO2 OUT VCN hb_sub
+Xbias VDD VSS IREF G0 G1 G2 G3 G4 G5 OSS OS0 OS1 OS2 OS3 OS4 OS5 IB2 TAIL1 TAIL2 ITB1 ITB2 IT1 IT2
++ IX BY VCP VCN OUT TM hb_bias
+Xinj VDD VSS TM S1P S1N S2P S2N IT1 IT2 ITB1 ITB2 X1 X2 hb_inj
+Xseq VDD VSS TCK TEST_EN TM S1P S1N S2P S2N hb_seq
+* R_L: kit rhigh, about 300 kohm at tt (1360 ohm/sq; w = 1 um, l = 200 um); its body on VSS.
+XRL OUT VREF VSS rhigh w=1u l=200u m=1 b=0
+.ends hornbeam
