@@ -3,6 +3,7 @@
 * a + b*x + c*y + d*x*y in the input currents and prints the peak residual in % of full scale.
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/benches/common/normal_mode.spice
+.include $ROOT/benches/common/dc_inputs.spice
 .control
 set num_threads=1
 op

@@ -2,6 +2,7 @@
 * its expected sign; also OUT's distance from its swing limits (the output cascodes' headroom).
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/benches/common/normal_mode.spice
+.include $ROOT/benches/common/dc_inputs.spice
 .control
 set num_threads=1
 * vectors die with their plot: running figures are kept in shell variables

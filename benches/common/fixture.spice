@@ -2,16 +2,16 @@
 * Each input pin is driven through 10 kohm from VCM_IN +- vid/2; IREF is a 2 uA source with 50 Mohm beside
 * it; VREF comes through 100 ohm; OUT is loaded with 1 pF; TCK through 1 kohm. Codes are parameters:
 * gcode (0..63, 32 nominal), oscode (-63..63: sign on OSS, magnitude on OS5..OS0), tm_en (TEST_EN level).
-* The differential input sources Vd1 and Vd2 carry the DC value vid1, vid2 and the AC or transient signal of
-* a bench (each bench sets their value); VDD carries {vdd} and an AC term for the supply-rejection bench.
+* The differential inputs are the nodes d1 and d2 (volts of Vid1 and Vid2): dc_inputs.spice drives them for
+* the DC and AC benches, and the transient benches drive them with their own sources. VDD carries {vdd}, an AC
+* term for the supply-rejection bench, and a ramp from 0 in 10 us when ramp = 1 (start-up); with ramp = 0 it
+* is constant in a transient.
 .include $ROOT/top/hornbeam.spice
 .include $ROOT/build/netlist/hb_seq.spice
-.param vcm=0.6 vfs=0.2 vid1=0 vid2=0 gcode=32 oscode=0 tm_en=0 vddac=0
+.param vcm=0.6 vfs=0.2 gcode=32 oscode=0 vddac=0 ramp=0
 .param osm='abs(oscode)' oss='oscode < 0 ? 1 : 0'
-VDD vdd 0 dc {vdd} ac {vddac}
+VDD vdd 0 dc {vdd} ac {vddac} pwl(0 {vdd*(1-ramp)} 10u {vdd})
 VSS vss 0 0
-Vd1 d1 0 dc {vid1}
-Vd2 d2 0 dc {vid2}
 B1P s1p 0 V='vcm + v(d1)/2'
 B1N s1n 0 V='vcm - v(d1)/2'
 B2P s2p 0 V='vcm + v(d2)/2'
@@ -41,3 +41,6 @@ VOS4 os4 0 {vdd*(floor(osm/16) - 2*floor(osm/32))}
 VOS5 os5 0 {vdd*(floor(osm/32) - 2*floor(osm/64))}
 xdut vdd vss inp1 inn1 inp2 inn2 iref out vref g0 g1 g2 g3 g4 g5 oss os0 os1 os2 os3 os4 os5 ten tck hornbeam
 RTCK tcks tck 1k
+* the run's temperature and supply as node voltages, so a deck can trim at 27 C and 1.2 V and come back
+BTEMP tnode 0 V=temper
+BVDDP vdnode 0 V=vdd
