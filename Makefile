@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSHOME := $(abspath $(BUILD)/xschem_home)
 
 .PHONY: all netlists seq clean test
-all: netlists seq
+all: netlists seq loops
 
 netlists: $(patsubst %,$(NETDIR)/%.spice,$(CELLS))
 
@@ -42,3 +42,30 @@ $(NETDIR)/hb_seq.spice: $(BUILD)/syn/hb_seq.json syn/yosys2spice.py | $(NETDIR)
 
 $(BUILD)/syn:
 	mkdir -p $@
+
+# ---- Loop-probe copies (bench-only): each opens one feedback loop where the loop bench injects.
+# tools/loopcut.py writes them from the schematic netlists and the top; the product never uses them.
+LOOPDIR := $(BUILD)/loop
+.PHONY: loops
+loops: $(LOOPDIR)/hb_core_cut_X1G.spice $(LOOPDIR)/hornbeam_hb_core_cut_X1G.spice
+
+$(LOOPDIR)/hb_core_cut_X1G.spice: $(NETDIR)/hb_core.spice tools/loopcut.py | $(LOOPDIR)
+	$(PYTHON) tools/loopcut.py cell $< hb_core XMp8 1 X1G $@
+
+$(LOOPDIR)/hornbeam_hb_core_cut_X1G.spice: top/hornbeam.spice tools/loopcut.py | $(LOOPDIR)
+	$(PYTHON) tools/loopcut.py top $< hornbeam Xcore hb_core_cut_X1G $@ --extra LB --expose X1 LB
+
+$(LOOPDIR):
+	mkdir -p $@
+
+# ---- The main job at tt: the transient and the DC family, with their datasheet plots.
+.PHONY: main-tt
+main-tt: all
+	signoff sim signoff/hornbeam.toml tran dcfamily --corner tt
+	$(PYTHON) tools/plots.py
+
+# ---- The test command that CI runs: the measurement code's tests, then the whole sign-off.
+.PHONY: test
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/hornbeam.toml -j $$(nproc)

@@ -1,6 +1,7 @@
 * bw: product bandwidth. AC on each input in turn with the other held at +Vfs and at -Vfs; Iout from
 * (V(OUT) - V(VREF))/R_L; the -3 dB point against the response at 1 kHz; the worst of the four cases.
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
 .control

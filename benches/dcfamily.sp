@@ -2,6 +2,7 @@
 * give Iin2 = -0.25, -0.125, 0, 0.125, 0.25 uA with R_deg of this run. Written to dcfamily.dat for the plot;
 * prints the worst departure from the ideal Iin1*Iin2/Ib (Ib = 2 uA) of the family, in nA.
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
 .control

@@ -5,6 +5,7 @@
 * Codes, supply and temperature change by alter and option, never by reset, so every operating point starts
 * from the last one (a reset restarts from nothing and can lose the bias loops' solution).
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
 .control

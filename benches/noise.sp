@@ -1,6 +1,7 @@
 * noise: output current noise from 1 kHz to 1 MHz, .noise on the transistors (rppd and rhigh are noisy r3_cmc
 * devices), at inputs (0,0) and (FS,FS); the larger rms is printed. Default solver (KLU breaks .noise).
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
 .control

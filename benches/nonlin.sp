@@ -2,6 +2,7 @@
 * read from the same run (so a high-resistance corner still reaches full current). The post script fits
 * a + b*x + c*y + d*x*y in the input currents and prints the peak residual in % of full scale.
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
 .control

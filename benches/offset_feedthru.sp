@@ -4,6 +4,7 @@
 * input at full scale and the other at zero (feedthru.max_na), in output current. Codes, supply and
 * temperature change by alter and option, never by reset (each operating point starts from the last one).
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
 .control

@@ -1,6 +1,7 @@
 * power: supply power in normal mode, from a transient (an operating point can hide a wrong start), the supply
 * current averaged over the last 10 us of 30 us, at inputs (0,0) and (FS,FS); the larger is printed.
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
 .control

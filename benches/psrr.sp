@@ -1,6 +1,7 @@
 * psrr: rejection of supply ripple at 100 kHz in output current: the gain from input 2 to Iout (input 1 held
 * at +Vfs, so the product passes input 2 at full-scale gain) against the gain from VDD to Iout, same bias.
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
 .control

@@ -1,6 +1,7 @@
 * quadrants: untrimmed product at the four corners of the input square (G = 32, OS = 0), against 500 nA with
 * its expected sign; also OUT's distance from its swing limits (the output cascodes' headroom).
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
 .control

@@ -2,6 +2,7 @@
 * the post script gives the time from the start of the ramp until Iout stays within 2% of full scale (10 nA)
 * of its settled value. The record is 150 us; a circuit still moving at its end fails the figure.
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 Vd1 d1 0 0.2
 Vd2 d2 0 0.2

@@ -5,6 +5,7 @@
 * tester removes. Error of each step against s1*s2*It^2/Ib = 500 nA (It = 1 uA, Ib = 2 uA at G = 32); a
 * wrong sign gives 100% or more.
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 Vd1 d1 0 0
 Vd2 d2 0 0
 VTEN ten 0 pwl(0 0 5u 0 5.005u {vdd})

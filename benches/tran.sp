@@ -4,6 +4,7 @@
 * input 1), 100 us each. The post script fits the best delayed ideal product (gain, delay, offset) and prints
 * the rms residual in % of full scale; tran.err_pct is the worse of the two cases.
 .include $ROOT/benches/common/fixture.spice
+.include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
 .param swap=0 k1=1 k2=1
 VTRI tri 0 pulse(-0.2 0.2 0 100u 100u 1n 200u)

@@ -65,16 +65,20 @@ def startup(d: Path) -> None:
 
 
 def loop(d: Path) -> None:
-    """loop_*.dat: wrdata of v1 i1 v2 i2 (complex) of each loop and input state, Tian's two runs."""
-    files = sorted(d.glob("loop_*.dat"))
+    """loopv_NAME and loopi_NAME: wrdata of the probe node's voltage and the series source's current
+    (complex), from the voltage-injection and the current-injection run of each loop and input state."""
+    files = sorted(d.glob("loopv_*"))
     if not files:
-        raise MeasurementError(f"{d}: no loop_*.dat files")
+        raise MeasurementError(f"{d}: no loopv_* files")
     worst = None
     for path in files:
-        f, v = wrdata.read(path, ["v1", "i1", "v2", "i2"], complex_values=True)
-        t = loopgain.tian(v["v1"], v["i1"], v["v2"], v["i2"])
+        name = path.name[len("loopv_"):]
+        f, v = wrdata.read(path, ["v", "i"], complex_values=True)
+        f2, c = wrdata.read(d / f"loopi_{name}", ["v", "i"], complex_values=True)
+        if len(f2) != len(f) or not np.allclose(f, f2):
+            raise MeasurementError(f"loopi_{name}: frequencies differ from loopv_{name}")
+        t = loopgain.tian(v["v"], v["i"], c["v"], c["i"])
         pm, fc = loopgain.phase_margin(f, t)
-        name = path.stem[len("loop_"):]
         emit(f"pm_{name}_deg", pm)
         emit(f"fc_{name}_khz", fc / 1e3)
         worst = pm if worst is None else min(worst, pm)

@@ -41,6 +41,9 @@ def fit(t, v1, v2, iout, t_start: float, max_delay: float = 2e-6, step: float = 
     p = s1 * s2
     if np.ptp(p) == 0:
         raise MeasurementError("the ideal product is constant: no input signal")
+    # scale the regressor to unit rms so that least squares keeps it whatever the inputs' units
+    scale = float(np.sqrt(np.mean(p ** 2)))
+    p = p / scale
     taus = np.arange(0.0, max_delay, 20e-9)
     errs = [_residual(grid, p, i, tau, t_start)[0] for tau in taus]
     k = int(np.argmin(errs))
@@ -55,7 +58,7 @@ def fit(t, v1, v2, iout, t_start: float, max_delay: float = 2e-6, step: float = 
             lo = m1
     tau = (lo + hi) / 2
     rms, (g, c) = _residual(grid, p, i, tau, t_start)
-    return rms, float(g), float(tau), float(c)
+    return rms, float(g) / scale, float(tau), float(c)
 
 
 def err_pct(t, v1, v2, iout, t_start: float, fs: float = NOMINAL_FS, **kw) -> tuple[float, float, float]:

@@ -86,6 +86,15 @@ def test_gaindelay_sign_of_gain():
     assert g == pytest.approx(-12.5e-6, rel=1e-3)
 
 
+def test_gaindelay_works_in_any_input_unit():
+    # inputs given in amperes (1e-6 scale): the product column is 1e-12 and must not be lost by lstsq
+    t, a, b, i = product_record(delay=100e-9, gain=12.5e-6)
+    err, g, tau = gaindelay.err_pct(t, a * 5e-6, b * 5e-6, i, t_start=50e-6)
+    assert err < 0.05
+    assert g == pytest.approx(12.5e-6 / 25e-12, rel=1e-3)
+    assert tau == pytest.approx(100e-9, abs=2e-9)
+
+
 def test_gaindelay_rejects_flat_input():
     t = np.arange(0, 100e-6, 10e-9)
     with pytest.raises(MeasurementError):

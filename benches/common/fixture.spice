@@ -1,4 +1,4 @@
-* Common fixture of the macro's benches: the hornbeam macro `xdut` with its bench sources.
+* Common fixture of the macro's benches: the bench sources around the macro (dut.spice places the macro).
 * Each input pin is driven through 10 kohm from VCM_IN +- vid/2; IREF is a 2 uA source with 50 Mohm beside
 * it; VREF comes through 100 ohm; OUT is loaded with 1 pF; TCK through 1 kohm. Codes are parameters:
 * gcode (0..63, 32 nominal), oscode (-63..63: sign on OSS, magnitude on OS5..OS0), tm_en (TEST_EN level).
@@ -6,8 +6,6 @@
 * the DC and AC benches, and the transient benches drive them with their own sources. VDD carries {vdd}, an AC
 * term for the supply-rejection bench, and a ramp from 0 in 10 us when ramp = 1 (start-up); with ramp = 0 it
 * is constant in a transient.
-.include $ROOT/top/hornbeam.spice
-.include $ROOT/build/netlist/hb_seq.spice
 .param vcm=0.6 vfs=0.2 gcode=32 oscode=0 vddac=0 ramp=0
 .param osm='abs(oscode)' oss='oscode < 0 ? 1 : 0'
 VDD vdd 0 dc {vdd} ac {vddac} pwl(0 {vdd*(1-ramp)} 10u {vdd})
@@ -39,7 +37,6 @@ VOS2 os2 0 {vdd*(floor(osm/4) - 2*floor(osm/8))}
 VOS3 os3 0 {vdd*(floor(osm/8) - 2*floor(osm/16))}
 VOS4 os4 0 {vdd*(floor(osm/16) - 2*floor(osm/32))}
 VOS5 os5 0 {vdd*(floor(osm/32) - 2*floor(osm/64))}
-xdut vdd vss inp1 inn1 inp2 inn2 iref out vref g0 g1 g2 g3 g4 g5 oss os0 os1 os2 os3 os4 os5 ten tck hornbeam
 RTCK tcks tck 1k
 * the run's temperature and supply as node voltages, so a deck can trim at 27 C and 1.2 V and come back
 BTEMP tnode 0 V=temper

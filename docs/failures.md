@@ -1,0 +1,56 @@
+# Design failures met on the way
+
+Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
+
+## hb_core
+- **Cascoded diodes did not fit.** The plan cascoded mp2 and mp6. The core devices' VSG is only 0.21 to
+  0.27 V in weak inversion with the wells forward biased, which leaves no room for a cascode inside the diode
+  (it needs VSG > VSD + 0.1 V). Fix: the diodes are plain; every copy's cascode holds its drain at the diodes'
+  voltage instead (VCP = VDD - VSG(core) - VSG(cascode)). The plan's reason is in the review table.
+- **Copies 0.4% to 0.75% low.** VCP first put the copies' drains at VSD = 0.14 V against the diodes' 0.21 V;
+  the core devices move 0.5% per 100 mV of drain. Fix: hb_bias's VCP drop resistor sized for 0.21 V.
+- **Product of the (+,+) quadrant 8% low with ideal inputs.** The back gate's leverage depends on the gate
+  voltage (the slope factor depends on the surface potential), so I5/I6 is not exactly I4/I2 when mp6's gate
+  moves with Iin2. Not removed: it is the core's own nonlinearity (the letter's own circuit shows it); a wider
+  device lowers it only a little (W doubled: 8.0% to 6.3%). It leaves about 3.4% of bilinear residual at tt.
+
+## hb_sub
+- **No headroom with a weak-inversion lower pair.** The kit's lv NMOS threshold is low (VGS 0.27 V at 4 uA
+  for 12u/5u), so the wide-swing connection left the lower pair in triode. Fix: strong inversion, 4u/10u
+  (VGS 0.46 V), which also matches better for the same gate capacitance.
+- **Copy moved 2.4% over OUT = 0.3 to 0.7 V** with 10u/1u cascodes (low intrinsic gain). Fix: 20u/2u.
+- **Copy 0.7% high at Io2 = 6 uA.** VCN held the lower pair at 0.19 V, at the edge of triode at the top
+  current. Fix: VCN drop raised to about 0.23 V.
+
+## hb_inj
+- **+It copy 20% high.** The NMOS copy in weak inversion (8u/8u at 1 uA) moved with its drain voltage by
+  drain-induced barrier lowering (diode at 0.23 V, copy at 0.82 V). Fix: strong inversion, 2u/10u.
+- **-It copy 1% low into X2 near VDD.** PMOS 20u/4u needed more than the 0.2 V left. Fix: 80u/8u.
+
+## hb_gm (first cut)
+- The INP side's shunt carries Ib - Vid/R; the INN side's shunt is the one mirrored to X.
+- A plain flipped-voltage follower had no headroom at the top of the window (low NMOS threshold): folded.
+- Output moved 1 to 2.5% with X (cascode gain about 40): regulated cascodes.
+- Loop phase margin 17 to 32 degrees with one gate on D1: a dummy gate balances the two loops.
+- Gm 12.5% below 1/R_deg: body effect of the followers (bulk on VSS) gives a tracking of 0.876. Open in
+  the first cut; see the revision below.
+
+## hb_bias
+- Plain cascodes on the long-channel outputs changed 0.4% over 0.6 to 1.0 V (cascode gain about 45):
+  regulated cascodes on every precision output.
+- Gate-switched NMOS units leaked when off at ff_hot: series switches with keepers; PMOS offset units.
+- 0.3u/20u pass switches leaked gate current into the gain DAC's gate line (1.77% step): T-switches.
+- BY's follower nearly oscillated when its inner bias was made accurate: an RC from the inner node to VDD
+  (its impedance still peaks at 22 kohm; listed).
+
+## hb_seq
+- Yosys's write_spice orders pins by Liberty and leaves VDD and VSS open: the netlist is written from
+  Yosys's JSON with each cell's pins in the order of the kit's own subckt lines.
+- Transistor-level bench stopped with "timestep too small" at TCK edges: tight abstol and chgtol.
+
+## Benches
+- Vectors die with their plot in ngspice's control language: running figures are kept in shell variables.
+- `<` and `>` in a control line are output redirection: comparisons use lt, gt, le.
+- Operating points after a change of input, code or supply fell to a transient op that failed: the direct
+  Newton iteration limit was too low for this circuit; itl1 = 1000, and codes are changed by alter, never by
+  reset (a reset restarts the solution from nothing).
