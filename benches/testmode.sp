@@ -11,7 +11,7 @@ Vd2 d2 0 0
 VTEN ten 0 pwl(0 0 5u 0 5.005u {vdd})
 VTCK tcks 0 pulse(0 {vdd} 10u 5n 5n 9.995u 20u)
 * the standard cells' fast edges need tight charge tolerances to keep the time step (see the failure notes)
-.options abstol=1e-15 chgtol=1e-17
+.options chgtol=1e-17
 .control
 set num_threads=1
 op

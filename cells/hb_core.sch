@@ -6,8 +6,10 @@ S {}
 E {}
 T {hb_core: weak-inversion translinear four-quadrant core (Chang and Liu, "Weak inversion four-quadrant
 multiplier and two-quadrant divider", eqs. 3 to 5). Io1 = I1 + I5 = Ib + I4*I6/I2, Io2 = I3 + I7 = I4 + I6.
-All of mp1..mp7 and mpd are one size (k = 1): W/L = 560u/1.25u = 448, W*L = 700 um2, inversion coefficient
-about 0.03 at 2 uA, pair mismatch 2.2 mV*um/sqrt(700) = 0.08 mV (0.3% of current).
+All of mp1..mp7 and mpd are one size (k = 1): W/L = 800u/0.8u = 1000, W*L = 640 um2, inversion coefficient
+about 0.015 at 2 uA, pair mismatch 2.2 mV*um/sqrt(640) = 0.09 mV (0.3% of current). The plan's 560u/1.25u
+(W/L = 448) left a bilinear residual of 2.4/3.0/2.0% (tt/ss_cold/ff_hot, core alone with ideal sinks);
+W/L = 1000 at about the same area gives 1.7/2.1/1.3%.
 Diodes mp2 and mp6 are not cascoded: with VSG of 0.22 to 0.27 V no cascode fits inside the diode, so every
 copy's cascode holds its drain near the diode voltage instead (VCP = VDD - VSG(core) - VSG(cascode)).} -1200 -1000 0 0 0.25 0.25 {}
 C {iopin.sym} -1200 -700 0 0 {name=p1 lab=VDD}
@@ -22,43 +24,43 @@ C {iopin.sym} -1200 -540 0 0 {name=p9 lab=IO2}
 C {iopin.sym} -1200 -520 0 0 {name=p10 lab=VCP}
 C {iopin.sym} -1200 -500 0 0 {name=p11 lab=BX}
 T {mp2: divisor diode, sunk by Ib_m on IB2; well on BY} -1000 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -400 0 0 {name=Mp2 l=1.25u w=560u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -400 0 0 {name=Mp2 l=0.8u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -430 0 0 {name=l201 lab=VDD}
 C {lab_pin.sym} -1020 -400 0 0 {name=l202 lab=IB2}
 C {lab_pin.sym} -980 -370 0 0 {name=l203 lab=IB2}
 C {lab_pin.sym} -980 -400 0 0 {name=l204 lab=BY}
 T {mp1: copy of mp2 (Ib into Io1); well on BY} -800 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -400 0 0 {name=Mp1 l=1.25u w=560u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -400 0 0 {name=Mp1 l=0.8u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -780 -430 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} -820 -400 0 0 {name=l102 lab=IB2}
 C {lab_pin.sym} -780 -370 0 0 {name=l103 lab=D1}
 C {lab_pin.sym} -780 -400 0 0 {name=l104 lab=BY}
 T {mp4: gate of mp2, well on BX; the bias loop makes it carry Ib + Iin1 (X1's sink)} -600 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -600 -400 0 0 {name=Mp4 l=1.25u w=560u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -600 -400 0 0 {name=Mp4 l=0.8u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -580 -430 0 0 {name=l401 lab=VDD}
 C {lab_pin.sym} -620 -400 0 0 {name=l402 lab=IB2}
 C {lab_pin.sym} -580 -370 0 0 {name=l403 lab=D4}
 C {lab_pin.sym} -580 -400 0 0 {name=l404 lab=BX}
 T {mp3: copy of mp4 (gate IB2, well BX) into Io2} -400 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=Mp3 l=1.25u w=560u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 -400 0 0 {name=Mp3 l=0.8u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -430 0 0 {name=l301 lab=VDD}
 C {lab_pin.sym} -420 -400 0 0 {name=l302 lab=IB2}
 C {lab_pin.sym} -380 -370 0 0 {name=l303 lab=D3}
 C {lab_pin.sym} -380 -400 0 0 {name=l304 lab=BX}
 T {mp6: diode for Ib + Iin2, sunk on X2; well on BY} -200 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=Mp6 l=1.25u w=560u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -400 0 0 {name=Mp6 l=0.8u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -430 0 0 {name=l601 lab=VDD}
 C {lab_pin.sym} -220 -400 0 0 {name=l602 lab=X2}
 C {lab_pin.sym} -180 -370 0 0 {name=l603 lab=X2}
 C {lab_pin.sym} -180 -400 0 0 {name=l604 lab=BY}
 T {mp7: copy of mp6 into Io2; well on BY} 0 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=Mp7 l=1.25u w=560u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=Mp7 l=0.8u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l701 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l702 lab=X2}
 C {lab_pin.sym} 20 -370 0 0 {name=l703 lab=D7}
 C {lab_pin.sym} 20 -400 0 0 {name=l704 lab=BY}
 T {mp5: gate of mp6, well BX: carries I4*I6/I2 into Io1} 200 -480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=Mp5 l=1.25u w=560u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=Mp5 l=0.8u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -430 0 0 {name=l501 lab=VDD}
 C {lab_pin.sym} 180 -400 0 0 {name=l502 lab=X2}
 C {lab_pin.sym} 220 -370 0 0 {name=l503 lab=D5}
@@ -66,7 +68,7 @@ C {lab_pin.sym} 220 -400 0 0 {name=l504 lab=BX}
 T {mpd: dummy, same size, gate on X2, well BX, channel shorted to VDD (no current). It gives X2 the same
 gate-to-BX capacitance as IB2 has from mp3 and mp4, so BX's swing injects equal currents into both diode
 nodes and the I4*dI4/dt error term cancels (only a delay of input 1 is left).} 400 -520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=Mpd l=1.25u w=560u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=Mpd l=0.8u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -430 0 0 {name=l801 lab=VDD}
 C {lab_pin.sym} 380 -400 0 0 {name=l802 lab=X2}
 C {lab_pin.sym} 420 -370 0 0 {name=l803 lab=VDD}
@@ -100,7 +102,7 @@ C {lab_pin.sym} 220 -170 0 0 {name=l513 lab=IO1}
 C {lab_pin.sym} 220 -200 0 0 {name=l514 lab=VDD}
 T {mp8: PMOS follower, gate X1, source and well on BX, biased by Ix = 4 uA: drives the wells of mp3, mp4,
 mp5 and mpd until mp4 carries X1's sink (the bias loop). W/L = 4u/1u puts X1 about 0.4 V below BX.} 400 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=Mp8 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=Mp8 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l811 lab=BX}
 C {lab_pin.sym} 380 -200 0 0 {name=l812 lab=X1}
 C {lab_pin.sym} 420 -170 0 0 {name=l813 lab=VSS}

@@ -17,6 +17,12 @@ Runs are schematic, from `signoff sim signoff/hornbeam.toml BENCH --corner CORNE
   24 ns of delay (tb_sub, tt), which R6's 20 ns nearly meets without an amplifier and its power.
 - **One fixed input common mode, VCM_IN = 0.60 V** at every corner, supply and temperature (second review,
   case 1), in place of a value recorded per corner.
+- **Core devices W/L = 800u/0.8u (1000, W*L = 640 um2)**, not 560u/1.25u (448, 700 um2): the back gate's
+  leverage depends on the gate voltage, and a lower inversion coefficient lowers that error; at nearly the same
+  area (the same matching and capacitance) the core's own bilinear residual falls from 2.4/3.0/2.0% to
+  1.7/2.1/1.3% (tt/ss_cold/ff_hot, core alone with ideal input sinks, /tmp runs of a 9 x 9 DC sweep).
+- **The main transient is 400 us, not 1 ms** (two periods of the triangle, forty of the sine): the macro's
+  transient is slow in ngspice (hundreds of PSP devices, the sequencer's cells), and CI has 30 minutes.
 - **mpd**, a dummy core device (gate on X2, well on BX, no current), balances BX's gate-to-well coupling
   between the two diode nodes (second review, case 2); see below for what it does and does not remove.
 
