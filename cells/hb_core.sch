@@ -120,8 +120,9 @@ C {lab_pin.sym} 780 -200 0 0 {name=l912 lab=IX}
 C {lab_pin.sym} 820 -170 0 0 {name=l913 lab=BX}
 C {lab_pin.sym} 820 -200 0 0 {name=l914 lab=VDD}
 T {Compensation of the bias loop: X1 is its high-impedance node and BX (about 8 pF of gate-to-well and
-well capacitance, driven by 1/gm8) its second pole; 1.5 pF MIM on X1 keeps the crossover below the BX pole.} -800 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -600 0 0 0 {name=Cx1 model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+well capacitance, driven by 1/gm8) its second pole; 2.4 pF MIM on X1 keeps the crossover below the BX pole
+(1.35 pF left 36 degrees of phase margin at Iin1 = +FS, where mp4's gmb is largest).} -800 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -600 0 0 0 {name=Cx1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -600 -30 0 0 {name=l921 lab=X1}
 C {lab_pin.sym} -600 30 0 0 {name=l922 lab=VDD}
 T {Estimated wire and well loads (schematic only): n-wells of BX (mp3, mp4, mp5, mpd, mp8) and BY (mp1, mp2,

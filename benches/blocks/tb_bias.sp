@@ -35,13 +35,13 @@ Cby BY 0 30p
 Iby 0 BY dc 0 ac 0
 
 * checks of the replicas: the core's PMOS cascode (20u/1u ng 4, well at VDD) at 2 uA with its gate on VCP,
-* and the output mirror's NMOS cascode (10u/1u ng 2) at 4 uA with its gate on VCN; each source's distance
-* from its rail should be 0.15 V
+* whose source should sit 0.21 V below VDD (the core's diodes), and the output mirror's NMOS cascode
+* (20u/2u ng 2) at 4 uA with its gate on VCN, whose source should sit about 0.23 V above VSS
 Vddc VDDC 0 {vdd}
 Ipc VDDC PCS 2u
 Xpc PCD VCP PCS VDD sg13_lv_pmos w=20u l=1u ng=4 m=1
 Vpcd PCD 0 0.4
-Xnc VNCD VCN NCS 0 sg13_lv_nmos w=10u l=1u ng=2 m=1
+Xnc VNCD VCN NCS 0 sg13_lv_nmos w=20u l=2u ng=2 m=1
 Inc NCS 0 4u
 Vncd VNCD 0 0.6
 
