@@ -17,7 +17,7 @@ set num_threads=1
 op
 let rl = @n.xdut.xrl.nr1[r_dc]
 set rlv = $&rl
-tran 20n 132u 0 50n
+tran 20n 132u 0 100n
 let iout = (v(out)-v(vref))/$rlv
 meas tran izero find iout at=49.9u
 meas tran ipp find iout at=69.9u

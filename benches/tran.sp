@@ -18,7 +18,7 @@ op
 let rl = @n.xdut.xrl.nr1[r_dc]
 set rlv = $&rl
 * case a: triangle on input 1, sine on input 2
-tran 10n 400u 0 20n
+tran 10n 400u 0 100n
 let iout = (v(out)-v(vref))/$rlv
 let v1 = v(d1)
 let v2 = v(d2)
@@ -26,7 +26,7 @@ wrdata tran_a.dat v1 v2 iout
 * case b: sine on input 1, triangle on input 2
 alterparam swap = 1
 reset
-tran 10n 400u 0 20n
+tran 10n 400u 0 100n
 let iout = (v(out)-v(vref))/$rlv
 let v1 = v(d1)
 let v2 = v(d2)
@@ -36,7 +36,7 @@ alterparam swap = 0
 alterparam k1 = 0
 alterparam k2 = 1
 reset
-tran 10n 60u 0 20n
+tran 10n 60u 0 100n
 let iout = (v(out)-v(vref))/$rlv
 wrdata single_a.dat iout
 * single_b: the sine alone on input 1
@@ -44,7 +44,7 @@ alterparam swap = 1
 alterparam k1 = 1
 alterparam k2 = 0
 reset
-tran 10n 60u 0 20n
+tran 10n 60u 0 100n
 let iout = (v(out)-v(vref))/$rlv
 wrdata single_b.dat iout
 .endc
