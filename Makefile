@@ -47,7 +47,14 @@ $(BUILD)/syn:
 # tools/loopcut.py writes them from the schematic netlists and the top; the product never uses them.
 LOOPDIR := $(BUILD)/loop
 .PHONY: loops
-loops: $(LOOPDIR)/hb_core_cut_X1G.spice $(LOOPDIR)/hornbeam_hb_core_cut_X1G.spice
+loops: $(LOOPDIR)/hb_core_cut_X1G.spice $(LOOPDIR)/hornbeam_hb_core_cut_X1G.spice \
+       $(LOOPDIR)/hb_gm_cut_LB1.spice $(LOOPDIR)/hb_gm_cut_LB2.spice
+
+$(LOOPDIR)/hb_gm_cut_LB1.spice: $(NETDIR)/hb_gm.spice tools/loopcut.py | $(LOOPDIR)
+	$(PYTHON) tools/loopcut.py cell $< hb_gm XM3 1 LB1 $@
+
+$(LOOPDIR)/hb_gm_cut_LB2.spice: $(NETDIR)/hb_gm.spice tools/loopcut.py | $(LOOPDIR)
+	$(PYTHON) tools/loopcut.py cell $< hb_gm XM4 1 LB2 $@
 
 $(LOOPDIR)/hb_core_cut_X1G.spice: $(NETDIR)/hb_core.spice tools/loopcut.py | $(LOOPDIR)
 	$(PYTHON) tools/loopcut.py cell $< hb_core XMp8 1 X1G $@

@@ -11,7 +11,7 @@ C {iopin.sym} -600 -1340 0 0 {name=p4 lab=INN}
 C {iopin.sym} -600 -1320 0 0 {name=p5 lab=X}
 C {iopin.sym} -600 -1300 0 0 {name=p6 lab=TAIL}
 C {iopin.sym} -600 -1280 0 0 {name=p7 lab=TM}
-T {hb_gm: gm-boosted degenerated NMOS transconductor. Folded flipped-voltage followers hold S1, S2 at INP, INN minus one VGS; each follower (MK/M self-cascode) sits in an isolated p-well tied to its source, so S follows the gate with tracking 0.996-0.998. The INN-side shunt M4 sinks Ib + (V(S1)-V(S2))/R_deg and M5 copies it 1:1 into X through MC5X; the equaliser MAA/MAB holds N5 = N4. Boost-loop high-impedance nodes: D1 (INP side) and D2 (INN side, also the M5 gate). All biases are unit PMOS copies of Ib from TAIL: VDD current 7.3 uA with Ib = 2 uA (tail diode Ib, followers 2 Ib, folds 2 x Ib/8, three Ib/8 biases). Input window from tb_gm (Gm within 1%): see the bench figures; each pin 0.475-0.725 V is inside it at tt, ss_cold, ff_hot.} -600 -1560 0 0 0 0.2 0.2 {}
+T {hb_gm: gm-boosted degenerated NMOS transconductor, Gm = 1/R_deg. Folded flipped-voltage followers hold S1, S2 one VGS below INP, INN; each follower is a self-cascode (MK over M) in an isolated p-well tied to its source, so S follows the gate with tracking 0.997-0.998 (no body effect, no DIBL). The INN-side shunt M4 sinks Ib + (V(S1)-V(S2))/R_deg; M5 copies it 1:1 into X through MC5X, and the equaliser MAA/MAB holds N5 = N4. Shunt cascodes MC3, MC4 sit on the fixed bias VC (no regulator inside the boost loops). Boost-loop high-impedance nets: D1 (INP side, break at the gate of M3) and D2 (INN side, break at the gate of M4; D2 also drives M5). All biases are unit PMOS copies of Ib from TAIL. VDD current 7.3 uA at Ib = 2 uA (tail diode Ib, followers 2 Ib, folds 2 x Ib/8, three Ib/8 biases). Input window from tb_gm (Gm within 1% of its value at 0.6 V, common-mode sweep 0.25 to 0.98 V): tt 0.31 V to beyond 0.98 V, ss_cold 0.37 to 0.89 V, ff_hot 0.35 V to beyond 0.98 V; each pin 0.475-0.725 V lies inside at every corner.} -600 -1560 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -1200 0 0 {name=MPD1 l=16u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -1230 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -420 -1200 0 0 {name=l2 lab=TAIL}
