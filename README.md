@@ -34,7 +34,33 @@ ZERO on the second rising TCK edge, then (+,+), (+,−), (−,+), (−,−), ZER
 
 ## Results
 
-RESULTS_TABLE
+All figures are schematic (xschem netlists, estimated wire loads), from `signoff sim signoff/hornbeam.toml
+BENCH --corner CORNER` runs of this tree unless named otherwise; "ciA" is a whole `bash .ci/run` in a clean clone,
+read while it was still running. The corners and the mismatch runs are not closed: see `signoff/pending`.
+
+| row (limit) | figure | corner | run | state |
+|---|---|---|---|---|
+| function_typical, tran.err_pct (<= 3%) | 2.55% (sine on input 1; 2.34% with it on input 2) | tt | lead_tr | met |
+| case 2, tran.single_pk_na (<= 21 nA, own row) | 13.9 nA | tt | lead_tr | met |
+| test_mode, testmode.err_pct (<= 8%) | 4.48% | tt | lead_tr | met |
+| startup, startup.settle_us (<= 100 us) | 59.6 us | tt | lead_tr | met |
+| function_corners, quadrants.err_pct (<= 30%) | 10.0% | tt | lead_q | met |
+| nonlinearity, nonlin.dev_pct (<= 4%) | 2.52% / 3.93% / not measured (sweep stopped) | tt / ff_hot / ss_cold | ciA | open at ss_cold |
+| gain_error, gain.err_pct (+-3%) | -0.4% at 27 C, +1.2% at 0 C, -4.6% at 70 C | tt | ciA | unmet at 70 C |
+| gain_untrimmed (stretch) | -5.6% (27 C, 1.2 V) | tt | ciA | printed |
+| loop_stability, loop.pm_deg (>= 45 deg) | 52.3 deg (bias loop, worst of three input states) | tt | lead_loop | met |
+| bandwidth, bw.f3db_khz (>= 300 kHz) | 292 kHz (AC on input 1, input 2 at +FS) | tt | lead_tt (first-cut hb_gm) | unmet |
+| power, power.uw (<= 70 uW) | 44.4 uW | tt | lead_tt (first-cut hb_gm) | met |
+| offset, offset.abs_na (<= 15 nA, 30 samples) | <= 3.6 nA in the samples finished | tt, 0 C | ciA | not finished |
+| feedthrough, feedthru.max_na (<= 25 nA, 30 samples) | up to 23.5 nA in 8 samples (at 0 C) | tt | ciA | not finished |
+| noise (stretch), noise.irms_na (<= 5 nA) | 3.88 nA | tt | lead_tt (first-cut hb_gm) | printed |
+| supply_rejection (stretch), psrr.db (>= 30 dB) | 27.3 dB | tt | lead_tt (first-cut hb_gm) | printed |
+| model, logic and flow rows | not built | | | pending |
+
+Block figures: hb_gm Gm within -0.55/-0.49/-0.75% of 1/R_deg, tracking 0.998, window 0.31 to >0.98 V / 0.37 to
+0.89 V / 0.35 to >0.98 V (tt/ss_cold/ff_hot, tb_gm); hb_bias gain DAC range 0.649 to 1.518, largest step
+1.41/1.39/1.70% (tb_bias); hb_sub delay 24 ns (tb_sub, tt); hb_seq 0 wrong pin samples of 145 at each corner
+(tb_seq).
 
 ## Commands
 
