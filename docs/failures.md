@@ -35,6 +35,16 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - Gm 12.5% below 1/R_deg: body effect of the followers (bulk on VSS) gives a tracking of 0.876. Open in
   the first cut; see the revision below.
 
+## hb_gm (revision)
+- Macro DC sweeps failed at Vid1 = 20 mV ("trouble with node inp1"): regulated shunt cascodes nested inside the
+  boost loops. Fix: plain shunt cascodes on a fixed bias, and a drain equaliser on the output mirror outside
+  the loops.
+- Gm 12.5% low and drifting 1.4% over 0 to 70 C (body effect, tracking 0.876): followers in isolated p-wells
+  tied to their sources; isolated wells alone reached 0.965 (drain-induced barrier lowering), so each follower
+  is a self-cascode. Tracking 0.997 to 0.998 at every corner.
+- The bench's probe copies shared an input resistor and coupled through the gate capacitance (24 dB read
+  for 46 dB): separate resistors per copy.
+
 ## hb_bias
 - Plain cascodes on the long-channel outputs changed 0.4% over 0.6 to 1.0 V (cascode gain about 45):
   regulated cascodes on every precision output.
@@ -42,6 +52,11 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - 0.3u/20u pass switches leaked gate current into the gain DAC's gate line (1.77% step): T-switches.
 - BY's follower nearly oscillated when its inner bias was made accurate: an RC from the inner node to VDD
   (its impedance still peaks at 22 kohm; listed).
+- Unit arrays written as one instance with m = N got one mismatch draw of a single unit: one device of the
+  whole width with one finger per unit.
+- The macro's transient stopped at 183 us ("trouble with node iref"): the regulated cascodes' boost amplifiers
+  rang near 9 MHz (2 fF on their outputs). Fix: 0.29 pF MIM on each amplifier output; the macro's transient
+  then ran 20 us in 25 s where it had taken almost 4 minutes.
 
 ## hb_seq
 - Yosys's write_spice orders pins by Liberty and leaves VDD and VSS open: the netlist is written from
@@ -51,6 +66,8 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 ## Benches
 - Vectors die with their plot in ngspice's control language: running figures are kept in shell variables.
 - `<` and `>` in a control line are output redirection: comparisons use lt, gt, le.
+- The main transient crawled (about 11 s of CPU per us of signal) with a 20 ns step limit and the boost
+  amplifiers ringing: 100 ns step limit (100 points per 100 kHz period) once the ringing was fixed.
 - Operating points after a change of input, code or supply fell to a transient op that failed: the direct
   Newton iteration limit was too low for this circuit; itl1 = 1000, and codes are changed by alter, never by
   reset (a reset restarts the solution from nothing).
