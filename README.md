@@ -42,13 +42,13 @@ read while it was still running. The corners and the mismatch runs are not close
 |---|---|---|---|---|
 | function_typical, tran.err_pct (<= 3%) | 2.55% (sine on input 1; 2.34% with it on input 2) | tt | lead_tr | met |
 | case 2, tran.single_pk_na (<= 21 nA, own row) | 13.9 nA | tt | lead_tr | met |
-| test_mode, testmode.err_pct (<= 8%) | 4.48% | tt | lead_tr | met |
+| test_mode, testmode.err_pct (<= 8%) | 4.48% / 8.22% / 21.4% | tt / ss_cold / ff_hot | lead_tr, lead_corners | unmet at ss_cold and ff_hot |
 | startup, startup.settle_us (<= 100 us) | 59.6 us | tt | lead_tr | met |
-| function_corners, quadrants.err_pct (<= 30%) | 10.0% | tt | lead_q | met |
+| function_corners, quadrants.err_pct (<= 30%) | 10.0% / 18.8% | tt / ff_hot | lead_q, lead_corners | met where run |
 | nonlinearity, nonlin.dev_pct (<= 4%) | 2.52% / 3.93% / not measured (sweep stopped) | tt / ff_hot / ss_cold | ciA | open at ss_cold |
 | gain_error, gain.err_pct (+-3%) | -0.4% at 27 C, +1.2% at 0 C, -4.6% at 70 C | tt | ciA | unmet at 70 C |
 | gain_untrimmed (stretch) | -5.6% (27 C, 1.2 V) | tt | ciA | printed |
-| loop_stability, loop.pm_deg (>= 45 deg) | 52.3 deg (bias loop, worst of three input states) | tt | lead_loop | met |
+| loop_stability, loop.pm_deg (>= 45 deg) | 52.3 / 47.2 deg (bias loop, worst of three input states) | tt / ff_hot | lead_loop, lead_corners | met where run |
 | bandwidth, bw.f3db_khz (>= 300 kHz) | 292 kHz (AC on input 1, input 2 at +FS) | tt | lead_tt (first-cut hb_gm) | unmet |
 | power, power.uw (<= 70 uW) | 44.4 uW | tt | lead_tt (first-cut hb_gm) | met |
 | offset, offset.abs_na (<= 15 nA, 30 samples) | <= 3.6 nA in the samples finished | tt, 0 C | ciA | not finished |
