@@ -200,3 +200,26 @@ def test_cli_startup_known_answer(tmp_path, capsys):
     out = capsys.readouterr().out
     settle_us = float(out.split("settle_us = ")[1].split()[0])
     assert settle_us == pytest.approx(10 + 4 * np.log(300 / 10), rel=0.02)  # 23.6 us
+
+
+def write_cols(path, t, *cols):
+    path.write_text("".join(" ".join(f"{t[k]:.9e} {c[k]:.9e}" for c in cols) + "\n" for k in range(len(t))))
+
+
+@pytest.mark.parametrize("worse", ["a", "b"])
+def test_cli_tran_picks_the_worse_case_and_single_peak(tmp_path, capsys, worse):
+    # the two cases differ only by a 10 nA or 20 nA quadrature tone; err_pct must be the worse, in either order
+    for tag in ("a", "b"):
+        amp = 20e-9 if tag == worse else 10e-9
+        t, a, b, i = product_record(extra=lambda t, amp=amp: amp * np.cos(2 * np.pi * 100e3 * t))
+        t, a, b, i = t[::5], a[::5], b[::5], i[::5]
+        write_cols(tmp_path / f"tran_{tag}.dat", t, a, b, i)
+        ts = np.arange(0, 60e-6, 20e-9)
+        pk = 30e-9 if tag == worse else 12e-9
+        write_cols(tmp_path / f"single_{tag}.dat", ts, pk * np.sin(2 * np.pi * 100e3 * ts))
+    assert cli.main(["tran", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    err = float(out.split("\nerr_pct = ")[1].split()[0])
+    single = float(out.split("single_pk_na = ")[1].split()[0])
+    assert err == pytest.approx(20e-9 / np.sqrt(2) / FS * 100, rel=0.05)  # 2.83%, not the 1.41% case
+    assert single == pytest.approx(30, rel=0.01)
