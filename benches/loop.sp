@@ -2,7 +2,8 @@
 * The bias loop (X1 -> mp8 -> BX -> wells of mp3, mp4, mp5 -> X1) is opened at mp8's gate in a bench-only
 * copy of the core and top (make loops); Vi in series (+ at the gate side LB, - at X1) and Ii into LB.
 * States: Vid1 = -Vfs, 0, +Vfs (Iin1 = -1, 0, +1 uA), Vid2 = 0. Each state k writes loopv_bx<k> (voltage
-* injection: v(LB) and i(Vi)) and loopi_bx<k> (current injection).
+* injection: v(LB) and i(Vi)) and loopi_bx<k> (current injection). The number of states goes first to
+* loopstates_bx, and the post script refuses a run that lacks any of them.
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
@@ -16,8 +17,15 @@ Vi lb la dc 0 ac 0
 Ii 0 lb dc 0 ac 0
 .control
 set num_threads=1
+
+* plan the input states
+set states = ( -0.2 0 0.2 )
+let nstates = $#states
+wrdata loopstates_bx nstates
+
+* inject at each state
 set k = 0
-foreach v -0.2 0 0.2
+foreach v $states
   let kn = $k + 1
   set k = $&kn
   alter Vd1 dc=$v

@@ -1,6 +1,7 @@
-* startup: VDD ramps from 0 to the corner's supply in 10 us with IREF present and the inputs at (+Vfs, +Vfs);
-* the post script gives the time from the start of the ramp until Iout stays within 2% of full scale (10 nA)
-* of its settled value. The record is 150 us; a circuit still moving at its end fails the figure.
+* startup: VDD ramps from 0 to the corner's supply, once in 1 us and once in 1 ms, with IREF present and the
+* inputs at (+Vfs, +Vfs). The operating point at the same inputs gives the expected product. The post script
+* gives, for each ramp, the time from the end of the ramp until Iout stays within 2% of full scale (10 nA)
+* of its settled value, and refuses a settled value more than 10% from the expected product.
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice
@@ -8,13 +9,33 @@ Vd1 d1 0 0.2
 Vd2 d2 0 0.2
 .control
 set num_threads=1
+
+* expected product from the operating point
 op
 let rl = @n.xdut.xrl.nr1[r_dc]
 set rlv = $&rl
-alterparam ramp = 1
-reset
-tran 20n 150u 0 100n uic
+let vr = v(vdd)
+set vrun = $&vr
+let iexp = (v(out)-v(vref))/rl
+let pb = v(xdut.xbias.pb)
+wrdata startup_dc.dat iexp pb
+
+* fast ramp: 1 us
+* The fixture's 10 us ramp is replaced by altering VDD's PWL points; the post script reads v(vdd) back to
+* confirm each ramp's length.
+alter @vdd[pwl] = [ 0 0 1e-6 $vrun ]
+tran 20n 151u 0 100n uic
 let iout = (v(out)-v(vref))/$rlv
-wrdata startup.dat iout
+let vs = v(vdd)
+let pb = v(xdut.xbias.pb)
+wrdata startup_fast.dat iout vs pb
+
+* slow ramp: 1 ms
+alter @vdd[pwl] = [ 0 0 1e-3 $vrun ]
+tran 20n 1.15m 0 100n uic
+let iout = (v(out)-v(vref))/$rlv
+let vs = v(vdd)
+let pb = v(xdut.xbias.pb)
+wrdata startup_slow.dat iout vs pb
 .endc
 .end

@@ -18,15 +18,56 @@ from .wrdata import emit
 FS = 500e-9
 
 
+def _levels(x: np.ndarray, name: str) -> np.ndarray:
+    """Distinct values of a swept input, merging those closer than a millionth of the span."""
+    span = float(np.ptp(x))
+    if span == 0:
+        raise MeasurementError(f"{name} is not swept")
+    levels = [float(v) for v in np.sort(x)[:1]]
+    for v in np.sort(x)[1:]:
+        if v - levels[-1] > 1e-6 * span:
+            levels.append(float(v))
+    return np.array(levels)
+
+
 def nonlin(d: Path) -> None:
-    """nonlin.dat: wrdata of iin1 iin2 iout over the 2-D sweep; nonlin_fs.dat: the sweep's full-scale currents."""
+    """nonlin.dat: wrdata of iin1 iin2 iout over the 2-D sweep; nonlin_grid.dat: the planned points on
+    each input (n1, n2); nonlin_fs.dat: the planned end currents of the sweep (xfs, yfs)."""
     _, v = wrdata.read(d / "nonlin.dat", ["iin1", "iin2", "iout"])
-    _, fsv = wrdata.read(d / "nonlin_fs.dat", ["xfs", "yfs"])
-    dev, fs, coef = bilinear.deviation_pct(v["iin1"], v["iin2"], v["iout"], 1e-6, 1e-6)
+    _, plan = wrdata.read(d / "nonlin_grid.dat", ["n1", "n2"])
+    _, ends = wrdata.read(d / "nonlin_fs.dat", ["xfs", "yfs"])
+    n1, n2 = int(round(plan["n1"][0])), int(round(plan["n2"][0]))
+    if n1 < 3 or n2 < 3:
+        raise MeasurementError(f"nonlin_grid.dat: planned grid {n1} x {n2} is too small")
+
+    # refuse a partial grid
+    iin1, iin2 = v["iin1"], v["iin2"]
+    if len(iin1) != n1 * n2:
+        raise MeasurementError(f"nonlin.dat: {len(iin1)} points, the planned grid has {n1} x {n2} = {n1 * n2}")
+    l1, l2 = _levels(iin1, "iin1"), _levels(iin2, "iin2")
+    if len(l1) != n1 or len(l2) != n2:
+        raise MeasurementError(f"nonlin.dat: {len(l1)} x {len(l2)} distinct inputs, planned {n1} x {n2}")
+    k1 = np.argmin(np.abs(iin1[:, None] - l1[None, :]), axis=1)
+    k2 = np.argmin(np.abs(iin2[:, None] - l2[None, :]), axis=1)
+    if len(set(zip(k1.tolist(), k2.tolist()))) != n1 * n2:
+        raise MeasurementError("nonlin.dat: the points do not cover every pair of the two inputs")
+
+    # take the reach from the currents actually swept, both polarities
+    reach = []
+    for name, x in (("iin1", iin1), ("iin2", iin2)):
+        if not (x.min() < 0 < x.max()):
+            raise MeasurementError(f"nonlin.dat: {name} does not sweep both polarities")
+        reach.append(min(float(x.max()), -float(x.min())))
+    for k, planned in enumerate((float(ends["xfs"][0]), float(ends["yfs"][0]))):
+        if reach[k] < planned * (1 - 1e-3):
+            raise MeasurementError(
+                f"nonlin.dat: input {k + 1} reaches {reach[k] * 1e6:.4g} uA of the planned {planned * 1e6:.4g} uA")
+
+    dev, fs, coef = bilinear.deviation_pct(iin1, iin2, v["iout"], 1e-6, 1e-6)
     emit("dev_pct", dev)
     emit("fs_used_na", fs * 1e9)
-    emit("reach1_ua", float(fsv["xfs"][0]) * 1e6)
-    emit("reach2_ua", float(fsv["yfs"][0]) * 1e6)
+    emit("reach1_ua", reach[0] * 1e6)
+    emit("reach2_ua", reach[1] * 1e6)
     emit("fit_lin1_na", coef[1] * 1e-6 * 1e9)
     emit("fit_lin2_na", coef[2] * 1e-6 * 1e9)
 
@@ -41,6 +82,10 @@ def tran(d: Path) -> None:
         emit(f"err_{tag}_pct", err)
         emit(f"gain_{tag}_ua_v2", g * 1e6)
         emit(f"delay_{tag}_ns", tau * 1e9)
+        try:
+            gaindelay.check_gain(g)
+        except MeasurementError as e:
+            raise MeasurementError(f"tran_{tag}.dat: {e}") from None
         worst = err if worst is None else max(worst, err)
     emit("err_pct", worst)
     single = None
@@ -56,24 +101,80 @@ def tran(d: Path) -> None:
     emit("single_pk_na", single * 1e9)
 
 
+RAMPS = (("fast", 1e-6), ("slow", 1e-3))
+SETTLE_TAIL = 50e-6
+
+
 def startup(d: Path) -> None:
-    """startup.dat: wrdata of iout from the start of the supply ramp (t = 0)."""
-    t, v = wrdata.read(d / "startup.dat", ["iout"])
-    ts, final = settle.settle_time(t, v["iout"], tol=0.02 * FS, t0=0.0)
-    emit("settle_us", ts * 1e6)
-    emit("final_na", final * 1e9)
+    """startup_dc.dat: wrdata of the operating point's iexp and pb at the bench's inputs;
+    startup_fast.dat and startup_slow.dat: wrdata of iout, vs (VDD) and pb from the start of each ramp.
+    Each ramp's settling time counts from the end of its ramp, when VDD reaches its final value; an output
+    that settled before then reads 0."""
+    _, dc = wrdata.read(d / "startup_dc.dat", ["iexp", "pb"])
+    expected = float(dc["iexp"][0])
+    emit("expected_na", expected * 1e9)
+    emit("pb_op_v", float(dc["pb"][0]))
+
+    # refuse a dead or wrong-signed expected product
+    if not 0.5 * FS <= expected <= 1.5 * FS:
+        raise MeasurementError(
+            f"startup_dc.dat: expected product {expected * 1e9:.4g} nA is not within 50% of {FS * 1e9:.0f} nA")
+
+    worst = None
+    for tag, ramp in RAMPS:
+        t, v = wrdata.read(d / f"startup_{tag}.dat", ["iout", "vs", "pb"])
+
+        # confirm the supply ramp that was run
+        vs = v["vs"]
+        if vs[0] > 0.05 * vs[-1]:
+            raise MeasurementError(f"startup_{tag}.dat: VDD starts at {vs[0]:.3g} V, not from 0")
+        up = np.nonzero(vs >= 0.99 * vs[-1])[0][0]
+        if abs(t[up] - 0.99 * ramp) > 0.1 * ramp:
+            raise MeasurementError(
+                f"startup_{tag}.dat: VDD reaches 99% at {t[up] * 1e6:.4g} us, planned ramp {ramp * 1e6:.4g} us")
+        if t[-1] < ramp + 2 * SETTLE_TAIL:
+            raise MeasurementError(f"startup_{tag}.dat: record ends {(t[-1] - ramp) * 1e6:.4g} us after the ramp")
+
+        try:
+            ts, final = settle.settle_time(t, v["iout"], tol=0.02 * FS, t0=ramp,
+                                           tail=SETTLE_TAIL / (t[-1] - t[0]), expected=expected, rel=0.1)
+        except MeasurementError as e:
+            raise MeasurementError(f"startup_{tag}.dat: {e}") from None
+        emit(f"settle_{tag}_us", ts * 1e6)
+        emit(f"settle_vdd_{tag}_v", float(np.interp(ts + ramp, t, vs)))
+        emit(f"final_{tag}_na", final * 1e9)
+        emit(f"pb_{tag}_v", float(v["pb"][-1]))
+        worst = ts if worst is None else max(worst, ts)
+    emit("settle_us", worst * 1e6)
 
 
 def loop(d: Path) -> None:
-    """loopv_NAME and loopi_NAME: wrdata of the probe node's voltage and the series source's current
-    (complex), from the voltage-injection and the current-injection run of each loop and input state."""
-    files = sorted(d.glob("loopv_*"))
-    if not files:
-        raise MeasurementError(f"{d}: no loopv_* files")
+    """loopstates_LOOP: wrdata of the number of input states planned for LOOP; loopv_LOOPk and loopi_LOOPk
+    (k = 1 to that number): wrdata of the probe node's voltage and the series source's current (complex),
+    from the voltage-injection and the current-injection run of each state."""
+    plans = sorted(d.glob("loopstates_*"))
+    if not plans:
+        raise MeasurementError(f"{d}: no loopstates_* files")
+    names = []
+    for plan in plans:
+        _, n = wrdata.read(plan, ["n"])
+        count = int(round(n["n"][0]))
+        if count < 1:
+            raise MeasurementError(f"{plan.name}: no states planned")
+        names += [f"{plan.name[len('loopstates_'):]}{k}" for k in range(1, count + 1)]
+
+    # refuse a missing or an unplanned state
+    for name in names:
+        for kind in ("loopv", "loopi"):
+            if not (d / f"{kind}_{name}").is_file():
+                raise MeasurementError(f"{kind}_{name}: planned state missing (did its run fail?)")
+    extra = {p.name[len("loopv_"):] for p in d.glob("loopv_*")} - set(names)
+    if extra:
+        raise MeasurementError(f"unplanned states: {', '.join(sorted(extra))}")
+
     worst = None
-    for path in files:
-        name = path.name[len("loopv_"):]
-        f, v = wrdata.read(path, ["v", "i"], complex_values=True)
+    for name in names:
+        f, v = wrdata.read(d / f"loopv_{name}", ["v", "i"], complex_values=True)
         f2, c = wrdata.read(d / f"loopi_{name}", ["v", "i"], complex_values=True)
         if len(f2) != len(f) or not np.allclose(f, f2):
             raise MeasurementError(f"loopi_{name}: frequencies differ from loopv_{name}")

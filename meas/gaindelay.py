@@ -3,7 +3,9 @@
 The output current is modelled as g * p(t - tau) + c, where p(t) = v1(t) * v2(t) is the product of the two
 input signals. For each trial delay the gain g and offset c follow by linear least squares; the delay is
 the one that gives the smallest rms residual (a coarse grid, then a golden-section refinement). The
-figure is the rms residual as a share of full scale (500 nA).
+figure is the rms residual as a share of full scale (500 nA). With the inputs in volts, the fitted gain is
+the multiplier's K, which must have the nominal sign and lie within 10% of the nominal 12.5 uA/V^2: a
+small residual of a wrong or inverted product is no pass.
 """
 from __future__ import annotations
 
@@ -12,6 +14,8 @@ import numpy as np
 from . import MeasurementError
 
 NOMINAL_FS = 500e-9
+NOMINAL_K = 12.5e-6
+K_TOLERANCE = 0.10
 
 
 def _resample(t, *signals, step):
@@ -65,3 +69,12 @@ def err_pct(t, v1, v2, iout, t_start: float, fs: float = NOMINAL_FS, **kw) -> tu
     """Return (rms residual in % of full scale, fitted gain, delay)."""
     rms, g, tau, _ = fit(t, v1, v2, iout, t_start, **kw)
     return rms / fs * 100, g, tau
+
+
+def check_gain(g: float, nominal: float = NOMINAL_K, tol: float = K_TOLERANCE) -> None:
+    """Raise unless the fitted gain has the nominal's sign and lies within tol of it."""
+    if g * nominal <= 0:
+        raise MeasurementError(f"fitted gain {g * 1e6:.4g} uA/V^2 has the wrong sign (nominal {nominal * 1e6:.4g})")
+    if abs(g / nominal - 1) > tol:
+        raise MeasurementError(
+            f"fitted gain {g * 1e6:.4g} uA/V^2 is more than {tol:.0%} from the nominal {nominal * 1e6:.4g}")

@@ -120,6 +120,19 @@ def test_settle_measures_from_t0_and_catches_a_late_glitch():
     assert ts == pytest.approx(51e-6, abs=0.1e-6)
 
 
+def test_settle_checks_the_expected_value():
+    t = np.linspace(0, 100e-6, 20001)
+    y = 400e-9 * (1 - np.exp(-t / 5e-6))
+    ts, _ = settle.settle_time(t, y, tol=10e-9, expected=430e-9, rel=0.1)
+    assert ts == pytest.approx(5e-6 * np.log(40), rel=1e-2)
+    with pytest.raises(MeasurementError):
+        settle.settle_time(t, y, tol=10e-9, expected=450e-9, rel=0.1)  # 11% low
+    with pytest.raises(MeasurementError):
+        settle.settle_time(t, 0 * t, tol=10e-9, expected=450e-9)  # a flat zero is not settled
+    with pytest.raises(MeasurementError):
+        settle.settle_time(t, -y, tol=10e-9, expected=400e-9)  # wrong sign
+
+
 def test_settle_fails_when_never_settled():
     t = np.linspace(0, 100e-6, 1001)
     with pytest.raises(MeasurementError):
@@ -138,15 +151,6 @@ def test_phase_margin_two_pole_known():
     # unity crossing near 786 kHz; margin 180 - 90 - atan(fc/1 MHz) = 51.8 degrees
     assert fc == pytest.approx(786e3, rel=0.02)
     assert pm == pytest.approx(51.8, abs=0.5)
-
-
-def test_phase_margin_picks_the_worse_loop_in_either_order():
-    f = np.logspace(1, 9, 2001)
-    good = loopgain.phase_margin(f, two_pole(f, p2=10e6))[0]
-    bad = loopgain.phase_margin(f, two_pole(f, p2=0.3e6))[0]
-    assert bad < 45 < good
-    for order in ((good, bad), (bad, good)):
-        assert min(order) == bad
 
 
 def test_tian_recovers_a_known_loop_gain():
@@ -192,16 +196,6 @@ def test_cli_fails_on_a_missing_run(tmp_path, capsys):
     assert "no such file" in capsys.readouterr().err
 
 
-def test_cli_startup_known_answer(tmp_path, capsys):
-    t = np.linspace(0, 150e-6, 3001)
-    y = 300e-9 * (1 - np.exp(-np.maximum(t - 10e-6, 0) / 4e-6))
-    (tmp_path / "startup.dat").write_text("".join(f" {a:.9e} {b:.9e}\n" for a, b in zip(t, y)))
-    assert cli.main(["startup", "--dir", str(tmp_path)]) == 0
-    out = capsys.readouterr().out
-    settle_us = float(out.split("settle_us = ")[1].split()[0])
-    assert settle_us == pytest.approx(10 + 4 * np.log(300 / 10), rel=0.02)  # 23.6 us
-
-
 def write_cols(path, t, *cols):
     path.write_text("".join(" ".join(f"{t[k]:.9e} {c[k]:.9e}" for c in cols) + "\n" for k in range(len(t))))
 
@@ -223,3 +217,227 @@ def test_cli_tran_picks_the_worse_case_and_single_peak(tmp_path, capsys, worse):
     single = float(out.split("single_pk_na = ")[1].split()[0])
     assert err == pytest.approx(20e-9 / np.sqrt(2) / FS * 100, rel=0.05)  # 2.83%, not the 1.41% case
     assert single == pytest.approx(30, rel=0.01)
+
+
+def test_check_gain_limits():
+    gaindelay.check_gain(gaindelay.NOMINAL_K * 1.09)
+    gaindelay.check_gain(gaindelay.NOMINAL_K * 0.91)
+    for factor in (1.11, 0.89, 0.5, 2.0, -1.0, 0.0):
+        with pytest.raises(MeasurementError):
+            gaindelay.check_gain(gaindelay.NOMINAL_K * factor)
+
+
+@pytest.mark.parametrize("gain", [-12.5e-6, 6.25e-6, 25e-6])
+def test_cli_tran_fails_on_a_wrong_product(tmp_path, capsys, gain):
+    # a clean fit of a negated, halved or doubled product has a small residual but must not pass
+    for tag in ("a", "b"):
+        t, a, b, i = product_record(gain=gain if tag == "b" else 12.5e-6)
+        t, a, b, i = t[::5], a[::5], b[::5], i[::5]
+        write_cols(tmp_path / f"tran_{tag}.dat", t, a, b, i)
+        ts = np.arange(0, 60e-6, 20e-9)
+        write_cols(tmp_path / f"single_{tag}.dat", ts, 5e-9 * np.sin(2 * np.pi * 100e3 * ts))
+    assert cli.main(["tran", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "tran_b.dat" in captured.err and "gain" in captured.err
+    assert "err_pct" not in figures(captured.out)
+
+
+# ---- start-up post script -----------------------------------------------------------------------
+def startup_record(ramp, final, delay, tau, t_end, step):
+    """Supply ramp from 0 over `ramp`; output rises as final * (1 - exp(-(t - delay)/tau)) after `delay`."""
+    t = np.arange(0, t_end + step / 2, step)
+    vs = 1.2 * np.minimum(t / ramp, 1.0)
+    iout = final * (1 - np.exp(-np.maximum(t - delay, 0) / tau))
+    return t, iout, vs, 0.9 * vs
+
+
+def write_startup(d, expected, fast, slow):
+    """fast and slow: (final, delay, tau) of each ramp's output."""
+    (d / "startup_dc.dat").write_text(f" 1.2 {expected:.9e} 1.2 0.9\n")
+    for tag, ramp, t_end, step, (final, delay, tau) in (
+            ("fast", 1e-6, 151e-6, 0.1e-6, fast), ("slow", 1e-3, 1.15e-3, 0.1e-6, slow)):
+        t, iout, vs, pb = startup_record(ramp, final, delay, tau, t_end, step)
+        write_cols(d / f"startup_{tag}.dat", t, iout, vs, pb)
+
+
+def settle_known(final, delay, tau, ramp):
+    """Settling time in us from the end of the ramp, for an output that starts `delay` after the ramp's start."""
+    return max(delay + tau * np.log(final / 10e-9) - ramp, 0.0) * 1e6
+
+
+def figures(out):
+    """The `name = number` lines of a post script's output."""
+    return {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("fast, slow", [
+    ((450e-9, 10e-6, 4e-6), (450e-9, 1010e-6, 8e-6)),  # the slow ramp is the worse
+    ((450e-9, 30e-6, 8e-6), (450e-9, 12e-6, 2e-6)),    # the fast ramp is the worse
+])
+def test_cli_startup_reports_the_worse_ramp(tmp_path, capsys, fast, slow):
+    write_startup(tmp_path, 440e-9, fast, slow)
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    want_fast, want_slow = settle_known(*fast, ramp=1e-6), settle_known(*slow, ramp=1e-3)
+    assert got["settle_fast_us"] == pytest.approx(want_fast, rel=0.01)
+    assert got["settle_slow_us"] == pytest.approx(want_slow, rel=0.01)
+    assert got["settle_us"] == pytest.approx(max(want_fast, want_slow), rel=0.01)
+    assert got["expected_na"] == pytest.approx(440, rel=1e-6)
+    assert got["final_slow_na"] == pytest.approx(450, rel=1e-3)
+    assert got["settle_vdd_slow_v"] == pytest.approx(1.2, rel=0.01)
+
+
+def test_cli_startup_fails_on_a_flat_zero(tmp_path, capsys):
+    write_startup(tmp_path, 440e-9, (0.0, 10e-6, 4e-6), (0.0, 980e-6, 8e-6))
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "startup_fast.dat" in captured.err
+    assert "settle_us" not in figures(captured.out)
+
+
+def test_cli_startup_fails_on_a_final_value_20pct_off(tmp_path, capsys):
+    # the fast ramp is fine; the slow one settles 20% high, as a bias caught in a second state would
+    write_startup(tmp_path, 440e-9, (440e-9, 10e-6, 4e-6), (528e-9, 980e-6, 8e-6))
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "startup_slow.dat" in captured.err
+    assert "settle_us" not in figures(captured.out)
+
+
+@pytest.mark.parametrize("expected", [0.0, -440e-9, 200e-9, 800e-9])
+def test_cli_startup_fails_on_a_dead_expected_product(tmp_path, capsys, expected):
+    write_startup(tmp_path, expected, (expected, 10e-6, 4e-6), (expected, 980e-6, 8e-6))
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "expected product" in capsys.readouterr().err
+
+
+def test_cli_startup_fails_on_a_missing_slow_ramp(tmp_path, capsys):
+    write_startup(tmp_path, 440e-9, (440e-9, 10e-6, 4e-6), (440e-9, 980e-6, 8e-6))
+    # the same 1 us ramp written twice: the deck's alter of the supply did not take
+    t, iout, vs, pb = startup_record(1e-6, 440e-9, 10e-6, 4e-6, 1.15e-3, 0.5e-6)
+    write_cols(tmp_path / "startup_slow.dat", t, iout, vs, pb)
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "planned ramp" in capsys.readouterr().err
+    (tmp_path / "startup_slow.dat").unlink()
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+
+
+# ---- nonlinearity post script -------------------------------------------------------------------
+def write_nonlin(d, i1, i2, k=0.04, planned=(9, 9), ends=(1e-6, 1e-6)):
+    """Write the sweep of the points (i1, i2), a 4% cubic on input 1, with the planned grid and ends."""
+    z = 5e5 * i1 * i2 * (1 + k * i1 / 1e-6)
+    d.joinpath("nonlin.dat").write_text(
+        "".join(f" 0 {a:.9e} 0 {b:.9e} 0 {c:.9e}\n" for a, b, c in zip(i1, i2, z)))
+    d.joinpath("nonlin_grid.dat").write_text(f" 1.2 {planned[0]} 1.2 {planned[1]}\n")
+    d.joinpath("nonlin_fs.dat").write_text(f" 0 {ends[0]:.9e} 0 {ends[1]:.9e}\n")
+
+
+def sweep_grid(lo1, hi1, lo2, hi2, n=9):
+    # input 1 is the inner sweep, as ngspice's nested dc writes it
+    x, y = np.meshgrid(np.linspace(lo1, hi1, n), np.linspace(lo2, hi2, n))
+    return x.ravel(), y.ravel()
+
+
+def test_cli_nonlin_full_grid_known_answer(tmp_path, capsys):
+    i1, i2 = sweep_grid(-1e-6, 1e-6, -1e-6, 1e-6)
+    write_nonlin(tmp_path, i1, i2)
+    assert cli.main(["nonlin", "--dir", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["dev_pct"] == pytest.approx(0.04 * (1 - 3.75 / 9) * 100, rel=1e-4)
+    assert got["reach1_ua"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_cli_nonlin_reach_reads_what_was_reached(tmp_path, capsys):
+    # planned to 1 uA on each; input 1 reached -1.05 to +1.2 uA, input 2 -1.3 to +1.1 uA
+    i1, i2 = sweep_grid(-1.05e-6, 1.2e-6, -1.3e-6, 1.1e-6)
+    write_nonlin(tmp_path, i1, i2)
+    assert cli.main(["nonlin", "--dir", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["reach1_ua"] == pytest.approx(1.05, rel=1e-6)
+    assert got["reach2_ua"] == pytest.approx(1.1, rel=1e-6)
+
+
+def test_cli_nonlin_fails_short_of_the_planned_reach(tmp_path, capsys):
+    i1, i2 = sweep_grid(-1e-6, 1e-6, -0.5e-6, 0.5e-6)
+    write_nonlin(tmp_path, i1, i2)
+    assert cli.main(["nonlin", "--dir", str(tmp_path)]) == 1
+    assert "input 2 reaches" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("cut", ["last_row", "one_point", "repeated_point", "one_polarity", "planned_larger"])
+def test_cli_nonlin_refuses_a_partial_grid(tmp_path, capsys, cut):
+    i1, i2 = sweep_grid(-1e-6, 1e-6, -1e-6, 1e-6)
+    planned = (9, 9)
+    if cut == "last_row":
+        i1, i2 = i1[:-9], i2[:-9]  # the sweep stopped after 8 values of input 2
+    elif cut == "one_point":
+        i1, i2 = i1[:-1], i2[:-1]
+    elif cut == "repeated_point":
+        i1, i2 = i1.copy(), i2.copy()
+        i1[-1], i2[-1] = i1[-2], i2[-2]  # 81 points, one pair missing
+    elif cut == "one_polarity":
+        i1, i2 = sweep_grid(0, 1e-6, -1e-6, 1e-6)
+    elif cut == "planned_larger":
+        planned = (11, 9)
+    write_nonlin(tmp_path, i1, i2, planned=planned)
+    assert cli.main(["nonlin", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "nonlin.dat" in captured.err
+    assert "dev_pct" not in figures(captured.out)
+
+
+# ---- loop post script ---------------------------------------------------------------------------
+def two_pole_margin(a0, p1, p2):
+    """Phase margin in degrees of two_pole(), from |T| = 1 solved as a quadratic in fc^2."""
+    b = 1 / p1 ** 2 + 1 / p2 ** 2
+    c = 1 - a0 ** 2
+    x = (-b + np.sqrt(b * b - 4 * c / (p1 * p2) ** 2)) / (2 / (p1 * p2) ** 2)
+    fc = np.sqrt(x)
+    return 180 - np.degrees(np.arctan(fc / p1) + np.arctan(fc / p2))
+
+
+def write_loop(d, poles, count=None):
+    """One state a second pole; the ideal unilateral loop of test_tian_recovers_a_known_loop_gain."""
+    f = np.logspace(1, 9, 321)
+    d.joinpath("loopstates_bx").write_text(f" 1 {len(poles) if count is None else count}\n")
+    for k, p2 in enumerate(poles, 1):
+        t = two_pole(f, p2=p2)
+        v1 = 1 / (1 + t)
+        for kind, v, i in (("loopv", v1, 0 * v1), ("loopi", 0 * v1, 1 + 0 * v1)):
+            d.joinpath(f"{kind}_bx{k}").write_text("".join(
+                f" {f[n]:.12e} {v[n].real:.12e} {v[n].imag:.12e} {f[n]:.12e} {i[n].real:.12e} {i[n].imag:.12e}\n"
+                for n in range(len(f))))
+
+
+@pytest.mark.parametrize("poles", [(10e6, 0.3e6, 1e6), (1e6, 10e6, 0.3e6), (0.3e6, 1e6, 10e6)])
+def test_cli_loop_picks_the_worst_state_in_any_order(tmp_path, capsys, poles):
+    write_loop(tmp_path, poles)
+    assert cli.main(["loop", "--dir", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    bad = two_pole_margin(1000, 1e3, 0.3e6)
+    assert two_pole_margin(1000, 1e3, 1e6) == pytest.approx(51.9, abs=0.05)
+    assert got["pm_deg"] == pytest.approx(bad, abs=0.3)  # 30.7 deg, not the 51.9 or 84.4 deg states
+    for k, p2 in enumerate(poles, 1):
+        assert got[f"pm_bx{k}_deg"] == pytest.approx(two_pole_margin(1000, 1e3, p2), abs=0.3)
+
+
+@pytest.mark.parametrize("lose", ["loopv_bx2", "loopi_bx3", "loopstates_bx"])
+def test_cli_loop_refuses_a_missing_state(tmp_path, capsys, lose):
+    write_loop(tmp_path, (10e6, 1e6, 0.3e6))
+    (tmp_path / lose).unlink()
+    assert cli.main(["loop", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert "pm_deg" not in figures(captured.out)
+
+
+def test_cli_loop_refuses_states_beyond_the_plan(tmp_path, capsys):
+    # two states planned, three written: the plan and the deck disagree
+    write_loop(tmp_path, (10e6, 1e6, 0.3e6), count=2)
+    assert cli.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "unplanned" in capsys.readouterr().err
+    short = tmp_path / "short"
+    short.mkdir()
+    write_loop(short, (10e6, 1e6), count=3)
+    assert cli.main(["loop", "--dir", str(short)]) == 1
+    assert "loopv_bx3" in capsys.readouterr().err

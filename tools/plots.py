@@ -2,7 +2,7 @@
 """Datasheet plots from the benches' runs at tt: the DC family and the main transient.
 
 Reads the wrdata files that `signoff sim signoff/hornbeam.toml dcfamily tran --corner tt` leaves in its run
-folders and writes docs/plots/dcfamily.png and docs/plots/tran.png. Each plot's title names the run folder.
+folders and writes doc/plots/dcfamily.png and doc/plots/tran.png. Each plot's title names the run folder.
 A missing or garbled file is an error (exit 1), never an empty plot.
 """
 from __future__ import annotations
@@ -21,7 +21,7 @@ from meas import MeasurementError, wrdata  # noqa: E402
 
 RUNS = Path("build/signoff/hornbeam.sim.dcfamily/spec/dcfamily/tt")
 TRAN = Path("build/signoff/hornbeam.sim.tran/spec/tran/tt")
-OUT = Path("docs/plots")
+OUT = Path("doc/plots")
 
 
 def dcfamily(run: Path, out: Path) -> None:

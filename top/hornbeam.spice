@@ -15,4 +15,23 @@ Xinj VDD VSS TM S1P S1N S2P S2N IT1 IT2 ITB1 ITB2 X1 X2 hb_inj
 Xseq VDD VSS TCK TEST_EN TM S1P S1N S2P S2N hb_seq
 * R_L: kit rhigh, about 300 kohm at tt (1360 ohm/sq; w = 1 um, l = 200 um); its body on VSS.
 XRL OUT VREF VSS rhigh w=1u l=200u m=1 b=0
+* Wire loads between blocks, from a floorplan of about 260 x 220 um with the core in the middle, hb_gm on
+* its left and right, hb_bias below and hb_sub with R_L above. Metal2 and Metal3 at about 0.12 fF/um with
+* the vias; the routes are 60 to 180 um long.
+Xw1 X1 VSS cparasitic c=18f
+Xw2 X2 VSS cparasitic c=18f
+Xw3 IB2 VSS cparasitic c=15f
+Xw4 TAIL1 VSS cparasitic c=20f
+Xw5 TAIL2 VSS cparasitic c=20f
+Xw6 IX VSS cparasitic c=10f
+Xw7 BY VSS cparasitic c=12f
+Xw8 VCP VSS cparasitic c=15f
+Xw9 VCN VSS cparasitic c=15f
+Xw10 IO2 VSS cparasitic c=8f
+Xw11 OUT VSS cparasitic c=8f
+Xw12 ITB1 VSS cparasitic c=15f
+Xw13 ITB2 VSS cparasitic c=15f
+Xw14 IT1 VSS cparasitic c=15f
+Xw15 IT2 VSS cparasitic c=15f
+Xw16 TM VSS cparasitic c=20f
 .ends hornbeam

@@ -23,6 +23,13 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   current. Fix: VCN drop raised to about 0.23 V.
 
 ## hb_inj
+- **+It copy 9 to 11% high (second cut).** The PMOS-to-NMOS It copy chain ran its devices at 0.83 to 1.0 V
+  of drain against 0.35 V on the diodes. Fix: hb_bias's own It sink is switched onto X directly, so there is
+  no copy.
+- **-It needs headroom that X2 does not leave.** X2 sits 0.07 to 0.27 V below VDD, so a PMOS source into X2
+  misses. Fix: the -It copy sources into ITB below the base switch, which gives it at least 0.3 V.
+- **Test mode read 4.48% at tt only because of the +It error.** The high +It copies offset the core's low
+  (+,+) product. With exact currents tt reads 8.6%: the rest is the core's (listed), not the injector's.
 - **+It copy 20% high.** The NMOS copy in weak inversion (8u/8u at 1 uA) moved with its drain voltage by
   drain-induced barrier lowering (diode at 0.23 V, copy at 0.82 V). Fix: strong inversion, 2u/10u.
 - **-It copy 1% low into X2 near VDD.** PMOS 20u/4u needed more than the 0.2 V left. Fix: 80u/8u.
@@ -64,6 +71,21 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - Transistor-level bench stopped with "timestep too small" at TCK edges: tight abstol and chgtol.
 
 ## Benches
+- **A dead macro read as started.** The settling time was measured to the record's own final value, so a
+  flat zero settled at t = 0. Fix: the settled value must lie within 10% of the operating point's product,
+  which itself must lie within 50% of 500 nA, and each ramp is read back from v(vdd).
+- **Untrimmed gain sometimes not printed.** The loop over the trimmed code and 32 chose the figure by the
+  code's value, so with a trim of 32 both passes set the trimmed error. Fix: named passes.
+- **Nonlinearity reach and partial sweep.** The reach was read from the planned limits, and a sweep that
+  stopped early could still be fitted. Fix: the planned grid is written out and checked point by point, and
+  the reach is read from the swept currents.
+- **Loop states missing unnoticed.** The post script judged whatever loop files existed. Fix: the deck writes
+  the planned count first, and every planned state must be present.
+- **Wrong product accepted.** The transient fit accepted any gain and sign. Fix: the fitted K must have the
+  nominal sign and lie within 10% of 12.5 uA/V^2.
+- **Nonlinearity sweep stopped at ss_cold.** ngspice restarts the inner sweep of a two-source DC sweep at its
+  first value, a jump of twice full scale on input 1 that Newton did not survive. Fix: one sweep of a path
+  that walks the grid row by row in alternate directions.
 - Vectors die with their plot in ngspice's control language: running figures are kept in shell variables.
 - `<` and `>` in a control line are output redirection: comparisons use lt, gt, le.
 - The main transient crawled (about 11 s of CPU per us of signal) with a 20 ns step limit and the boost
@@ -71,3 +93,12 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - Operating points after a change of input, code or supply fell to a transient op that failed: the direct
   Newton iteration limit was too low for this circuit; itl1 = 1000, and codes are changed by alter, never by
   reset (a reset restarts the solution from nothing).
+- Every fresh operating point of the macro needs gmin stepping (10 to 14 s each), and so does each block
+  alone with ideal surroundings, the sequencer's flip-flops included. Nodesets on every node converge
+  directly, but no subset short of nearly all of them does. Fix in the benches: the cases of a DC bench are
+  walked by one sweep along a path of the inputs (each point starts from the last and needs no stepping),
+  and the trims predict the code and measure it once. The offset and feedthru benches, which shared one
+  deck, each run only their own cases. The circuit itself still needs the stepping (listed).
+- The main transient's fit failed its gain bound at tt (11.2 uA/V^2, 10.4% below nominal): the untrimmed
+  gain (-5.6%) and the roll-off at 100 kHz add up. Fix: the deck trims the gain code at 27 C and 1.2 V
+  first, as a user trims the die.
