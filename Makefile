@@ -8,7 +8,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a ~/.xschem folder; CI runs with an empty HOME, so give it one of its own.
 XSHOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists seq clean test
+.PHONY: all netlists seq clean test crossings
 all: netlists seq loops
 
 netlists: $(patsubst %,$(NETDIR)/%.spice,$(CELLS))
@@ -76,3 +76,14 @@ main-tt: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/hornbeam.toml -j $$(nproc)
+
+# ---- Crossings, outside CI: each block bench at the corners beyond the sign-off's three (crossings/).
+# The figures are collected in build/crossings/summary.txt and recorded in doc/crossings.md.
+CROSS_BENCHES := tb_gm tb_core tb_sub tb_bias tb_inj tb_seq
+CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
+crossings: all
+	mkdir -p $(BUILD)/crossings
+	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo "$$b $$c"; done; done \
+	  | xargs -P 4 -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0.$$1 \
+	      > $(BUILD)/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1 exit $$?"'
+	cat $(BUILD)/crossings/*.txt > $(BUILD)/crossings/summary.txt

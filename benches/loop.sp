@@ -1,7 +1,8 @@
-* loop: loop gain of the macro's feedback loops by Tian's double injection, at three input states each.
+* loop: loop gain of the macro's feedback loops by Tian's double injection, at five input states each.
 * The bias loop (X1 -> mp8 -> BX -> wells of mp3, mp4, mp5 -> X1) is opened at mp8's gate in a bench-only
 * copy of the core and top (make loops); Vi in series (+ at the gate side LB, - at X1) and Ii into LB.
-* States: Vid1 = -Vfs, 0, +Vfs (Iin1 = -1, 0, +1 uA), Vid2 = 0. Each state k writes loopv_bx<k> (voltage
+* States: Vid1 = -Vfs, 0, +Vfs with Vid2 = 0, then Vid2 = -Vfs, +Vfs with Vid1 = 0 (input 2 moves X2 and
+* the gates of mp5 to mp7, which load the loop). Each state k writes loopv_bx<k> (voltage
 * injection: v(LB) and i(Vi)) and loopi_bx<k> (current injection). The number of states goes first to
 * loopstates_bx, and the post script refuses a run that lacks any of them.
 .include $ROOT/benches/common/fixture.spice
@@ -19,7 +20,8 @@ Ii 0 lb dc 0 ac 0
 set num_threads=1
 
 * plan the input states
-set states = ( -0.2 0 0.2 )
+set states = ( -0.2 0 0.2 0 0 )
+set states2 = ( 0 0 0 -0.2 0.2 )
 let nstates = $#states
 wrdata loopstates_bx nstates
 
@@ -29,6 +31,7 @@ foreach v $states
   let kn = $k + 1
   set k = $&kn
   alter Vd1 dc=$v
+  alter Vd2 dc=$states2[$k]
   alter Vi ac=1
   alter Ii ac=0
   ac dec 20 10 1g
