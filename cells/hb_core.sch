@@ -23,7 +23,9 @@ C {iopin.sym} -1200 -560 0 0 {name=p8 lab=IO1}
 C {iopin.sym} -1200 -540 0 0 {name=p9 lab=IO2}
 C {iopin.sym} -1200 -520 0 0 {name=p10 lab=VCP}
 C {iopin.sym} -1200 -500 0 0 {name=p11 lab=BX}
-T {mp2: divisor diode, sunk by Ib_m on IB2; well on BY} -1000 -480 0 0 0.2 0.2 {}
+T {mp2: divisor diode, sunk by Ib_m on IB2; well on BY. At ff_hot mp2 and mp6 sit at VSD = VSG of only
+2 to 3.5 kT/q, so each carries 5 to 12% less than its saturated copies: the core's (+,+) and (+,-)
+products read about 21% low there.} -1000 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -400 0 0 {name=Mp2 l=0.8u w=800u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -430 0 0 {name=l201 lab=VDD}
 C {lab_pin.sym} -1020 -400 0 0 {name=l202 lab=IB2}
@@ -101,7 +103,8 @@ C {lab_pin.sym} 180 -200 0 0 {name=l512 lab=VCP}
 C {lab_pin.sym} 220 -170 0 0 {name=l513 lab=IO1}
 C {lab_pin.sym} 220 -200 0 0 {name=l514 lab=VDD}
 T {mp8: PMOS follower, gate X1, source and well on BX, biased by Ix = 4 uA: drives the wells of mp3, mp4,
-mp5 and mpd until mp4 carries X1's sink (the bias loop). W/L = 4u/1u puts X1 about 0.4 V below BX.} 400 -300 0 0 0.2 0.2 {}
+mp5 and mpd until mp4 carries X1's sink (the bias loop). W/L = 20u/1u puts X1 0.3 to 0.45 V below BX.
+Wider or more current gives little: the BX pole no longer sets the crossover once Rz is in (see below).} 400 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=Mp8 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -230 0 0 {name=l811 lab=BX}
 C {lab_pin.sym} 380 -200 0 0 {name=l812 lab=X1}
@@ -119,11 +122,18 @@ C {lab_pin.sym} 820 -230 0 0 {name=l911 lab=VDD}
 C {lab_pin.sym} 780 -200 0 0 {name=l912 lab=IX}
 C {lab_pin.sym} 820 -170 0 0 {name=l913 lab=BX}
 C {lab_pin.sym} 820 -200 0 0 {name=l914 lab=VDD}
-T {Compensation of the bias loop: X1 is its high-impedance node and BX (about 8 pF of gate-to-well and
-well capacitance, driven by 1/gm8) its second pole; 2.4 pF MIM on X1 keeps the crossover below the BX pole
-(1.35 pF left 36 degrees of phase margin at Iin1 = +FS, where mp4's gmb is largest).} -800 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -600 0 0 0 {name=Cx1 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} -600 -30 0 0 {name=l921 lab=X1}
+T {Bias loop compensation: X1 is the high-impedance node and BX (about 8 pF of gate-to-well and well
+capacitance on 1/gm8, about 2 MHz) the second pole. Cx1 with Rz in series puts a zero near 2.3 MHz, so the
+crossover (1.8 to 4.5 MHz over the input states at tt) passes the BX pole with 52 to 71 degrees of margin.
+A plain 2.4 pF held the crossover at 0.55 to 1.7 MHz. Input 1's path now stops near 570 kHz for another
+reason: BX's swing couples through the gate-to-well capacitance of mp3 and mp4 into IB2 and moves the divisor.} -800 -140 0 0 0.2 0.2 {}
+T {Cx1: 24 x 24 um MIM, about 0.9 pF} -800 60 0 0 0.2 0.2 {}
+T {Rz: 80 kohm rppd, w = 0.5 um; Rz*gmb4 is about 2 at Iin1 = +FS, so the loop crosses on the resistor} -800 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -600 0 0 0 {name=Cx1 model=cap_cmim w=24e-6 l=24e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -600 -30 0 0 {name=l921 lab=XC}
+C {sg13g2_pr/rppd.sym} -700 0 0 0 {name=Rz w=0.5e-6 l=156e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -700 -30 0 0 {name=l923 lab=X1}
+C {lab_pin.sym} -700 30 0 0 {name=l924 lab=XC}
 C {lab_pin.sym} -600 30 0 0 {name=l922 lab=VDD}
 T {Estimated wire and well loads (schematic only): n-wells of BX (mp3, mp4, mp5, mpd, mp8) and BY (mp1, mp2,
 mp6, mp7), about 4500 um2 each at 0.1 fF/um2 plus perimeter; long core nets 20 fF; short nets 5 fF.} -400 -100 0 0 0.2 0.2 {}

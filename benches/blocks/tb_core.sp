@@ -1,25 +1,31 @@
-* tb_core: hb_core operating point and transfer with ideal input sinks (block bench)
-* Prints the figures the budgets name: gmb/gm at the core's current, BX and BY, each core VSD, X1 and X2,
-* and the wells' junction current; then the core's own product error over the input square.
+* tb_core: hb_core with ideal input sinks
 .include $ROOT/build/netlist/hb_core.spice
-.param ib=2u iin1=0 iin2=0 bydrop=0.25 vcpv=0.62
+.param ib=2u bydrop=0.25
 VDD vdd 0 {vdd}
 VSS vss 0 0
-* ideal sinks standing in for hb_bias and the two transconductors
+BTEMP tnode 0 V=temper
+
+* ideal sinks in place of hb_bias and the two transconductors
 IIB2 ib2 vss {ib}
-IX1 x1 vss {ib+iin1}
-IX2 x2 vss {ib+iin2}
+IX1 x1 vss dc {ib} ac 0
+IX2 x2 vss dc {ib} ac 0
 IIX ix vss 4u
 VBY by 0 {vdd-bydrop}
 VCP vcp 0 {vdd-0.25-0.35}
-* outputs held at the output node's quiescent level (VREF) and the subtractor's input level
+
+* outputs held at VREF, the level of OUT and of the subtractor's input
 VO1 io1 0 0.5
 VO2 io2 0 0.5
 xdut vdd vss ib2 x1 x2 ix by io1 io2 vcp bx hb_core
 .control
 set num_threads=1
+
+* quiescent point
 op
-let vdd_ = v(vdd)
+let tr = v(tnode)
+set trun = $&tr
+let ut = 8.617e-5*(tr + 273.15)
+set utv = $&ut
 let bx = v(bx)
 let by = v(by)
 let vsg2 = v(vdd)-v(ib2)
@@ -46,20 +52,110 @@ echo "vsd7_v = $&vsd7"
 echo "x1_v = $&x1"
 echo "x2_v = $&x2"
 echo "gmb_gm = $&gmbr"
-print io1 io2
-* product over the input square
-foreach a -1u 0 1u
-  foreach b -1u 0 1u
-    alterparam iin1 = $a
-    alterparam iin2 = $b
-    reset
+echo "io1 = $&io1"
+echo "io2 = $&io2"
+
+* Walk the input square. The diodes mp2 and mp6 run at VSD = VSG, so their VSD is also printed in units of
+* kT/q: below about 4.5 the diode carries visibly less than its saturated copies.
+echo "corner of the square: product error, BX, diode VSD, junction current into the BX and BY wells"
+set labels = ( mm mp pm pp )
+set k = 0
+foreach a -1u 1u
+  foreach b -1u 1u
+    let kn = $k + 1
+    set k = $&kn
+    set q = $labels[$k]
+    let i1 = 2u + $a
+    let i2 = 2u + $b
+    alter IX1 dc=$&i1
+    alter IX2 dc=$&i2
     op
-    let iout = -i(VO1)+i(VO2)
-    let ideal = $a*$b/2e-6
-    let bxv = v(bx)
-    let x1v = v(x1)
-    print iout ideal bxv x1v
+    let p = i(VO1) - i(VO2)
+    let err = (p/($a*$b/2e-6) - 1)*100
+    let bxq = v(bx)
+    let hx = v(vdd) - v(bx)
+    let d2 = (v(vdd) - v(ib2))/$utv
+    let d6 = (v(vdd) - v(x2))/$utv
+    let c1 = v(vdd) - v(xdut.d1)
+    let c3 = v(vdd) - v(xdut.d3)
+    let c4 = v(vdd) - v(xdut.d4)
+    let c5 = v(vdd) - v(xdut.d5)
+    let c7 = v(vdd) - v(xdut.d7)
+    compose vsds values $&c1 $&c3 $&c4 $&c5 $&c7
+    let vmin = vecmin(vsds)
+    let jbx = @n.xdut.xmp3.nsg13_lv_pmos[ijs] + @n.xdut.xmp3.nsg13_lv_pmos[ijd] + @n.xdut.xmp4.nsg13_lv_pmos[ijs] + @n.xdut.xmp4.nsg13_lv_pmos[ijd] + @n.xdut.xmp5.nsg13_lv_pmos[ijs] + @n.xdut.xmp5.nsg13_lv_pmos[ijd] + @n.xdut.xmpd.nsg13_lv_pmos[ijs] + @n.xdut.xmpd.nsg13_lv_pmos[ijd]
+    let jby = @n.xdut.xmp1.nsg13_lv_pmos[ijs] + @n.xdut.xmp1.nsg13_lv_pmos[ijd] + @n.xdut.xmp2.nsg13_lv_pmos[ijs] + @n.xdut.xmp2.nsg13_lv_pmos[ijd] + @n.xdut.xmp6.nsg13_lv_pmos[ijs] + @n.xdut.xmp6.nsg13_lv_pmos[ijd] + @n.xdut.xmp7.nsg13_lv_pmos[ijs] + @n.xdut.xmp7.nsg13_lv_pmos[ijd]
+    let jbxn = jbx*1e9
+    let jbyn = jby*1e9
+    echo "err_pct_$q = $&err"
+    echo "bx_v_$q = $&bxq"
+    echo "ix_headroom_v_$q = $&hx"
+    echo "vsd2_ut_$q = $&d2"
+    echo "vsd6_ut_$q = $&d6"
+    echo "vsd_copies_min_v_$q = $&vmin"
+    echo "junction_bx_na_$q = $&jbxn"
+    echo "junction_by_na_$q = $&jbyn"
   end
 end
+
+* single input 2 at Iin1 = 0
+alter IX1 dc=2u
+alter IX2 dc=3u
+op
+let s2 = (i(VO1) - i(VO2))*1e9
+echo "single_in2_na = $&s2"
+
+* Input 1's path at (0, +FS) and input 2's at (+FS, 0): -3 dB and phase at 100 kHz against 10 kHz
+alter IX1 ac=1
+ac dec 10 10k 100meg
+let h = abs(i(VO1) - i(VO2))
+let hn = h/h[0]
+meas ac f3a when hn=0.7071 fall=1
+let ph = 180/pi*cph(i(VO1) - i(VO2))
+meas ac pa find ph at=100k
+let fk = f3a/1e3
+let dp = pa - ph[0]
+echo "in1_f3db_khz = $&fk"
+echo "in1_phase100k_deg = $&dp"
+alter IX1 ac=0
+alter IX1 dc=3u
+alter IX2 dc=2u
+alter IX2 ac=1
+ac dec 10 10k 100meg
+let h = abs(i(VO1) - i(VO2))
+let hn = h/h[0]
+meas ac f3b when hn=0.7071 fall=1
+let ph = 180/pi*cph(i(VO1) - i(VO2))
+meas ac pb find ph at=100k
+let fk = f3b/1e3
+let dp = pb - ph[0]
+echo "in2_f3db_khz = $&fk"
+echo "in2_phase100k_deg = $&dp"
+alter IX2 ac=0
+
+* Gain of the core alone over temperature at this corner's process and supply. Each K is the mean of the
+* four corners of the input square against Iin1*Iin2/Ib.
+foreach t 0 27 70
+  option temp=$t
+  set ksum = 0
+  foreach a -1u 1u
+    foreach b -1u 1u
+      let i1 = 2u + $a
+      let i2 = 2u + $b
+      alter IX1 dc=$&i1
+      alter IX2 dc=$&i2
+      op
+      let ks = $ksum + (i(VO1) - i(VO2))*2e-6/($a*$b)/4
+      set ksum = $&ks
+    end
+  end
+  let kp = ($ksum - 1)*100
+  echo "k_err_pct_t$t = $&kp"
+  set k_$t = $ksum
+end
+let dr = ($k_70/$k_27 - 1)*100
+let dc = ($k_0/$k_27 - 1)*100
+echo "k_drift_27_70_pct = $&dr"
+echo "k_drift_27_0_pct = $&dc"
 .endc
 .end

@@ -14,6 +14,21 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   moves with Iin2. Not removed: it is the core's own nonlinearity (the letter's own circuit shows it); a wider
   device lowers it only a little (W doubled: 8.0% to 6.3%). It leaves about 3.4% of bilinear residual at tt.
 
+- **Bias loop made faster, input 1's path not.** A wider mp8, a local Ix ratio up to 4 and a smaller C_X1
+  moved the loop's crossover to 4 to 6 MHz, but input 1's path stayed at 520 to 600 kHz. BX's swing couples
+  through the gate-to-well capacitance of mp3 and mp4 (about 3.3 pF) into IB2 and moves the divisor, a lag
+  of about wC/gmb4 (6 degrees at 100 kHz). Holding IB2 and X2 with 1 uF each (a bench-only check) lifted the
+  path to 2.7 to 7 MHz. Fix so far: mp8 and Ix unchanged, C_X1 0.9 pF with an 80 kohm rppd in series (a zero
+  near 2.3 MHz), which keeps 51 degrees of margin and gives 284 kHz at tt. The coupling itself is listed.
+- **A capacitor on IB2 did not help.** Against gm2 of 68 uS it would need more than 100 pF at 100 kHz.
+- **The core's (+,+) and (+,-) products read 21% low at ff_hot.** The diodes mp2 and mp6 run at
+  VSD = VSG of 63 to 103 mV there (2 to 3.5 kT/q at 70 C), because the BY wells are forward biased and the
+  threshold is low, so each carries 5 to 12% less than its saturated copies. The same saturation gives the
+  core half of the gain drift from 27 to 70 C at tt (-1.5% of -4.0%). Shifting both diodes' drains 0.15 V
+  below their gates (an ideal source, bench only) brings the quadrants at ff_hot to -1.5 to -7.5% and the
+  drift to -0.6%. Not fixed: a level-shifted divisor and X2 diode is a new loop and moves IB2 and X2 by
+  about 0.3 V (listed).
+
 ## hb_sub
 - **No headroom with a weak-inversion lower pair.** The kit's lv NMOS threshold is low (VGS 0.27 V at 4 uA
   for 12u/5u), so the wide-swing connection left the lower pair in triode. Fix: strong inversion, 4u/10u
