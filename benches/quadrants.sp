@@ -10,16 +10,21 @@ BD1 d1 0 V='pwl(v(p), 0,0.2, 1,-0.2, 2,-0.2, 3,0.2)'
 BD2 d2 0 V='pwl(v(p), 0,0.2, 1,0.2, 2,-0.2, 3,-0.2)'
 .control
 set num_threads=1
-* walk (+,+) (-,+) (-,-) (+,-)
-dc Vp 0 3 1
+* walk (+,+) (-,+) (-,-) (+,-) with a point halfway between
+dc Vp 0 3 0.5
 let rl = @n.xdut.xrl.nr1[r_dc]
 set rlv = $&rl
-let iout = (v(out)-v(vref))/$rlv
-let npts = length(iout)
-if npts ne 4
-  echo "error: the input path stopped after $&npts of 4 points"
+let ipath = (v(out)-v(vref))/$rlv
+let npts = length(ipath)
+if npts ne 7
+  echo "error: the input path stopped after $&npts of 7 points"
   quit 1
 end
+let iout = vector(4)
+let iout[0] = ipath[0]
+let iout[1] = ipath[2]
+let iout[2] = ipath[4]
+let iout[3] = ipath[6]
 let expect = vector(4)
 let expect[0] = 500e-9
 let expect[1] = -500e-9
@@ -37,6 +42,7 @@ echo "pn_na = $&ipn"
 let worst = vecmax(err)
 let outmin = vecmin(v(out))
 let outmax = vecmax(v(out))
+* the halfway points lie inside the square, so the extremes and headroom over the path are those of the corners
 let vdsn = vecmin(v(out) - v(xdut.xsub.b))
 let vsdp = vecmin(v(xdut.xcore.d1) - v(out))
 let vsdq = vecmin(v(xdut.xcore.d5) - v(out))

@@ -378,3 +378,25 @@ C {lab_pin.sym} -400 1790 0 0 {name=l238 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 400 1760 0 0 {name=CW22 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 400 1730 0 0 {name=l239 lab=TMB}
 C {lab_pin.sym} 400 1790 0 0 {name=l240 lab=VSS}
+T {Start-up. With S1, S2 and CMS lifted by the VDD ramp through CWL1 and CWL2, the followers, folds and shunts all sit off, a stable state in which MPC is off and TAIL falls to VSS. SU then rises and MSU lifts D1, so M3 pulls S1 down and the loops start.} -600 1900 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -400 2040 0 0 {name=MSUS l=16u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 2010 0 0 {name=l241 lab=VDD}
+C {lab_pin.sym} -420 2040 0 0 {name=l242 lab=TAIL}
+C {lab_pin.sym} -380 2070 0 0 {name=l243 lab=SU}
+C {lab_pin.sym} -380 2040 0 0 {name=l244 lab=VDD}
+T {MSUS: start-up pull-up, an eighth of a tail unit (Ib/32 in normal operation, strong once TAIL falls)} -340 2020 0 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2040 0 0 {name=MSUD l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2010 0 0 {name=l245 lab=SU}
+C {lab_pin.sym} 380 2040 0 0 {name=l246 lab=TAIL}
+C {lab_pin.sym} 420 2070 0 0 {name=l247 lab=VSS}
+C {lab_pin.sym} 420 2040 0 0 {name=l248 lab=VSS}
+T {MSUD: holds SU within a few mV of VSS while TAIL sits at its bias (0.54 V at ss_cold). Kept at 0.3u/1u because thin-oxide gate current loads TAIL: 1u/4u drew 1.9 nA at ff_hot (0.1% of Ib), this size about 0.15 nA} 460 2020 0 0 0 0.12 0.12 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2040 0 0 {name=MSU l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2010 0 0 {name=l249 lab=VDD}
+C {lab_pin.sym} 1180 2040 0 0 {name=l250 lab=SU}
+C {lab_pin.sym} 1220 2070 0 0 {name=l251 lab=D1}
+C {lab_pin.sym} 1220 2040 0 0 {name=l252 lab=VSS}
+T {MSU: start-up follower into D1, a few uA against MNF1's Ib/8. In normal operation its VGS is about -0.2 V (picoamperes), and D1 is the side X does not copy. A pull-down on CMS was tried first and leaked 6 nA at ff_hot} 1260 2020 0 0 0 0.12 0.12 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 2040 0 0 {name=CWSU model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 2000 2010 0 0 {name=l253 lab=SU}
+C {lab_pin.sym} 2000 2070 0 0 {name=l254 lab=VSS}

@@ -76,6 +76,7 @@ let ix = 0
 let ncs = 0
 let off = 0
 let pcs = 0
+let suoff = 0
 let terr = 0
 let tk = 0
 let vcn = 0
@@ -97,6 +98,7 @@ let {$st}.vcn = v(vcn)
 let {$st}.pcs = v(vdd) - v(pcs)
 let {$st}.ncs = v(ncs)
 let {$st}.ipin = (2e-6 - v(iref)/50e6)*1e6
+let {$st}.suoff = v(vdd) - v(xdut.su)
 setplot $st
 echo "ivdd_ua = $&ivdd"
 echo "ibm_g32_ua = $&ibm"
@@ -108,6 +110,8 @@ echo "vcn_v = $&vcn"
 echo "vcp_check_vsd_v = $&pcs"
 echo "vcn_check_vds_v = $&ncs"
 echo "iref_pin_ua = $&ipin"
+* start-up device MSU is off while SU sits within a few mV of VDD
+echo "startup_su_vsg_v = $&suoff"
 * ---- test mode: It and the ITB copies
 alter vtm dc = $&vh
 op

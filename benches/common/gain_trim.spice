@@ -1,6 +1,7 @@
 * Gain trim at 27 C and 1.2 V
 * Shared by the decks that trim the gain code. The deck drives the inputs from the path node p, walked by
-* `dc Vp 0 3 1` through (+,+) (-,+) (-,-) (+,-), so each corner of the input square starts from the last.
+* `dc Vp 0 3 0.5` through (+,+) (-,+) (-,-) (+,-) with a point halfway between, so each corner of the input
+* square starts from the last, one input 0.2 V away.
 * K = (I(+,+) - I(-,+) + I(-,-) - I(+,-)) / (4 Vfs^2), nominal 12.5 uA/V^2.
 * Leaves $gtrim, $k32run and $ktrimrun (K at codes 32 and gtrim at the run's own temperature and supply),
 * $k32 and $ktrim (the same at 27 C and 1.2 V), $trun and $vrun; the circuit stays at the run's conditions
@@ -30,14 +31,14 @@ while $pass lt 9
       set kb = $&kn
     end
   end
-  dc Vp 0 3 1
+  dc Vp 0 3 0.5
   let iq = (v(out) - v(vref))/@n.xdut.xrl.nr1[r_dc]
   let npts = length(iq)
-  if npts ne 4
-    echo "error: the input path stopped after $&npts of 4 points (code $cc)"
+  if npts ne 7
+    echo "error: the input path stopped after $&npts of 7 points (code $cc)"
     quit 1
   end
-  let k = (iq[0] - iq[1] + iq[2] - iq[3])/0.16
+  let k = (iq[0] - iq[2] + iq[4] - iq[6])/0.16
   set next = 7
 
   if $pass = 0

@@ -57,6 +57,17 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - Gm 12.5% below 1/R_deg: body effect of the followers (bulk on VSS) gives a tracking of 0.876. Open in
   the first cut; see the revision below.
 
+## hb_gm (start-up)
+- **Dead after power-up once the bias started.** The supply ramp lifts S1, S2 and CMS through the p-well
+  capacitances, which leaves the followers, folds and shunts off with TAIL at 0 V (ss_cold came up at
+  1362 nA for 386 nA). Fix: MSUS and MSUD sense TAIL and drive a follower MSU into D1 while TAIL is low; in
+  normal operation MSU sits at VGS of about -0.2 V (6 pA).
+- **A pull-down on CMS held its own stuck state** (it sank more than the shunts could carry) and, limited to
+  Ib/8, leaked 6 nA at ff_hot. Fix: the follower into D1 above.
+- **Sensing D1 and D2 made the transient stop** ("timestep too small") through a tight local loop from SU to
+  D1 and back. Fix: sense TAIL, which does not depend on the input.
+- **Gate current of a 1u/4u NMOS on TAIL drew 1.9 nA at ff_hot** (0.36% of the output). Fix: 0.3u/1u.
+
 ## hb_gm (revision)
 - Macro DC sweeps failed at Vid1 = 20 mV ("trouble with node inp1"): regulated shunt cascodes nested inside the
   boost loops. Fix: plain shunt cascodes on a fixed bias, and a drain equaliser on the output mirror outside
@@ -68,6 +79,10 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   for 46 dB): separate resistors per copy.
 
 ## hb_bias
+- **Dead after power-up at ss_cold.** The PB master's regulated cascode took its only pull-up from PB itself,
+  so with PB at VDD every boost amplifier and VCN stayed off (PB 0.99 V, APM 17 mV, output -0.08 nA at
+  150 us). Fix: a start-up path. MSUK, gated by IREF, pulls node SU low from the start of the ramp, MSU then
+  lifts APM, and MSUS senses a running PB and turns MSU off (SU 12 mV below VDD, under 0.1 nA of leakage).
 - Plain cascodes on the long-channel outputs changed 0.4% over 0.6 to 1.0 V (cascode gain about 45):
   regulated cascodes on every precision output.
 - Gate-switched NMOS units leaked when off at ff_hot: series switches with keepers; PMOS offset units.
