@@ -43,24 +43,38 @@ $(NETDIR)/hb_seq.spice: $(BUILD)/syn/hb_seq.json syn/yosys2spice.py | $(NETDIR)
 $(BUILD)/syn:
 	mkdir -p $@
 
-# ---- Loop-probe copies (bench-only): each opens one feedback loop where the loop bench injects.
+# ---- Loop-probe copies (bench-only): each opens feedback loops where the loop benches inject.
 # tools/loopcut.py writes them from the schematic netlists and the top; the product never uses them.
+# The *_loop copies hold a Tian pair (0 V in series, 0 A shunt) at every cut of the loop bench (benches/loop.sp).
 LOOPDIR := $(BUILD)/loop
+LOOPCUTS_hb_core := XMp8:1:LBX
+LOOPCUTS_hb_gm := XM3:1:LBP XM4:1:LBN XMC5X:1:LEQ XMC5D:1:LDUMP
+LOOPCUTS_hb_bias := XMCPM:1:LPB XMCIX:1:LIX XMCIB2:1:LIB XMCN:1:LCN XMCP:1:LCP XMCB:1:LCB XMCA:1:LCA \
+  XMCVCP:1:LVCP XMCTAIL1:1:LTAILA XMCTAIL2:1:LTAILB XMCBYR:1:LBYR XMCBYI2:1:LBYI XMCOSR:1:LOSR \
+  XMBY2:1:LBYF XMCIT1:1:LITA XMCIT2:1:LITB XMCITB1:1:LTIBA XMCITB2:1:LTIBB
+LOOPSWAPS := Xgm1=hb_gm_loop Xgm2=hb_gm_loop Xcore=hb_core_loop Xbias=hb_bias_loop
+
 .PHONY: loops
-loops: $(LOOPDIR)/hb_core_cut_X1G.spice $(LOOPDIR)/hornbeam_hb_core_cut_X1G.spice \
+loops: $(patsubst %,$(LOOPDIR)/%_loop.spice,hb_core hb_gm hb_bias) \
+       $(LOOPDIR)/hornbeam_loop.spice $(LOOPDIR)/hornbeam_loop_tm.spice \
        $(LOOPDIR)/hb_gm_cut_LB1.spice $(LOOPDIR)/hb_gm_cut_LB2.spice
+
+$(LOOPDIR)/%_loop.spice: $(NETDIR)/%.spice tools/loopcut.py Makefile | $(LOOPDIR)
+	$(PYTHON) tools/loopcut.py probe $< $* $@ --cut $(LOOPCUTS_$*)
+
+$(LOOPDIR)/hornbeam_loop.spice: top/hornbeam.spice tools/loopcut.py Makefile | $(LOOPDIR)
+	$(PYTHON) tools/loopcut.py swap $< hornbeam $@ --name hornbeam_loop --cell $(LOOPSWAPS)
+
+# Test mode without the sequencer's clocking: its TM output goes to a dummy net, and the bench drives TM.
+$(LOOPDIR)/hornbeam_loop_tm.spice: top/hornbeam.spice tools/loopcut.py Makefile | $(LOOPDIR)
+	$(PYTHON) tools/loopcut.py swap $< hornbeam $@ --name hornbeam_loop_tm --cell $(LOOPSWAPS) \
+	  --rewire Xseq:TM=TM_SEQ --expose TM
 
 $(LOOPDIR)/hb_gm_cut_LB1.spice: $(NETDIR)/hb_gm.spice tools/loopcut.py | $(LOOPDIR)
 	$(PYTHON) tools/loopcut.py cell $< hb_gm XM3 1 LB1 $@
 
 $(LOOPDIR)/hb_gm_cut_LB2.spice: $(NETDIR)/hb_gm.spice tools/loopcut.py | $(LOOPDIR)
 	$(PYTHON) tools/loopcut.py cell $< hb_gm XM4 1 LB2 $@
-
-$(LOOPDIR)/hb_core_cut_X1G.spice: $(NETDIR)/hb_core.spice tools/loopcut.py | $(LOOPDIR)
-	$(PYTHON) tools/loopcut.py cell $< hb_core XMp8 1 X1G $@
-
-$(LOOPDIR)/hornbeam_hb_core_cut_X1G.spice: top/hornbeam.spice tools/loopcut.py | $(LOOPDIR)
-	$(PYTHON) tools/loopcut.py top $< hornbeam Xcore hb_core_cut_X1G $@ --extra LB --expose X1 LB
 
 $(LOOPDIR):
 	mkdir -p $@

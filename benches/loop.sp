@@ -1,49 +1,38 @@
-* loop: loop gain of the macro's feedback loops by Tian's double injection, at five input states each.
-* The bias loop (X1 -> mp8 -> BX -> wells of mp3, mp4, mp5 -> X1) is opened at mp8's gate in a bench-only
-* copy of the core and top (make loops); Vi in series (+ at the gate side LB, - at X1) and Ii into LB.
-* States: Vid1 = -Vfs, 0, +Vfs with Vid2 = 0, then Vid2 = -Vfs, +Vfs with Vid1 = 0 (input 2 moves X2 and
-* the gates of mp5 to mp7, which load the loop). Each state k writes loopv_bx<k> (voltage
-* injection: v(LB) and i(Vi)) and loopi_bx<k> (current injection). The number of states goes first to
-* loopstates_bx, and the post script refuses a run that lacks any of them.
+* loop: every feedback loop of the macro, by Tian's double injection (normal mode)
+* tools/loopbench.py runs this circuit at each input state: an operating point, then with that point as
+* nodesets one AC run for each injection of each loop probed there. Each loop is opened in the bench-only
+* copies of `make loops` (build/loop/*_loop.spice), which hold a 0 V series source Vloop_NET (+ at the
+* opened gate NET) and a 0 A shunt source Iloop_NET into NET at every cut.
+*
+* loop       cut (gate of)           loop                                            states
+* bx         hb_core XMp8 (LBX)      X1 -> mp8 -> BX -> wells of mp3, mp4, mp5 -> X1     in1neg zero in1pos in2neg in2pos
+* boostpa/b  hb_gm XM3 (LBP)         S1 -> M1/MK1 -> E1 -> MCG1 -> D1 -> M3 -> MC3 -> S1  own input -FS, 0, +FS
+* boostna/b  hb_gm XM4 (LBN)         S2 -> M2/MK2 -> E2 -> MCG2 -> D2 -> M4 -> MC4 -> S2  own input -FS, 0, +FS
+* eqa/b      hb_gm XMC5X (LEQ)       N5 -> MAA -> GX -> MSA -> GA -> MC5X -> N5          own input -FS, 0, +FS
+* dumpa/b    hb_gm XMC5D (LDUMP)     N5 -> MAA -> GX -> MSB -> GB -> MC5D -> N5          test (loop_tm.sp)
+* pb         hb_bias XMCPM (LPB)     SPM -> MAPM -> APM -> MCPM -> SPM (PB master)       zero
+* ix         hb_bias XMCIX (LIX)     regulated cascode of IX                             zero
+* ib         hb_bias XMCIB2 (LIB)    regulated cascode of IB2                            zero
+* cn cp cb   hb_bias XMCN, XMCP,     gain DAC's regulated cascodes                       zero
+* ca                 XMCB, XMCA
+* vcp        hb_bias XMCVCP (LVCP)   regulated cascode of VCP                            zero
+* taila/b    hb_bias XMCTAIL1/2      regulated cascodes of TAIL1, TAIL2                  zero
+* byr byi    hb_bias XMCBYR, XMCBYI2 regulated cascodes of BY's reference and sink       zero
+* osr        hb_bias XMCOSR (LOSR)   regulated cascode of the offset DAC's reference     zero
+* byf        hb_bias XMBY2 (LBYF)    BY -> MBY1 -> BYX (RBYZ, CBYZ) -> MBY2 -> BY        zero
+* ita/b      hb_bias XMCIT1/2        regulated cascodes of IT1, IT2 (off unless TM)      test (loop_tm.sp)
+* tiba/b     hb_bias XMCITB1/2       regulated cascodes of ITB1, ITB2 (off unless TM)    test (loop_tm.sp)
+*
+* The bias block's currents do not depend on the inputs, so its loops are probed at zero input. Both
+* hb_gm instances are probed (a: Xgm1 on input 1, b: Xgm2 on input 2), each with the other input at zero.
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/benches/common/normal_mode.spice
 .include $ROOT/benches/common/dc_inputs.spice
-.include $ROOT/top/hornbeam.spice
 .include $ROOT/build/netlist/hb_seq.spice
-.include $ROOT/build/loop/hb_core_cut_X1G.spice
-.include $ROOT/build/loop/hornbeam_hb_core_cut_X1G.spice
-xdut vdd vss inp1 inn1 inp2 inn2 iref out vref g0 g1 g2 g3 g4 g5 oss os0 os1 os2 os3 os4 os5 ten tck la lb
-+ hornbeam_hb_core_cut_X1G
-Vi lb la dc 0 ac 0
-Ii 0 lb dc 0 ac 0
-.control
-set num_threads=1
-
-* plan the input states
-set states = ( -0.2 0 0.2 0 0 )
-set states2 = ( 0 0 0 -0.2 0.2 )
-let nstates = $#states
-wrdata loopstates_bx nstates
-
-* inject at each state
-set k = 0
-foreach v $states
-  let kn = $k + 1
-  set k = $&kn
-  alter Vd1 dc=$v
-  alter Vd2 dc=$states2[$k]
-  alter Vi ac=1
-  alter Ii ac=0
-  ac dec 20 10 1g
-  let vv = v(lb)
-  let ii = i(Vi)
-  wrdata loopv_bx$k vv ii
-  alter Vi ac=0
-  alter Ii ac=1
-  ac dec 20 10 1g
-  let vv = v(lb)
-  let ii = i(Vi)
-  wrdata loopi_bx$k vv ii
-end
-.endc
+.include $ROOT/build/loop/hb_gm_loop.spice
+.include $ROOT/build/loop/hb_core_loop.spice
+.include $ROOT/build/loop/hb_bias_loop.spice
+.include $ROOT/build/loop/hornbeam_loop.spice
+xdut vdd vss inp1 inn1 inp2 inn2 iref out vref g0 g1 g2 g3 g4 g5 oss os0 os1 os2 os3 os4 os5 ten tck
++ hornbeam_loop
 .end

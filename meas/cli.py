@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -149,40 +150,54 @@ def startup(d: Path) -> None:
 
 
 def loop(d: Path) -> None:
-    """loopstates_LOOP: wrdata of the number of input states planned for LOOP; loopv_LOOPk and loopi_LOOPk
-    (k = 1 to that number): wrdata of the probe node's voltage and the series source's current (complex),
-    from the voltage-injection and the current-injection run of each state."""
+    """loopstates_LOOP: wrdata of the number of states planned for LOOP (a name that ends in a letter);
+    loopv_LOOPk and loopi_LOOPk (k = 1 to that number): wrdata of the probe node's voltage and the series
+    source's current (complex), from the voltage-injection and the current-injection run of each state.
+    A state without a unity crossing is listed and fails the figure pm_deg; the others are still printed."""
     plans = sorted(d.glob("loopstates_*"))
     if not plans:
         raise MeasurementError(f"{d}: no loopstates_* files")
     names = []
     for plan in plans:
+        loop_name = plan.name[len("loopstates_"):]
+        if not re.fullmatch(r"[a-z][a-z0-9]*[a-z]|[a-z]", loop_name):
+            raise MeasurementError(f"{plan.name}: a loop's name must be lower case and end in a letter")
         _, n = wrdata.read(plan, ["n"])
         count = int(round(n["n"][0]))
         if count < 1:
             raise MeasurementError(f"{plan.name}: no states planned")
-        names += [f"{plan.name[len('loopstates_'):]}{k}" for k in range(1, count + 1)]
+        names += [f"{loop_name}{k}" for k in range(1, count + 1)]
 
     # refuse a missing or an unplanned state
     for name in names:
         for kind in ("loopv", "loopi"):
             if not (d / f"{kind}_{name}").is_file():
                 raise MeasurementError(f"{kind}_{name}: planned state missing (did its run fail?)")
-    extra = {p.name[len("loopv_"):] for p in d.glob("loopv_*")} - set(names)
+    extra = {p.name.split("_", 1)[1] for p in [*d.glob("loopv_*"), *d.glob("loopi_*")]} - set(names)
     if extra:
         raise MeasurementError(f"unplanned states: {', '.join(sorted(extra))}")
 
-    worst = None
+    worst, lost = None, []
     for name in names:
         f, v = wrdata.read(d / f"loopv_{name}", ["v", "i"], complex_values=True)
         f2, c = wrdata.read(d / f"loopi_{name}", ["v", "i"], complex_values=True)
         if len(f2) != len(f) or not np.allclose(f, f2):
             raise MeasurementError(f"loopi_{name}: frequencies differ from loopv_{name}")
         t = loopgain.tian(v["v"], v["i"], c["v"], c["i"])
-        pm, fc = loopgain.phase_margin(f, t)
+        if abs(t[0]) > 0:
+            emit(f"t0_{name}_db", 20 * np.log10(abs(t[0])))
+        try:
+            pm, fc = loopgain.phase_margin(f, t)
+        except MeasurementError as e:
+            lost.append(f"{name}: {e}")
+            continue
         emit(f"pm_{name}_deg", pm)
         emit(f"fc_{name}_khz", fc / 1e3)
         worst = pm if worst is None else min(worst, pm)
+
+    # report every loop without a margin; no worst is printed then
+    if lost:
+        raise MeasurementError("no phase margin for " + "; ".join(lost))
     emit("pm_deg", worst)
 
 

@@ -1,11 +1,17 @@
 """Known-answer tests of the measurement code (meas/)."""
 from __future__ import annotations
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from meas import MeasurementError, bilinear, gaindelay, loopgain, settle, wrdata
 from meas import cli
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import loopcut  # noqa: E402
 
 FS = 500e-9
 
@@ -388,24 +394,29 @@ def test_cli_nonlin_refuses_a_partial_grid(tmp_path, capsys, cut):
 
 
 # ---- loop post script ---------------------------------------------------------------------------
-def two_pole_margin(a0, p1, p2):
-    """Phase margin in degrees of two_pole(), from |T| = 1 solved as a quadratic in fc^2."""
+def two_pole_crossing(a0, p1, p2):
+    """Unity crossing of two_pole(), from |T| = 1 solved as a quadratic in fc^2."""
     b = 1 / p1 ** 2 + 1 / p2 ** 2
     c = 1 - a0 ** 2
     x = (-b + np.sqrt(b * b - 4 * c / (p1 * p2) ** 2)) / (2 / (p1 * p2) ** 2)
-    fc = np.sqrt(x)
+    return np.sqrt(x)
+
+
+def two_pole_margin(a0, p1, p2):
+    """Phase margin in degrees of two_pole()."""
+    fc = two_pole_crossing(a0, p1, p2)
     return 180 - np.degrees(np.arctan(fc / p1) + np.arctan(fc / p2))
 
 
-def write_loop(d, poles, count=None):
+def write_loop(d, poles, count=None, name="bx", a0=1000, sign=1, p1=1e3):
     """One state a second pole; the ideal unilateral loop of test_tian_recovers_a_known_loop_gain."""
     f = np.logspace(1, 9, 321)
-    d.joinpath("loopstates_bx").write_text(f" 1 {len(poles) if count is None else count}\n")
+    d.joinpath(f"loopstates_{name}").write_text(f" 1 {len(poles) if count is None else count}\n")
     for k, p2 in enumerate(poles, 1):
-        t = two_pole(f, p2=p2)
+        t = sign * two_pole(f, a0=a0, p1=p1, p2=p2)
         v1 = 1 / (1 + t)
         for kind, v, i in (("loopv", v1, 0 * v1), ("loopi", 0 * v1, 1 + 0 * v1)):
-            d.joinpath(f"{kind}_bx{k}").write_text("".join(
+            d.joinpath(f"{kind}_{name}{k}").write_text("".join(
                 f" {f[n]:.12e} {v[n].real:.12e} {v[n].imag:.12e} {f[n]:.12e} {i[n].real:.12e} {i[n].imag:.12e}\n"
                 for n in range(len(f))))
 
@@ -441,3 +452,70 @@ def test_cli_loop_refuses_states_beyond_the_plan(tmp_path, capsys):
     write_loop(short, (10e6, 1e6), count=3)
     assert cli.main(["loop", "--dir", str(short)]) == 1
     assert "loopv_bx3" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first, second", [(1e6, 0.3e6), (0.3e6, 1e6)])
+def test_cli_loop_picks_the_worst_loop_in_either_order(tmp_path, capsys, first, second):
+    write_loop(tmp_path, (first, 10e6), name="bx")
+    write_loop(tmp_path, (second,), name="byf")
+    assert cli.main(["loop", "--dir", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["pm_deg"] == pytest.approx(two_pole_margin(1000, 1e3, 0.3e6), abs=0.3)
+    assert got["pm_byf1_deg"] == pytest.approx(two_pole_margin(1000, 1e3, second), abs=0.3)
+    assert got["t0_bx1_db"] == pytest.approx(60, abs=0.01)
+    assert got["fc_bx1_khz"] == pytest.approx(two_pole_crossing(1000, 1e3, first) / 1e3, rel=0.02)
+
+
+@pytest.mark.parametrize("a0, p1, why", [(0.5, 1e3, "below 1 at the lowest frequency"),
+                                        (100, 1e8, "never falls through 1")])
+def test_cli_loop_reports_a_loop_without_crossing(tmp_path, capsys, a0, p1, why):
+    # the second case still has a gain of 7 at 1 GHz
+    write_loop(tmp_path, (1e6,), name="bx")
+    write_loop(tmp_path, (1e9, 1e9), name="eqa", a0=a0, p1=p1)
+    assert cli.main(["loop", "--dir", str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    got = figures(captured.out)
+    assert "eqa1" in captured.err and "eqa2" in captured.err and why in captured.err
+    assert "pm_bx1_deg" in got and "pm_deg" not in got
+
+
+def test_cli_loop_reports_positive_feedback(tmp_path, capsys):
+    write_loop(tmp_path, (1e6,), name="byf", sign=-1)
+    assert cli.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "byf1" in capsys.readouterr().err
+
+
+def test_cli_loop_refuses_a_name_that_ends_in_a_digit(tmp_path, capsys):
+    # tail1 with state 1 would read as tail11
+    write_loop(tmp_path, (1e6,), name="tail1")
+    assert cli.main(["loop", "--dir", str(tmp_path)]) == 1
+    assert "end in a letter" in capsys.readouterr().err
+
+
+# ---- loop-probe copies --------------------------------------------------------------------------
+CELL = ".subckt amp A B\n*.PININFO A:B B:B\nXM1 D G A A sg13_lv_nmos w=1u l=1u\nXM2 G D B B sg13_lv_pmos\n.ends\n"
+
+
+def test_loopcut_probe_moves_the_gate_and_places_a_tian_pair():
+    out = loopcut.probe_cell(CELL, "amp", ["XM1:1:LG"])
+    lines = out.splitlines()
+    assert ".subckt amp_loop A B" in lines
+    assert "XM1 D LG A A sg13_lv_nmos w=1u l=1u" in lines
+    assert "XM2 G D B B sg13_lv_pmos" in lines
+    assert "Vloop_LG LG G dc 0 ac 0" in lines and "Iloop_LG 0 LG dc 0 ac 0" in lines
+    assert "* cuts: XM1:1:LG" in lines
+
+
+@pytest.mark.parametrize("cut", ["XM9:1:LG", "XM1:1:D", "XM1:4:LG", "XM1:LG"])
+def test_loopcut_probe_refuses_a_wrong_cut(cut):
+    with pytest.raises(SystemExit):
+        loopcut.probe_cell(CELL, "amp", [cut])
+
+
+def test_loopcut_swap_rewires_and_exposes():
+    top = ".subckt top A B\nXa A N amp\nXs A B N seq\n.ends\n"
+    out = loopcut.swap_top(top, "top", "top_loop", ["Xa=amp_loop"], ["Xs:N=N_SEQ"], ["N"]).splitlines()
+    assert ".subckt top_loop A B N" in out
+    assert "Xa A N amp_loop" in out and "Xs A B N_SEQ seq" in out
+    with pytest.raises(SystemExit):
+        loopcut.swap_top(top, "top", "top_loop", ["Xb=amp_loop"], [], [])
