@@ -1,5 +1,5 @@
 tb_bias: hb_bias operating points, gain-DAC law over all 64 codes, offset DAC, replicas, BY
-* Ideal sources drive and measure only. Outputs held at 0.6 V (IOS at 0.5 V); 30 pF of n-well on BY.
+* Ideal sources drive and measure only; 30 pF of n-well on BY.
 .include build/netlist/hb_bias.spice
 
 Vvdd VDD 0 {vdd} ac 0
@@ -22,14 +22,27 @@ VOS3 OS3 0 0
 VOS4 OS4 0 0
 VOS5 OS5 0 0
 
-VIB2 IB2 0 0.6
-VTAIL1 TAIL1 0 0.6
-VTAIL2 TAIL2 0 0.6
-VITB1 ITB1 0 0.6
-VITB2 ITB2 0 0.6
-VIT1 IT1 0 0.6
-VIT2 IT2 0 0.6
-VIX IX 0 0.6
+* Hold each output where the macro puts it at this corner, picked by the supply (1.08, 1.2, 1.32 V).
+* Read from macro operating points at G = 32 with zero inputs: IB2 on the core's divisor diode, TAIL on
+* hb_gm's tail diode (normal mode), ITB1 and ITB2 on X1 and X2 through hb_inj's base switches (ZERO step),
+* IT1 on X1 in the (+,+) step, IT2 on hb_inj's dump diode (ZERO step), IX on BX's follower, IOS on OUT.
+.param ff = {vdd > 1.26 ? 1 : 0}
+.param ss = {vdd < 1.14 ? 1 : 0}
+.param hold_ib2 = {ff ? 1.227 : ss ? 0.816 : 1.009}
+.param hold_tail = {ff ? 0.900 : ss ? 0.535 : 0.711}
+.param hold_itb1 = {ff ? 0.780 : ss ? 0.352 : 0.557}
+.param hold_itb2 = {ff ? 0.985 : ss ? 0.628 : 0.800}
+.param hold_it1 = {ff ? 0.726 : ss ? 0.304 : 0.506}
+.param hold_it2 = {ff ? 1.042 : ss ? 0.647 : 0.840}
+.param hold_ix = {ff ? 1.011 : ss ? 0.634 : 0.815}
+VIB2 IB2 0 {hold_ib2}
+VTAIL1 TAIL1 0 {hold_tail}
+VTAIL2 TAIL2 0 {hold_tail}
+VITB1 ITB1 0 {hold_itb1}
+VITB2 ITB2 0 {hold_itb2}
+VIT1 IT1 0 {hold_it1}
+VIT2 IT2 0 {hold_it2}
+VIX IX 0 {hold_ix}
 VIOS IOS 0 0.5
 Cby BY 0 30p
 Iby 0 BY dc 0 ac 0
@@ -66,6 +79,20 @@ let c02 = 0
 let comp = 0
 let drop = 0
 let e1 = 0
+let eitb1 = 0
+let eitb2 = 0
+let eit1 = 0
+let eit2 = 0
+let etail1 = 0
+let etail2 = 0
+let ib2n = 0
+let ib2t = 0
+let iitb1 = 0
+let iitb2 = 0
+let iit1 = 0
+let iit2 = 0
+let itail1 = 0
+let itail2 = 0
 let ibm = 0
 let ipin = 0
 let it1 = 0
@@ -99,6 +126,11 @@ let {$st}.pcs = v(vdd) - v(pcs)
 let {$st}.ncs = v(ncs)
 let {$st}.ipin = (2e-6 - v(iref)/50e6)*1e6
 let {$st}.suoff = v(vdd) - v(xdut.su)
+let {$st}.ib2n = -i(vib2)*1e9
+let {$st}.itail1 = -i(vtail1)*1e9
+let {$st}.itail2 = -i(vtail2)*1e9
+let {$st}.etail1 = (i(vtail1)/i(vib2) - 1)*100
+let {$st}.etail2 = (i(vtail2)/i(vib2) - 1)*100
 setplot $st
 echo "ivdd_ua = $&ivdd"
 echo "ibm_g32_ua = $&ibm"
@@ -112,6 +144,13 @@ echo "vcn_check_vds_v = $&ncs"
 echo "iref_pin_ua = $&ipin"
 * start-up device MSU is off while SU sits within a few mV of VDD
 echo "startup_su_vsg_v = $&suoff"
+
+* print the normal-mode X-node sinks against the divisor
+echo "ib2_na = $&ib2n"
+echo "tail1_na = $&itail1"
+echo "tail2_na = $&itail2"
+echo "tail1_err_pct = $&etail1"
+echo "tail2_err_pct = $&etail2"
 * ---- test mode: It and the ITB copies
 alter vtm dc = $&vh
 op
@@ -119,11 +158,31 @@ let {$st}.it1 = -i(vit1)*1e6
 let {$st}.it2 = -i(vit2)*1e6
 let {$st}.e1 = max(abs(i(vitb1)/i(vib2) - 1), abs(i(vitb2)/i(vib2) - 1))*100
 let {$st}.ivtm = -i(vvdd)*1e6
+let {$st}.ib2t = -i(vib2)*1e9
+let {$st}.iitb1 = -i(vitb1)*1e9
+let {$st}.iitb2 = -i(vitb2)*1e9
+let {$st}.iit1 = -i(vit1)*1e9
+let {$st}.iit2 = -i(vit2)*1e9
+let {$st}.eitb1 = (i(vitb1)/i(vib2) - 1)*100
+let {$st}.eitb2 = (i(vitb2)/i(vib2) - 1)*100
+let {$st}.eit1 = (-i(vit1)/(1e-6 - v(iref)/100e6) - 1)*100
+let {$st}.eit2 = (-i(vit2)/(1e-6 - v(iref)/100e6) - 1)*100
 setplot $st
 echo "it_ua = $&it1"
 echo "it2_ua = $&it2"
 echo "itb_ratio_err_pct = $&e1"
 echo "ivdd_tm_ua = $&ivtm"
+
+* print the test-mode X-node sinks: ITB against the divisor, It against IREF/2 at the pin
+echo "ib2_tm_na = $&ib2t"
+echo "itb1_na = $&iitb1"
+echo "itb2_na = $&iitb2"
+echo "itb1_err_pct = $&eitb1"
+echo "itb2_err_pct = $&eitb2"
+echo "it1_na = $&iit1"
+echo "it2_na = $&iit2"
+echo "it1_err_pct = $&eit1"
+echo "it2_err_pct = $&eit2"
 alter vtm dc = 0
 * ---- all 64 gain codes, TM low
 let k = 0

@@ -57,6 +57,15 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - Gm 12.5% below 1/R_deg: body effect of the followers (bulk on VSS) gives a tracking of 0.876. Open in
   the first cut; see the revision below.
 
+- **ITB -1.4% and It -0.6% against IB2 at ff_hot (test mode).** The pull-downs on the gated boost
+  amplifiers' outputs, off in test mode, still leaked 2.1 nA of the amplifiers' 31 nA load, and the copies
+  run at 2.9 kT/q of drain there (0.2% per mV). Fix: the pull-downs are removed; while TM is low the keeper
+  lifts the source node to VDD and the amplifier's own device holds the cascode gate at VSS. ITB now reads
+  -0.20% and It -0.02% at ff_hot.
+- **Longer gate-line keepers were dropped.** They brought ITB to -0.15% but, on in normal mode with 1.2 V on
+  their gates, tunnelled 4.6 nA more supply current. Wider T-switch passes were dropped too: their gate
+  current from TM fed the DN master and raised test-mode IB2 by 0.6%.
+
 ## hb_gm (start-up)
 - **Dead after power-up once the bias started.** The supply ramp lifts S1, S2 and CMS through the p-well
   capacitances, which leaves the followers, folds and shunts off with TAIL at 0 V (ss_cold came up at
