@@ -57,6 +57,10 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - Gm 12.5% below 1/R_deg: body effect of the followers (bulk on VSS) gives a tracking of 0.876. Open in
   the first cut; see the revision below.
 
+- **BY's flipped follower had 41.9 degrees of margin at tt and 30.8 at ss_cold** once the loop bench probed
+  it in the macro: above the RC zero (about 30 kHz) the loop kept 17 to 20 dB at 100 kHz and crossed near
+  0.6 MHz, past the poles of BYX and of BY (the core's wells). Fix: RZ halved to 1.35 Mohm and CZ doubled to
+  about 4 pF, which keeps the zero: 74, 60 and 89 degrees at tt, ss_cold and ff_hot.
 - **ITB -1.4% and It -0.6% against IB2 at ff_hot (test mode).** The pull-downs on the gated boost
   amplifiers' outputs, off in test mode, still leaked 2.1 nA of the amplifiers' 31 nA load, and the copies
   run at 2.9 kT/q of drain there (0.2% per mV). Fix: the pull-downs are removed; while TM is low the keeper
