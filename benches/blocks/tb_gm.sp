@@ -39,8 +39,10 @@ Rwpn wpn_s wpn {rin}
 Rwnp wnp_s wnp {rin}
 Rwnn wnn_s wnn {rin}
 Vdd3 vdd3 0 {vdd}
-Itwp twp 0 {ib}
-Itwn twn 0 {ib}
+* the window copies' tails are mirror outputs, as hb_bias gives them: above the window's edge an ideal sink
+* would pull TAIL below VSS into a state with no physical counterpart
+XMtwp twp rfd 0 0 sg13_lv_nmos w=1.111u l=30u ng=1 m=6
+XMtwn twn rfd 0 0 sg13_lv_nmos w=1.111u l=30u ng=1 m=6
 Vxwp xwp 0 0.5
 Vxwn xwn 0 0.5
 xwp vdd3 0 wpp wpn xwp twp tm hb_gm
