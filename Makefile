@@ -82,7 +82,7 @@ $(LOOPDIR):
 # ---- The main job at tt: the transient and the DC family, with their datasheet plots.
 .PHONY: main-tt
 main-tt: all
-	signoff sim signoff/hornbeam.toml tran dcfamily --corner tt
+	signoff sim signoff/hornbeam.toml tran dcfamily --corner tt --out $(BUILD)/signoff/main-tt
 	$(PYTHON) tools/plots.py
 
 # ---- The test command that CI runs: the measurement code's tests, then the whole sign-off.
@@ -93,7 +93,7 @@ test: all
 
 # ---- Crossings, outside CI: each block bench at the corners beyond the sign-off's three (crossings/).
 # The figures are collected in build/crossings/summary.txt and recorded in doc/crossings.md.
-CROSS_BENCHES := tb_gm tb_core tb_sub tb_bias tb_inj tb_seq
+CROSS_BENCHES := tb_gm_window tb_gm tb_core tb_sub tb_bias tb_inj tb_seq
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
 crossings: all
 	mkdir -p $(BUILD)/crossings

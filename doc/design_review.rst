@@ -3,10 +3,12 @@ Design review
 
 The macro's plan was reviewed before any design work (findings R1 to R8), the first landing was reviewed
 again on its netlists, benches and runs (findings L1 to L14), and the plan's own open questions were worked as
-cases C1 to C4. Each row below gives the failing case, its severity, the fix or the reason for none, and the
-test or run that covers it with what that run showed. Figures are schematic and name their bench, corner and
-commit. A run named "whole run" is ``signoff run signoff/hornbeam.toml`` on the commit given; the others are
-``signoff sim signoff/hornbeam.toml BENCH --corner CORNER``.
+cases C1 to C4. A proposed change to the core, described with its review in "Plan change: regulated diodes
+in the core", was reviewed before any design work by two reviews that had no part in it (findings D1 to D7);
+it is not built. Each row below gives the failing case, its severity, the fix or the reason for none, and
+the test or run that covers it with what that run showed. Figures are schematic and name their bench, corner
+and commit. A run named "whole run" is ``signoff run signoff/hornbeam.toml`` on the commit given; the others
+are ``signoff sim signoff/hornbeam.toml BENCH --corner CORNER``.
 
 Severity: *high* stops a binding row or hides a failure, *medium* costs margin or time, *low* is cosmetic or
 bounded.
@@ -48,7 +50,7 @@ Findings
      - high
      - k = 1: mp1 to mp7 and mpd are one size; wells of mp1, mp2, mp6, mp7 on BY.
      - tb_core with ideal input sinks (tt): feedthrough 0.15 nA at (0, ±FS) and 0.03 nA at (±FS, 0).
-       feedthru without mismatch: @@R1
+       feedthru without mismatch: 3.34 nA at tt (input 2 at -FS), 2.68 nA at ss_cold, 44.1 nA at ff_hot (input 2 at +FS, the core's divisor out of saturation, see the D-rows); feedthru --samples 0 at each corner, commit 38afd57. Over the 3 nA wanted at tt and ff_hot: listed as systematic-feedthrough.
    * - R2
      - The kit's PMOS slope factor is about 1.13, so BX swings further and the wells may conduct at 70 °C.
      - high
@@ -59,67 +61,69 @@ Findings
      - OUT cannot swing 0.30 to 0.70 V, and one cascode cannot hold two masters.
      - high
      - Every core drain held at one VSD by its own cascode from VCP; hb_sub's wide-swing mirror.
-     - quadrants prints OUT's extremes and both cascodes' headroom at every corner: @@R3
+     - quadrants prints OUT's extremes and both cascodes' headroom at every corner: OUT reaches 0.359 to 0.643 V at tt, 0.345 to 0.658 V at ss_cold and 0.381 to 0.619 V at ff_hot; hb_sub's output cascode keeps 85, 50 and 130 mV (the whole run of f31b5bf). The low end at ss_cold is L14.
    * - R4
      - No transconductor input window at a 0.30 V common mode.
      - high
      - VCM_IN = 0.60 V; the shunt current copied by an NMOS mirror that sinks from X.
-     - tb_gm at every corner, rows case1_window_low and case1_window_high: @@R4
+     - tb_gm_window at every corner, rows case1_window_low and case1_window_high: tb_gm_window (mirror-fed tails, sweeps to 0.85 V): 0.315 to at least 0.85 V at tt, from 0.375 V at ss_cold and from 0.355 V at ff_hot, and from 0.355 to 0.375 V at the four crossings (commit 38afd57). Met at every corner.
    * - R5
      - The gain DAC's middle code is 12.7% off nominal and its step at G = 0 is 1.72%.
      - high
      - r(G) = 0.65·2.37^(G/63) with r(32) = 1, a segmented DAC.
      - tb_bias sweeps all 64 codes: r(32) = 0.998, range 0.649 to 1.518, largest step 1.41% (tt). gain
-       prints the trimmed code and its step: @@R5
+       prints the trimmed code and its step: trimmed code 28, 13 and 43 at tt, ss_cold and ff_hot, with steps of 1.40/1.29%, 1.30/1.34% and 1.26/1.43% to the codes above and below (the whole run of f31b5bf). tb_bias with the outputs at the macro's voltages: largest step 1.41, 1.39 and 1.70% (over budget at ff_hot, listed).
    * - R6
      - Only Io2 passes the mirror, so the two paths' delays differ and leave single-input error at 100 kHz.
      - high
      - A strong-inversion mirror of 24 ns delay (see the plan changes).
-     - tran's single-input cases, row case2_single_input_100k: @@R6
+     - tran's single-input cases, row case2_single_input_100k: 14.8 nA peak at tt against 21 nA (the whole run of f31b5bf); tb_sub's delay 24 ns at tt and 25 to 28 ns at the crossings.
    * - R7
      - The bandwidth budget was optimistic, and only input 1 was measured.
      - high
      - Budget of 363 kHz for the load pole at ss_cold; bw drives each input in turn with the other at ±FS.
-     - bw at every corner prints all four cases: @@R7
+     - bw at every corner prints all four cases: tt 289.8 / 375.5 / 366.7 / 476.4 kHz, ss_cold 252.9 / 293.5 / 309.8 / 358.5 kHz, ff_hot 331.9 / 541.6 / 426.1 / 664.3 kHz for the four cases, the first (AC on input 1, input 2 at +FS) the worst everywhere (the whole run of f31b5bf). See L2.
    * - R8
      - The feedthrough margin over 30 fixed samples was thin (about 28% chance to fail at σ = 9 nA).
      - medium
      - Core pairs matched to about 0.35% (W·L = 640 um²).
-     - feedthru and offset with 30 samples: @@R8
+     - feedthru and offset with 30 samples: offset at most 8.2 nA over 60 runs (30 samples at 0 and 70 °C), feedthrough at most 20.2 nA over 30 samples at 27 °C (the whole run of f31b5bf). Met, with 4.8 nA of margin on feedthrough.
    * - L1
      - The macro stays dead after power-up at ss_cold, and the start-up figure called it met.
      - high
-     - The figure now fails on a dead macro: the output must settle within 2% of full scale of a final value
-       that lies within 10% of the product from the DC operating point at that corner. Start-up paths for the
-       self-biased loops are not built yet.
-     - startup runs a 1 us and a 1 ms supply ramp and reports the worse: @@L1
+     - A start-up path for the PB master in hb_bias and one keyed on TAIL in hb_gm; the other loops start once
+       PB runs. The figure fails on a dead macro: the output must settle within 2% of full scale of a final
+       value that lies within 10% of the product from the DC operating point at that corner.
+     - startup runs a 1 us and a 1 ms supply ramp and reports the worse: 24.3, 25.7 and 23.9 us after the fast ramp at tt, ss_cold and ff_hot, each settling to the operating point's product (449.8, 386.0 and 459.2 nA); the slow ramp settles before the ramp ends (the whole run of f31b5bf). Start-up paths: MSUS, MSUK, MSU in hb_bias and MSUS, MSUD, MSU in hb_gm; the other loops start once PB runs. tests/test_meas.py: a flat zero fails.
    * - L2
      - Bandwidth 273.5 kHz at tt, set by the bias loop (X1 to mp8 to BX).
      - high
-     - Not fixed yet: it needs BX's pole raised (Ix, mp8) and C_X1 lowered, which moves every row.
-     - bw at every corner: @@L2
+     - C_X1 0.9 pF with an 80 kohm zero in place of 2.4 pF, so the bias loop crosses 2 to 3 times higher.
+       The coupling into IB2 that now sets input 1's path is not fixed.
+     - bw at every corner: 289.8 kHz at tt, 252.9 kHz at ss_cold, 331.9 kHz at ff_hot (the whole run of f31b5bf), after C_X1 went from 2.4 pF to 0.9 pF with an 80 kohm zero (272 kHz at tt before). The load alone reaches 442, 336 and 654 kHz. Input 1's path stops near 570 kHz because of the coupling into IB2; the fix is the revised divisor of the D-rows. Listed.
    * - L3
      - Test mode misses at ff_hot (21.4%) and ss_cold (8.2%).
      - high
-     - @@L3FIX
+     - The injector switches hb_bias's own It sink onto X for +It and sources a PMOS copy of It below the base switch for -It; hb_bias's gated copies lost their leaking pull-downs. The core's error remains (see the D-rows).
      - tb_inj with TM and the step lines forced prints each X node's sink per step; testmode at every
-       corner: @@L3
+       corner: tb_inj: every X-node sink within 0.83% at every corner and crossing. testmode: 8.60% at tt, 6.73% at ss_cold, 22.5% at ff_hot (the whole run of f31b5bf); the (+,+) step is the worst, the core's (listed).
    * - L4
      - The gain drifts -4.6% from 27 to 70 °C after trim (tt).
      - high
      - Not fixed yet. R_deg's +170 ppm/K explains -1.5% of it; the rest grows faster than linearly.
-     - gain at every supply and temperature: @@L4
+     - gain at every supply and temperature: after trim -4.62% at tt and -6.49% at ff_hot at 70 °C, -2.90% at ss_cold; within ±1.4% at 0 and 27 °C everywhere (the whole run of f31b5bf). tb_core: the core's own share from 27 to 70 °C is -1.5% at tt, from its diodes' saturation. Listed.
    * - L5
      - The feedthrough budget does not close, and a systematic single-input term appears at ff_hot.
      - high
-     - Not fixed yet (X-node sinks within 0.3% of IB2 by design).
-     - feedthru and offset with 30 samples, each case printed: @@L5
+     - hb_bias's X-node copies track IB2 within 0.3% at every corner (the leaking pull-downs removed). The
+       core's systematic term at ff_hot is not fixed (see the D-rows).
+     - feedthru and offset with 30 samples, each case printed: feedthrough 20.2 nA worst of 30 at tt, each case printed (in1_pos_na, in1_neg_na, in2_pos_na, in2_neg_na); tb_bias at the macro's voltages: TAIL -0.06% and ITB -0.20% against IB2 at ff_hot, within 0.3% at every corner (the whole run of f31b5bf). The sigma of each term is not printed (listed with systematic-feedthrough).
    * - L6
      - One wildcard in the pending list covered every row, so a met row could fail unseen.
      - high
      - signoff/pending holds one row per failing item (row and corner) from a finished whole run, and one
        row per part not built.
-     - The whole run of @@COMMIT ends SIGNOFF OPEN with only the listed items failing.
+     - The whole run of 38afd57 ends SIGNOFF OPEN with only the listed items failing.
    * - L7
      - Figures that cannot fail: start-up, the nonlinearity reach, the untrimmed gain, the function fit, the
        loop states.
@@ -129,13 +133,14 @@ Findings
        the untrimmed error; the function fit refuses a wrong sign or a gain more than 10% off; the loop post
        script refuses a missing state.
      - tests/test_meas.py: known answers for each, a flat zero and a partial grid that must fail, the worst
-       picked in both orders (pytest, @@PYTEST cases passed).
+       picked in both orders (pytest, 60 cases passed).
    * - L8
      - The loop row covers only the bias loop.
      - high
-     - Not fixed yet. The boost loops are measured in tb_gm only; the regulated cascodes, BY's follower and
-       the PB regulator are not probed.
-     - loop at every corner (bias loop only): @@L8
+     - The loop bench opens all 43 loops (the bias loop, each hb_gm's boost loops and drain equaliser, every
+       regulated cascode, BY's follower) in bench-only copies at six input and mode states. BY's follower
+       got half its zero resistor and twice its capacitor.
+     - loop at every corner: 43 loops at six states, the worst 52.3 / 51.7 / 51.6 degrees at tt / ss_cold / ff_hot, the bias loop at Iin1 = +FS; BY's follower, 41.9 and 30.8 degrees at tt and ss_cold when first probed, now 74 / 60 / 89 degrees (the whole run of f31b5bf).
    * - L9
      - Operating points fail or need gmin stepping; the nonlinearity sweep stops at ss_cold.
      - high
@@ -144,7 +149,7 @@ Findings
        converge directly from zero: nodesets on every node converge directly, but no subset short of
        nearly all of them does, and the sequencer's latches are a third of those nodes (runs of the
        macro's operating point at tt with gmin and source stepping off).
-     - nonlin at ss_cold: @@L9
+     - nonlin at ss_cold: 1.92% over the full 9 x 9 grid, reach 1 uA on both inputs (the whole run of f31b5bf). Every remaining fresh operating point still needs gmin stepping (listed as op-direct).
    * - L10
      - Runs named after who ran them, a review document the project did not have, figures from superseded
        runs.
@@ -157,28 +162,29 @@ Findings
      - DC input cases walked by one sweep, the offset and feedthrough benches split so that each runs only
        its own cases, trims that predict and verify once, KLU in the DC decks. .ci/run prints its wall and
        CPU time.
-     - The whole run of @@COMMIT: @@L11
+     - The whole run of 38afd57: the README gives the run's wall and CPU time as .ci/run printed them.
    * - L12
      - The top had no wire loads on the nets between blocks.
      - medium
      - cparasitic on X1, X2, IB2, TAIL1, TAIL2, IX, BY, VCP, VCN, IO2, OUT and the test-mode nets, from a
        floorplan estimate (top/hornbeam.spice).
-     - Included in every bench of the whole run of @@COMMIT.
+     - Included in every bench of the whole run of 38afd57.
    * - L13
      - The gain DAC steps 6.5% near code 13 at ss_cold in the macro.
      - high
-     - Not fixed yet.
-     - gain prints the step beside the trimmed code at every corner: @@L13
+     - The gain bench prints the steps on both sides of the trimmed code, and tb_bias holds its outputs at the
+       macro's voltages. The largest step at ff_hot (1.70%, 2.51% at a crossing) is listed.
+     - gain prints the step beside the trimmed code at every corner: steps of 1.30/1.34% beside code 13 at ss_cold, 1.40/1.29% beside code 28 at tt and 1.26/1.43% beside code 43 at ff_hot (the whole run of f31b5bf). The 6.5% step of the first landing no longer appears.
    * - L14
      - The output cannot swing low enough at ss_cold (OUT no lower than 0.345 V).
      - high
      - Not fixed yet.
-     - quadrants at ss_cold prints OUT's lowest value and hb_sub's output cascode headroom: @@L14
+     - quadrants at ss_cold prints OUT's lowest value and hb_sub's output cascode headroom: OUT no lower than 0.345 V, with 50 mV across hb_sub's output cascode (the whole run of f31b5bf); tb_sub's copy is 1.1% low at OUT = 0.3 V at the slow crossings. Listed as output-swing.
    * - C1
      - Whether one VCM_IN serves every corner.
      - medium
      - VCM_IN = 0.60 V at every corner.
-     - tb_gm, rows case1_window_low and case1_window_high: see R4.
+     - tb_gm_window, rows case1_window_low and case1_window_high: see R4.
    * - C2
      - BX couples into the core's gate nodes through mp3 and mp4's gate-to-well capacitance.
      - high
@@ -188,10 +194,57 @@ Findings
      - The nonlinearity sweep may not reach full scale at the slow corner.
      - medium
      - nonlin sweeps to the larger of ±Vfs and ±1 uA·R_deg read in the run; the reach is read from the data.
-     - rows case3_nonlin_reach1 and case3_nonlin_reach2: @@C3
+     - rows case3_nonlin_reach1 and case3_nonlin_reach2: 1 uA at tt and ss_cold, 1.10 uA at ff_hot, read from the swept currents (the whole run of f31b5bf).
    * - C4
      - Which TCK edge starts which step.
      - medium
      - TM rises with ZERO on the second rising TCK edge counted from TEST_EN rising; TEST_EN changes only while
        TCK is low.
-     - tb_seq at every corner, row case4_tm_edge: @@C4
+     - tb_seq at every corner, row case4_tm_edge: TM on edge 2 at every corner and crossing, 0 wrong pin samples of 145 (the whole run of f31b5bf and the crossings).
+   * - D1
+     - Regulated diodes (proposed change to the core): both follower loops, G2 on IB2 and G6 on X2, cross at
+       gm/C of a node that carries one drain while the follower's pole sits below it on four gates: 15.0° at
+       tt, 15.3° at ff_hot, 15.0° at ss_cold (Iin2 = +FS, 0.5 pF on X2), 15 to 27° over 0.2 to 3 pF.
+     - high
+     - G2 compensated on IB2, which carries no signal (10 pF gives 44.7°, 15 pF 52.3°); no loop on G6.
+     - Review of the proposed change (small device circuits of the reviewers' own, AC with the loop broken
+       at the follower's gate). The change is not built.
+   * - D2
+     - Compensating the G6 loop on X2 costs input 2's path: 10 pF gives 44.7° but 671 kHz, 15 pF gives
+       431 kHz, against 1 MHz for each input's path.
+     - high
+     - Keep mp6 a plain diode; hold its copies' drains at mp6's gate voltage by a replica level shift on
+       their cascodes.
+     - As D1.
+   * - D3
+     - The masters' VSD (VSG plus the follower's VSG) differs from the copies' 0.15 V, so the copies run 1 to
+       1.5% low: 9 to 14 nA of feedthrough from input 2 at every corner, which the offset trim does not
+       remove, and ±2ε on each test-mode step.
+     - high
+     - Each master's drain through its own VCP cascode, the follower's gate below that cascode.
+     - As D1 (copy-to-master current ratio against VSD at tt, ss_cold and ff_hot).
+   * - D4
+     - The followers' pull-up sits at the core device's VSG (63 to 103 mV at ff_hot) and gives 50 to 95% of
+       If, which lowers the follower's gm and the margin of D1.
+     - medium
+     - The pull-up deep in weak inversion (W/L of 50 or more), sized for the current it gets there.
+     - As D1.
+   * - D5
+     - IB2 and X2 move down by about 0.3 V while X1 stays: NMOS sink copies of 400 um² move 0.9 to
+       1.7%/100 mV, a 2.6 to 5% change of the X-sink-to-IB2 ratio against 0.3%.
+     - medium
+     - Cascode the X1, X2 and IB2 sinks and the injector's outputs so their drain voltages match within
+       about 17 mV.
+     - As D1.
+   * - D6
+     - At ss_cold and 1.08 V the follower's VSG (0.44 to 0.51 V at 2 uA) puts X2 at 0.29 to 0.36 V, which
+       must still hold hb_gm2's mirror, its steering device and the injector's switch.
+     - low
+     - State the follower's VSG per corner and check X2's window at +FS, code 63, 1.08 V.
+     - As D1.
+   * - D7
+     - The followers' bias has no source: Ix reaches the core as a current into BX, with no PMOS gate line;
+       the follower's well is not given.
+     - low
+     - A new bias port from hb_bias; the follower's well stated.
+     - As D1.

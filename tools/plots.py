@@ -1,12 +1,14 @@
 #!/usr/bin/env python3
 """Datasheet plots from the benches' runs at tt: the DC family and the main transient.
 
-Reads the wrdata files that `signoff sim signoff/hornbeam.toml dcfamily tran --corner tt` leaves in its run
-folders and writes doc/plots/dcfamily.png and doc/plots/tran.png. Each plot's title names the run folder.
+Reads the wrdata files that `make main-tt` (`signoff sim ... tran dcfamily --corner tt`) leaves in its run
+folders and writes doc/plots/dcfamily.png and doc/plots/tran.png. Each plot's title names its bench and
+commit.
 A missing or garbled file is an error (exit 1), never an empty plot.
 """
 from __future__ import annotations
 
+import subprocess
 import sys
 from pathlib import Path
 
@@ -19,9 +21,19 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import MeasurementError, wrdata  # noqa: E402
 
-RUNS = Path("build/signoff/hornbeam.sim.dcfamily/spec/dcfamily/tt")
-TRAN = Path("build/signoff/hornbeam.sim.tran/spec/tran/tt")
+RUNS = Path("build/signoff/main-tt/spec/dcfamily/tt")
+TRAN = Path("build/signoff/main-tt/spec/tran/tt")
 OUT = Path("doc/plots")
+
+
+def commit() -> str:
+    """The tree's commit, marked when the circuits or benches differ from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--", "cells", "top", "benches", "rtl", "syn"],
+                           capture_output=True, text=True).stdout.strip()
+    if not head:
+        raise MeasurementError("no git commit to name the run by")
+    return head + (" with local changes to the circuits or benches" if dirty else "")
 
 
 def dcfamily(run: Path, out: Path) -> None:
@@ -34,7 +46,7 @@ def dcfamily(run: Path, out: Path) -> None:
         ax.plot(v["iin1"][k] * 1e6, v["iin1"][k] * s * 1e-9 / 2e-6 * 1e9, "k:", lw=0.8)
     ax.set_xlabel("Iin1 (uA)")
     ax.set_ylabel("Iout (nA)")
-    ax.set_title(f"DC family, schematic, tt (dotted: Iin1*Iin2/Ib)\nrun {run}", fontsize=8)
+    ax.set_title(f"DC family, schematic, tt (dotted: Iin1*Iin2/Ib)\nbench dcfamily, commit {commit()}", fontsize=8)
     ax.grid(True, alpha=0.3)
     ax.legend(fontsize=7)
     fig.tight_layout()
@@ -51,7 +63,7 @@ def tran(run: Path, out: Path) -> None:
     ax[1].plot(t * 1e3, v["iout"] * 1e9, lw=0.4)
     ax[1].set_ylabel("Iout (nA)")
     ax[1].set_xlabel("time (ms)")
-    ax[0].set_title(f"Transient, schematic, tt\nrun {run}", fontsize=8)
+    ax[0].set_title(f"Transient, schematic, tt (gain code trimmed)\nbench tran, commit {commit()}", fontsize=8)
     for a in ax:
         a.grid(True, alpha=0.3)
     fig.tight_layout()

@@ -1,0 +1,50 @@
+# Crossings
+
+The sign-off runs the macro at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings
+below, where each block's own bench was run once, outside CI, by `make crossings` (configuration
+`crossings/crossings.toml`). Figures are schematic, from the block benches of commit 38afd57 (tb_gm from the
+commit before, whose cell is the same).
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold_hv | slow | 1.32 V | 0 °C | worst case |
+| ff_hot_lv | fast | 1.08 V | 70 °C | best case |
+| ss_cold_bcs | slow | 1.08 V | 0 °C | best case |
+| ff_hot_wcs | fast | 1.32 V | 70 °C | worst case |
+
+## Results
+
+| bench, figure | budget | ss_cold_hv | ff_hot_lv | ss_cold_bcs | ff_hot_wcs |
+|---|---|---|---|---|---|
+| tb_gm_window, input window low / high edge | 0.475 / 0.725 V | 0.375 / ≥ 0.85 | 0.355 / ≥ 0.85 | 0.37 / ≥ 0.85 | 0.36 / ≥ 0.85 |
+| tb_gm, Gm against 1/R_deg | | −0.48% | −0.77% | −0.50% | −0.74% |
+| tb_gm, source tracking | | 0.9982 | 0.9964 | 0.9981 | 0.9967 |
+| tb_gm, boost loops' worst margin | 45° | 59.0° | 59.2° | 60.9° | 57.7° |
+| tb_core, product error (+,+) / (+,−) / (−,+) / (−,−), ideal sinks | | −5.4 / −1.4 / −4.8 / −3.0% | −21.9 / −20.8 / +1.0 / +0.9% | −5.4 / −1.4 / −4.8 / −3.0% | −21.9 / −20.7 / +1.1 / +0.9% |
+| tb_core, divisor diode's VSD | above 4.5 kT/q | 11.4 kT/q | 3.0 kT/q | 11.4 kT/q | 3.0 kT/q |
+| tb_sub, copy error at OUT = 0.3 / 0.7 V | | −1.10 / +0.81% | −0.92 / +0.17% | −1.10 / +0.81% | −0.92 / +0.17% |
+| tb_sub, mirror delay at 100 kHz | 20 ns | 27.6 ns | 25.3 ns | 27.5 ns | 25.4 ns |
+| tb_bias, gain DAC's largest step | 1.45% | 1.40% | 2.51% | 1.39% | 1.70% |
+| tb_bias, ITB1 / IT1 against IB2 and IREF/2 (test mode) | 0.3 / 0.5% | −0.009 / −0.050% | −0.29 / −0.32% | −0.015 / −0.074% | −0.20 / −0.019% |
+| tb_bias, TAIL1 against IB2 | 0.3% | −0.003% | −0.059% | −0.004% | −0.058% |
+| tb_bias, offset DAC LSB | at most 5 nA | 4.13 nA | 4.16 nA | 4.12 nA | 4.17 nA |
+| tb_inj, worst X-node sink in any step | 1% | 0.56% | 0.70% | 0.24% | 0.83% |
+| tb_inj, leakage into X with TM low | | 0.001 nA | 0.013 nA | 0.0004 nA | 0.029 nA |
+| tb_seq, wrong pin samples (TM on edge 2) | 0 | 0 of 145 (2) | 0 of 145 (2) | 0 of 145 (2) | 0 of 145 (2) |
+
+No block stops working at a crossing. These miss:
+
+* The core at the two fast and hot crossings reads 21% low at (+,+) and (+,−), exactly as at ff_hot: the
+  divisor and X2 diodes run at 2 to 3.5 kT/q of VSD there. The supply and the passives do not move it. It is
+  listed with the gain and test-mode rows, and the fix is the regulated divisor under review.
+* The gain DAC's largest step is 2.51% at ff_hot_lv (1.70% at ff_hot), over the 1.45% budget. It is listed
+  as dac-step-ff_hot.
+* hb_sub's copy is 1.1% low at OUT = 0.3 V at the slow crossings, where its output cascode leaves
+  saturation. It is the output-swing finding, listed as output-swing.
+* The mirror delay of hb_sub is 25 to 28 ns against the 20 ns budget, as at the sign-off corners.
+
+The full tb_gm spends most of its time above the window's upper edge, where its operating points fall back
+to transient ones (listed as gm-startup-convergence). At ff_hot_lv it finished with the edges at 0.3525 and
+0.87 V. At ss_cold_bcs it found the edges at 0.37 and 0.8875 V and then stopped on a failed transient
+operating point in a later analysis, so its figures after the window are missing there. The rows read the
+window from tb_gm_window above.
