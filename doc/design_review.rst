@@ -1,14 +1,15 @@
 Design review
 =============
 
-The macro's plan was reviewed before any design work (findings R1 to R8), the first landing was reviewed
-again on its netlists, benches and runs (findings L1 to L14), and the plan's own open questions were worked as
-cases C1 to C4. A proposed change to the core, described with its review in "Plan change: regulated diodes
-in the core", was reviewed before any design work by two reviews that had no part in it (findings D1 to D7);
-it is not built. Each row below gives the failing case, its severity, the fix or the reason for none, and
-the test or run that covers it with what that run showed. Figures are schematic and name their bench, corner
-and commit. A run named "whole run" is ``signoff run signoff/hornbeam.toml`` on the commit given; the others
-are ``signoff sim signoff/hornbeam.toml BENCH --corner CORNER``.
+The macro's plan was reviewed before any design work (findings R1 to R8), the first landing was reviewed again
+on its netlists, benches and runs (findings L1 to L14), and the plan's own open questions were worked as cases
+C1 to C4. A proposed change to the core, described with its review in "Plan change: regulated diodes in the
+core", was reviewed before any design work by two reviews that had no part in it (findings D1 to D7), and its
+revised form by two more (findings E1 to E7); neither form is built. Each row below gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers it with what that run showed.
+Figures are schematic and name their bench, corner and commit. A run named "whole run" is ``signoff run
+signoff/hornbeam.toml`` on the commit given; the others are ``signoff sim signoff/hornbeam.toml BENCH --corner
+CORNER``.
 
 Severity: *high* stops a binding row or hides a failure, *medium* costs margin or time, *low* is cosmetic or
 bounded.
@@ -248,3 +249,53 @@ Findings
      - low
      - A new bias port from hb_bias; the follower's well stated.
      - As D1.
+   * - E1
+     - Revised change: mp5's cascode carries I4·I6/Ib while the replica's carries I6, so their shared gate puts
+       mp5's drain n·UT·ln(I4/Ib) off mp6's VSD (15 to 26 mV at ff_hot): test steps 16 to 26% out at ff_hot,
+       input 1's feedthrough about 100 nA, the core alone at 3.9% of nonlinearity.
+     - high
+     - Hold each copy's drain at V(X2) by its own regulated cascode, or put the level-shift diode in series
+       under mp6 in X2's own path.
+     - Second review of the revised change (the reviewers' own device circuits at tt, ss_cold and ff_hot).
+       Not built.
+   * - E2
+     - Nothing feeds the replica in test mode: hb_gm2's output is steered to VDD, so its second output either
+       dies with it (the copies cut off, steps read ±1000 nA) or keeps sinking Ib (wrong sign at (±,+)).
+     - high
+     - No second sink: the series diode under mp6 of E1, or a matched second injector output.
+     - As E1.
+   * - E3
+     - The G2 loop has 24° at tt and 29 to 31° at ff_hot and ss_cold at gain code 63 (12 pF on IB2), 68.5° at
+       code 32: gm2/gm_f grows 2.4 times from code 0 to 63. The BX loop and G2 couple both ways.
+     - high
+     - The follower's current from the gain DAC (about 2·Ib_m), an rppd of about 20 kohm in series with the
+       IB2 capacitor, sized at best-case MIM; G2 and BX probed together.
+     - As E1 (Tian-style injection at the follower's gate with the BX loop closed).
+   * - E4
+     - The replica's sink output and the replica device pass their mismatch one for one into mp5 and mp7:
+       about 1 nA of feedthrough per 0.1%, 3.5 nA sigma from the replica device alone against the core's
+       4 nA share; a 1% excess sink moves the copies' drains by 0.4 V.
+     - medium
+     - As E1 (no replica branch).
+     - As E1.
+   * - E5
+     - The G2 loop crosses at 0.3 to 0.9 MHz, so above that G2's impedance is back near 1/gm2 and input 1's path
+       reaches about 580 kHz at tt by scaling, not 1 MHz.
+     - medium
+     - Show input 1's path with the real G2 and BX loops before building; a faster G2 loop needs about 10 times
+       the follower's gm, which the power headroom (13.5 uW) cannot carry.
+     - As E1.
+   * - E6
+     - mp4 and mp2 do not share one VSD on the single VCP line (0.146 against 0.182 V at ff_hot, code 63): about
+       0.4% in mp4/mp2 at 5 kT/q.
+     - medium
+     - Set the G2 family's cascodes at 0.25 V or more (8 kT/q at 70 °C).
+     - As E1.
+   * - E7
+     - IB2's headroom at ss_cold and 1.08 V: 0.16 to 0.27 V left for the cascoded sink; the copies' cascodes into
+       OUT keep 0.01 to 0.10 V at OUT = 0.70 V; BX is pulled down for about 11 us at power-up with the wells
+       forward biased; the follower's pull-up sits at 2.6 to 3.7 UT at ff_hot.
+     - low
+     - Size the follower for VSG of 0.35 V or less at ss_cold, clamp the copies' shift at about 7 kT/q, clamp BX
+       from BY, print If and the wells' current in the benches.
+     - As E1.

@@ -1,7 +1,8 @@
 # Plan change: regulated diodes in the core
 
-This change to the plan's hb_core is proposed and not yet built. It goes through the design review (cases in
-the review table, D-rows) before any design work.
+This change to the plan's hb_core is proposed and not built. Its first form and its revised form each went
+through the design review before any design work (rows D1 to D7 and E1 to E7 of the review table), and each
+was turned back.
 
 ## Why
 
@@ -64,3 +65,47 @@ The direction the reviews leave for the next design, which gets the same review 
   own gate voltage by a replica level shift, with no new pole in input 2's path;
 * take the followers' pull-up from hb_bias on a new port, deep in weak inversion, and cascode the X1, X2 and
   IB2 sinks and the injector's outputs so that their drain voltages match within about 17 mV.
+
+## Revised change (second round)
+
+This form follows the first review and goes through the same review before any design work.
+
+* **Divisor, G2 regulated.** mp2's drain reaches IB2 through its own cascode from VCP, so mp2 sits at the
+  copies' VSD of about 0.15 V at every corner. A PMOS source follower Mf2, its gate on the cascode's drain
+  (IB2) and its source on G2 (the gates of mp1, mp2, mp3, mp4), closes the loop. Mf2's source is pulled up
+  by If = 2 µA from a new hb_bias port (IF2, a PMOS copy of IREF deep in weak inversion, W/L of 50 or more),
+  and its drain goes to VSS. IB2 carries no signal, so the loop is compensated there with 12 to 15 pF of MIM
+  from IB2 to VDD, sized at gain code 63 and ff_hot. IB2 then sits at G2 − VSG(Mf2), about 0.3 V lower than
+  now, and hb_bias's IB2 sink gets a cascode so that its VDS matches TAIL's within 17 mV.
+* **Input 2's diode stays plain.** mp6 keeps its gate on its drain (X2), and no loop is added on G6. Its
+  copies mp5, mp7 and mpd get their drain voltage from a replica level shift: their cascodes' gate line is
+  set so that each copy's drain sits at mp6's own VSD (equal to its VSG) at every corner and input, instead
+  of at the fixed 0.15 V from VCP. The candidate replica is a fourth copy of mp6 (gate on X2) in series
+  with a diode-connected copy of the cascode, the branch sunk by a second output of hb_gm2's X2 mirror, so
+  that the copy behaves as mp6 does; the diode's gate drives only the gates of the copies' cascodes, so
+  input 2's signal path gains no pole, but the branch costs one more Ib + Iin2.
+* The X1 and X2 sinks (hb_gm's output mirrors) and the injector's outputs keep their present drain voltages;
+  only IB2's moves, and its sink is cascoded as above.
+* The supply current grows by If = 2 µA plus the replica's branch (1 to 3 µA with input 2), 3.6 to 6 µW at
+  1.2 V, against 56.5 µW measured at tt and the 70 µW limit.
+* New loops: G2 (at gain codes 0, 32 and 63, and at Iin1 = −FS, 0, +FS because mp3 and mp4 hang on G2),
+  with the BX loop probed with G2 closed. Start-up: G2 has If and Mf2 in every state, so it has no dead
+  state while hb_bias runs.
+
+## Second review
+
+Two more reviews that had no part in the change worked the revised form the same way. Their findings are
+rows E1 to E7 of the review table. The revised form is not built either:
+
+* the shared cascode gate cannot put mp5 at mp6's VSD, because mp5's cascode carries I4·I6/Ib and the
+  replica's carries I6, so at ff_hot the test steps stay 16 to 26% out and input 1's feedthrough is about
+  100 nA;
+* nothing feeds the replica in test mode, where hb_gm2's output is steered away, so every step fails;
+* the G2 loop has 24 to 31° of margin at gain code 63, since gm2/gm_f grows with the code, and crosses at
+  0.3 to 0.9 MHz, so it does not show input 1's path reaching 1 MHz.
+
+The direction they leave: hold each copy's drain (mp5, mp7, mpd) at V(X2) by its own regulated cascode, or put
+the level-shift diode in series under mp6 in X2's own path, with no second sink; take the follower's current
+from the gain DAC (about 2·Ib_m) with an rppd in series with the IB2 capacitor, and probe G2 and the BX loop
+together; set the G2 family's cascodes at 8 kT/q or more at 70 °C; and show input 1's path with the real loops
+before building.
