@@ -51,7 +51,9 @@ Findings
      - high
      - k = 1: mp1 to mp7 and mpd are one size; wells of mp1, mp2, mp6, mp7 on BY.
      - tb_core with ideal input sinks (tt): feedthrough 0.15 nA at (0, ±FS) and 0.03 nA at (±FS, 0).
-       feedthru without mismatch: 3.34 nA at tt (input 2 at -FS), 2.68 nA at ss_cold, 44.1 nA at ff_hot (input 2 at +FS, the core's divisor out of saturation, see the D-rows); feedthru --samples 0 at each corner, commit 38afd57. Over the 3 nA wanted at tt and ff_hot: listed as systematic-feedthrough.
+       feedthru without mismatch: 3.34 nA at tt (input 2 at -FS), 2.68 nA at ss_cold, 44.1 nA at ff_hot (input
+       2 at +FS, the core's divisor out of saturation, see the D-rows); feedthru --samples 0 at each corner,
+       commit 38afd57. Over the 3 nA wanted at tt and ff_hot: listed as systematic-feedthrough.
    * - R2
      - The kit's PMOS slope factor is about 1.13, so BX swings further and the wells may conduct at 70 °C.
      - high
@@ -62,63 +64,91 @@ Findings
      - OUT cannot swing 0.30 to 0.70 V, and one cascode cannot hold two masters.
      - high
      - Every core drain held at one VSD by its own cascode from VCP; hb_sub's wide-swing mirror.
-     - quadrants prints OUT's extremes and both cascodes' headroom at every corner: OUT reaches 0.359 to 0.643 V at tt, 0.345 to 0.658 V at ss_cold and 0.381 to 0.619 V at ff_hot; hb_sub's output cascode keeps 85, 50 and 130 mV (the whole run of 38afd57). The low end at ss_cold is L14.
+     - quadrants prints OUT's extremes and both cascodes' headroom at every corner: OUT reaches 0.359 to 0.643
+       V at tt, 0.345 to 0.658 V at ss_cold and 0.381 to 0.619 V at ff_hot; hb_sub's output cascode keeps 85,
+       50 and 130 mV (the whole run of 38afd57). The low end at ss_cold is L14.
    * - R4
      - No transconductor input window at a 0.30 V common mode.
      - high
      - VCM_IN = 0.60 V; the shunt current copied by an NMOS mirror that sinks from X.
-     - tb_gm_window at every corner, rows case1_window_low and case1_window_high: tb_gm_window (mirror-fed tails, sweeps to 0.85 V): 0.315 to at least 0.85 V at tt, from 0.375 V at ss_cold and from 0.355 V at ff_hot, and from 0.355 to 0.375 V at the four crossings (commit 38afd57). Met at every corner.
+     - tb_gm_window at every corner, rows case1_window_low and case1_window_high: tb_gm_window (mirror-fed
+       tails, sweeps to 0.85 V): 0.315 to at least 0.85 V at tt, from 0.375 V at ss_cold and from 0.355 V at
+       ff_hot, and from 0.355 to 0.375 V at the four crossings (commit 38afd57). Met at every corner.
    * - R5
      - The gain DAC's middle code is 12.7% off nominal and its step at G = 0 is 1.72%.
      - high
      - r(G) = 0.65·2.37^(G/63) with r(32) = 1, a segmented DAC.
      - tb_bias sweeps all 64 codes: r(32) = 0.998, range 0.649 to 1.518, largest step 1.41% (tt). gain
-       prints the trimmed code and its step: trimmed code 28, 13 and 43 at tt, ss_cold and ff_hot, with steps of 1.40/1.29%, 1.30/1.34% and 1.26/1.43% to the codes above and below (the whole run of 38afd57). tb_bias with the outputs at the macro's voltages: largest step 1.41, 1.39 and 1.70% (over budget at ff_hot, listed).
+       prints the trimmed code and its step: trimmed code 28, 13 and 43 at tt, ss_cold and ff_hot, with steps
+       of 1.40/1.29%, 1.30/1.34% and 1.26/1.43% to the codes above and below (the whole run of 38afd57).
+       tb_bias with the outputs at the macro's voltages: largest step 1.41, 1.39 and 1.70% (over budget at
+       ff_hot, listed).
    * - R6
      - Only Io2 passes the mirror, so the two paths' delays differ and leave single-input error at 100 kHz.
      - high
      - A strong-inversion mirror of 24 ns delay (see the plan changes).
-     - tran's single-input cases, row case2_single_input_100k: 14.8 nA peak at tt against 21 nA (the whole run of 38afd57); tb_sub's delay 24 ns at tt and 25 to 28 ns at the crossings.
+     - tran's single-input cases, row case2_single_input_100k: 14.8 nA peak at tt against 21 nA (the whole run
+       of 38afd57); tb_sub's delay 24 ns at tt and 25 to 28 ns at the crossings.
    * - R7
      - The bandwidth budget was optimistic, and only input 1 was measured.
      - high
      - Budget of 363 kHz for the load pole at ss_cold; bw drives each input in turn with the other at ±FS.
-     - bw at every corner prints all four cases: tt 289.8 / 375.5 / 366.7 / 476.4 kHz, ss_cold 252.9 / 293.5 / 309.8 / 358.5 kHz, ff_hot 331.9 / 541.6 / 426.1 / 664.3 kHz for the four cases, the first (AC on input 1, input 2 at +FS) the worst everywhere (the whole run of 38afd57). See L2.
+     - bw at every corner prints all four cases: tt 289.8 / 375.5 / 366.7 / 476.4 kHz, ss_cold 252.9 / 293.5 /
+       309.8 / 358.5 kHz, ff_hot 331.9 / 541.6 / 426.1 / 664.3 kHz for the four cases, the first (AC on input
+       1, input 2 at +FS) the worst everywhere (the whole run of 38afd57). See L2.
    * - R8
      - The feedthrough margin over 30 fixed samples was thin (about 28% chance to fail at σ = 9 nA).
      - medium
      - Core pairs matched to about 0.35% (W·L = 640 um²).
-     - feedthru and offset with 30 samples: offset at most 8.2 nA over 60 runs (30 samples at 0 and 70 °C), feedthrough at most 20.2 nA over 30 samples at 27 °C (the whole run of 38afd57). Met, with 4.8 nA of margin on feedthrough.
+     - feedthru and offset with 30 samples: offset at most 8.2 nA over 60 runs (30 samples at 0 and 70 °C),
+       feedthrough at most 20.2 nA over 30 samples at 27 °C (the whole run of 38afd57). Met, with 4.8 nA of
+       margin on feedthrough.
    * - L1
      - The macro stays dead after power-up at ss_cold, and the start-up figure called it met.
      - high
      - A start-up path for the PB master in hb_bias and one keyed on TAIL in hb_gm; the other loops start once
        PB runs. The figure fails on a dead macro: the output must settle within 2% of full scale of a final
        value that lies within 10% of the product from the DC operating point at that corner.
-     - startup runs a 1 us and a 1 ms supply ramp and reports the worse: 24.3, 25.7 and 23.9 us after the fast ramp at tt, ss_cold and ff_hot, each settling to the operating point's product (449.8, 386.0 and 459.2 nA); the slow ramp settles before the ramp ends (the whole run of 38afd57). Start-up paths: MSUS, MSUK, MSU in hb_bias and MSUS, MSUD, MSU in hb_gm; the other loops start once PB runs. tests/test_meas.py: a flat zero fails.
+     - startup runs a 1 us and a 1 ms supply ramp and reports the worse: 24.3, 25.7 and 23.9 us after the fast
+       ramp at tt, ss_cold and ff_hot, each settling to the operating point's product (449.8, 386.0 and 459.2
+       nA); the slow ramp settles before the ramp ends (the whole run of 38afd57). Start-up paths: MSUS, MSUK,
+       MSU in hb_bias and MSUS, MSUD, MSU in hb_gm; the other loops start once PB runs. tests/test_meas.py: a
+       flat zero fails.
    * - L2
      - Bandwidth 273.5 kHz at tt, set by the bias loop (X1 to mp8 to BX).
      - high
      - C_X1 0.9 pF with an 80 kohm zero in place of 2.4 pF, so the bias loop crosses 2 to 3 times higher.
        The coupling into IB2 that now sets input 1's path is not fixed.
-     - bw at every corner: 289.8 kHz at tt, 252.9 kHz at ss_cold, 331.9 kHz at ff_hot (the whole run of 38afd57), after C_X1 went from 2.4 pF to 0.9 pF with an 80 kohm zero (272 kHz at tt before). The load alone reaches 442, 336 and 654 kHz. Input 1's path stops near 570 kHz because of the coupling into IB2; the fix is the revised divisor of the D-rows. Listed.
+     - bw at every corner: 289.8 kHz at tt, 252.9 kHz at ss_cold, 331.9 kHz at ff_hot (the whole run of
+       38afd57), after C_X1 went from 2.4 pF to 0.9 pF with an 80 kohm zero (272 kHz at tt before). The load
+       alone reaches 442, 336 and 654 kHz. Input 1's path stops near 570 kHz because of the coupling into IB2;
+       its fix, a low-impedance divisor gate, is not built (the D-rows and E-rows). Listed.
    * - L3
      - Test mode misses at ff_hot (21.4%) and ss_cold (8.2%).
      - high
-     - The injector switches hb_bias's own It sink onto X for +It and sources a PMOS copy of It below the base switch for -It; hb_bias's gated copies lost their leaking pull-downs. The core's error remains (see the D-rows).
+     - The injector switches hb_bias's own It sink onto X for +It and sources a PMOS copy of It below the base
+       switch for -It; hb_bias's gated copies lost their leaking pull-downs. The core's error remains (see the
+       D-rows).
      - tb_inj with TM and the step lines forced prints each X node's sink per step; testmode at every
-       corner: tb_inj: every X-node sink within 0.83% at every corner and crossing. testmode: 8.60% at tt, 6.73% at ss_cold, 22.5% at ff_hot (the whole run of 38afd57); the (+,+) step is the worst, the core's (listed).
+       corner: tb_inj: every X-node sink within 0.83% at every corner and crossing. testmode: 8.60% at tt,
+       6.73% at ss_cold, 22.5% at ff_hot (the whole run of 38afd57); the (+,+) step is the worst, the core's
+       (listed).
    * - L4
      - The gain drifts -4.6% from 27 to 70 °C after trim (tt).
      - high
      - Not fixed yet. R_deg's +170 ppm/K explains -1.5% of it; the rest grows faster than linearly.
-     - gain at every supply and temperature: after trim -4.62% at tt and -6.49% at ff_hot at 70 °C, -2.90% at ss_cold; within ±1.4% at 0 and 27 °C everywhere (the whole run of 38afd57). tb_core: the core's own share from 27 to 70 °C is -1.5% at tt, from its diodes' saturation. Listed.
+     - gain at every supply and temperature: after trim -4.62% at tt and -6.49% at ff_hot at 70 °C, -2.90% at
+       ss_cold; within ±1.4% at 0 and 27 °C everywhere (the whole run of 38afd57). tb_core: the core's own
+       share from 27 to 70 °C is -1.5% at tt, from its diodes' saturation. Listed.
    * - L5
      - The feedthrough budget does not close, and a systematic single-input term appears at ff_hot.
      - high
      - hb_bias's X-node copies track IB2 within 0.3% at every corner (the leaking pull-downs removed). The
        core's systematic term at ff_hot is not fixed (see the D-rows).
-     - feedthru and offset with 30 samples, each case printed: feedthrough 20.2 nA worst of 30 at tt, each case printed (in1_pos_na, in1_neg_na, in2_pos_na, in2_neg_na); tb_bias at the macro's voltages: TAIL -0.06% and ITB -0.20% against IB2 at ff_hot, within 0.3% at every corner (the whole run of 38afd57). The sigma of each term is not printed (listed with systematic-feedthrough).
+     - feedthru and offset with 30 samples, each case printed: feedthrough 20.2 nA worst of 30 at tt, each
+       case printed (in1_pos_na, in1_neg_na, in2_pos_na, in2_neg_na); tb_bias at the macro's voltages: TAIL
+       -0.06% and ITB -0.20% against IB2 at ff_hot, within 0.3% at every corner (the whole run of 38afd57).
+       The sigma of each term is not printed (listed with systematic-feedthrough).
    * - L6
      - One wildcard in the pending list covered every row, so a met row could fail unseen.
      - high
@@ -141,7 +171,9 @@ Findings
      - The loop bench opens all 43 loops (the bias loop, each hb_gm's boost loops and drain equaliser, every
        regulated cascode, BY's follower) in bench-only copies at six input and mode states. BY's follower
        got half its zero resistor and twice its capacitor.
-     - loop at every corner: 43 loops at six states, the worst 52.3 / 51.7 / 51.6 degrees at tt / ss_cold / ff_hot, the bias loop at Iin1 = +FS; BY's follower, 41.9 and 30.8 degrees at tt and ss_cold when first probed, now 74 / 60 / 89 degrees (the whole run of 38afd57).
+     - loop at every corner: 43 loops at six states, the worst 52.3 / 51.7 / 51.6 degrees at tt / ss_cold /
+       ff_hot, the bias loop at Iin1 = +FS; BY's follower, 41.9 and 30.8 degrees at tt and ss_cold when first
+       probed, now 74 / 60 / 89 degrees (the whole run of 38afd57).
    * - L9
      - Operating points fail or need gmin stepping; the nonlinearity sweep stops at ss_cold.
      - high
@@ -150,7 +182,8 @@ Findings
        converge directly from zero: nodesets on every node converge directly, but no subset short of
        nearly all of them does, and the sequencer's latches are a third of those nodes (runs of the
        macro's operating point at tt with gmin and source stepping off).
-     - nonlin at ss_cold: 1.92% over the full 9 x 9 grid, reach 1 uA on both inputs (the whole run of 38afd57). Every remaining fresh operating point still needs gmin stepping (listed as op-direct).
+     - nonlin at ss_cold: 1.92% over the full 9 x 9 grid, reach 1 uA on both inputs (the whole run of
+       38afd57). Every remaining fresh operating point still needs gmin stepping (listed as op-direct).
    * - L10
      - Runs named after who ran them, a review document the project did not have, figures from superseded
        runs.
@@ -175,12 +208,16 @@ Findings
      - high
      - The gain bench prints the steps on both sides of the trimmed code, and tb_bias holds its outputs at the
        macro's voltages. The largest step at ff_hot (1.70%, 2.51% at a crossing) is listed.
-     - gain prints the step beside the trimmed code at every corner: steps of 1.30/1.34% beside code 13 at ss_cold, 1.40/1.29% beside code 28 at tt and 1.26/1.43% beside code 43 at ff_hot (the whole run of 38afd57). The 6.5% step of the first landing no longer appears.
+     - gain prints the step beside the trimmed code at every corner: steps of 1.30/1.34% beside code 13 at
+       ss_cold, 1.40/1.29% beside code 28 at tt and 1.26/1.43% beside code 43 at ff_hot (the whole run of
+       38afd57). The 6.5% step of the first landing no longer appears.
    * - L14
      - The output cannot swing low enough at ss_cold (OUT no lower than 0.345 V).
      - high
      - Not fixed yet.
-     - quadrants at ss_cold prints OUT's lowest value and hb_sub's output cascode headroom: OUT no lower than 0.345 V, with 50 mV across hb_sub's output cascode (the whole run of 38afd57); tb_sub's copy is 1.1% low at OUT = 0.3 V at the slow crossings. Listed as output-swing.
+     - quadrants at ss_cold prints OUT's lowest value and hb_sub's output cascode headroom: OUT no lower than
+       0.345 V, with 50 mV across hb_sub's output cascode (the whole run of 38afd57); tb_sub's copy is 1.1%
+       low at OUT = 0.3 V at the slow crossings. Listed as output-swing.
    * - C1
      - Whether one VCM_IN serves every corner.
      - medium
@@ -195,13 +232,16 @@ Findings
      - The nonlinearity sweep may not reach full scale at the slow corner.
      - medium
      - nonlin sweeps to the larger of ±Vfs and ±1 uA·R_deg read in the run; the reach is read from the data.
-     - rows case3_nonlin_reach1 and case3_nonlin_reach2: 1 uA at tt and ss_cold, 1.10 uA at ff_hot, read from the swept currents (the whole run of 38afd57).
+     - rows case3_nonlin_reach1 and case3_nonlin_reach2: 1 uA at tt and ss_cold, 1.10 uA at ff_hot, read from
+       the swept currents (the whole run of 38afd57).
    * - C4
      - Which TCK edge starts which step.
      - medium
-     - TM rises with ZERO on the second rising TCK edge counted from TEST_EN rising; TEST_EN changes only while
+     - TM rises with ZERO on the second rising TCK edge counted from TEST_EN rising; TEST_EN changes only
+       while
        TCK is low.
-     - tb_seq at every corner, row case4_tm_edge: TM on edge 2 at every corner and crossing, 0 wrong pin samples of 145 (the whole run of 38afd57 and the crossings).
+     - tb_seq at every corner, row case4_tm_edge: TM on edge 2 at every corner and crossing, 0 wrong pin
+       samples of 145 (the whole run of 38afd57 and the crossings).
    * - D1
      - Regulated diodes (proposed change to the core): both follower loops, G2 on IB2 and G6 on X2, cross at
        gm/C of a node that carries one drain while the follower's pole sits below it on four gates: 15.0° at
@@ -250,7 +290,8 @@ Findings
      - A new bias port from hb_bias; the follower's well stated.
      - As D1.
    * - E1
-     - Revised change: mp5's cascode carries I4·I6/Ib while the replica's carries I6, so their shared gate puts
+     - Revised change: mp5's cascode carries I4·I6/Ib while the replica's carries I6, so their shared gate
+       puts
        mp5's drain n·UT·ln(I4/Ib) off mp6's VSD (15 to 26 mV at ff_hot): test steps 16 to 26% out at ff_hot,
        input 1's feedthrough about 100 nA, the core alone at 3.9% of nonlinearity.
      - high
@@ -279,23 +320,28 @@ Findings
      - As E1 (no replica branch).
      - As E1.
    * - E5
-     - The G2 loop crosses at 0.3 to 0.9 MHz, so above that G2's impedance is back near 1/gm2 and input 1's path
+     - The G2 loop crosses at 0.3 to 0.9 MHz, so above that G2's impedance is back near 1/gm2 and input 1's
+       path
        reaches about 580 kHz at tt by scaling, not 1 MHz.
      - medium
-     - Show input 1's path with the real G2 and BX loops before building; a faster G2 loop needs about 10 times
+     - Show input 1's path with the real G2 and BX loops before building; a faster G2 loop needs about 10
+       times
        the follower's gm, which the power headroom (13.5 uW) cannot carry.
      - As E1.
    * - E6
-     - mp4 and mp2 do not share one VSD on the single VCP line (0.146 against 0.182 V at ff_hot, code 63): about
+     - mp4 and mp2 do not share one VSD on the single VCP line (0.146 against 0.182 V at ff_hot, code 63):
+       about
        0.4% in mp4/mp2 at 5 kT/q.
      - medium
      - Set the G2 family's cascodes at 0.25 V or more (8 kT/q at 70 °C).
      - As E1.
    * - E7
-     - IB2's headroom at ss_cold and 1.08 V: 0.16 to 0.27 V left for the cascoded sink; the copies' cascodes into
+     - IB2's headroom at ss_cold and 1.08 V: 0.16 to 0.27 V left for the cascoded sink; the copies' cascodes
+       into
        OUT keep 0.01 to 0.10 V at OUT = 0.70 V; BX is pulled down for about 11 us at power-up with the wells
        forward biased; the follower's pull-up sits at 2.6 to 3.7 UT at ff_hot.
      - low
-     - Size the follower for VSG of 0.35 V or less at ss_cold, clamp the copies' shift at about 7 kT/q, clamp BX
+     - Size the follower for VSG of 0.35 V or less at ss_cold, clamp the copies' shift at about 7 kT/q, clamp
+       BX
        from BY, print If and the wells' current in the benches.
      - As E1.

@@ -36,7 +36,7 @@ No block stops working at a crossing. These miss:
 
 * The core at the two fast and hot crossings reads 21% low at (+,+) and (+,−), exactly as at ff_hot: the
   divisor and X2 diodes run at 2 to 3.5 kT/q of VSD there. The supply and the passives do not move it. It is
-  listed with the gain and test-mode rows, and the fix is the regulated divisor under review.
+  listed with the gain and test-mode rows; its fix, a regulated divisor, is not built (two review rounds turned back its first two forms).
 * The gain DAC's largest step is 2.51% at ff_hot_lv (1.70% at ff_hot), over the 1.45% budget. It is listed
   as dac-step-ff_hot.
 * hb_sub's copy is 1.1% low at OUT = 0.3 V at the slow crossings, where its output cascode leaves
