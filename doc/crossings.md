@@ -2,8 +2,8 @@
 
 The sign-off runs the macro at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings
 below, where each block's own bench was run once, outside CI, by `make crossings` (configuration
-`crossings/crossings.toml`). Figures are schematic, from the block benches of commit 38afd57 (tb_gm from the
-commit before, whose cell is the same).
+`crossings/crossings.toml`). Figures are schematic. The block benches ran on commit f31b5bf, whose cells are
+those of 38afd57 (the commit of the sign-off figures), and tb_gm_window on 38afd57.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
