@@ -1,7 +1,7 @@
 * tb_gm: block bench of hb_gm, the gm-boosted degenerated transconductor
 * xdut: TAIL sunk by an ideal 2 uA, X held at 0.5 V (0.85 V and a 0.3 to 1.0 V sweep later), each input pin driven
 * through 10 kohm from VCM_IN = 0.6 V +- Vid/2. xwp, xwn: the same at Vid = +5 mV and -5 mV on their own common mode
-* cmw (window and temperature drift of Gm and of the source tracking). Loop probes: four bench-only copies, two per
+* cmw (temperature drift of Gm and of the source tracking; the window is tb_gm_window's). Loop probes: four copies, two per
 * boost loop, opened at the shunt gate (loop 1: M3's gate, LB1, driven from D1; loop 2: M4's gate, LB2, driven from
 * D2), one with the series voltage injection and one with the shunt current injection of Tian's method, each with
 * its own input resistors (a shared input node couples the copies through the input devices' gate capacitance).
@@ -39,8 +39,8 @@ Rwpn wpn_s wpn {rin}
 Rwnp wnp_s wnp {rin}
 Rwnn wnn_s wnn {rin}
 Vdd3 vdd3 0 {vdd}
-* the window copies' tails are mirror outputs, as hb_bias gives them: above the window's edge an ideal sink
-* would pull TAIL below VSS into a state with no physical counterpart
+* the copies' tails are mirror outputs, as hb_bias gives them: with ideal sinks their TAIL could be pulled
+* below VSS while an operating point was sought, which stalled the input sweeps at ss_cold
 XMtwp twp rfd 0 0 sg13_lv_nmos w=1.111u l=30u ng=1 m=6
 XMtwn twn rfd 0 0 sg13_lv_nmos w=1.111u l=30u ng=1 m=6
 Vxwp xwp 0 0.5
@@ -271,34 +271,6 @@ end
 echo "pm_deg = $pmw"
 alter vd dc = 0
 alter vd ac = 1
-* ---------------- input common-mode window: last point (2.5 mV steps) where Gm of xwp, xwn is within 1% of its
-* ---------------- value at 0.6 V; swept 0.25 to 0.98 V, so 0.25 or 0.98 means that the edge lies beyond the sweep
-dc vcmw 0.6 0.25 -0.0025
-let gw = (i(vxwn)-i(vxwp))/0.01
-let dv = abs(gw/gw[0]-1)
-let n = length(dv)
-let k = 0
-while k < n
-  if dv[k] > 0.01
-    break
-  end
-  let k = k + 1
-end
-let wlo = v(cmw)[k-1]
-echo "win_lo_v = $&wlo"
-dc vcmw 0.6 0.98 0.0025
-let gw = (i(vxwn)-i(vxwp))/0.01
-let dv = abs(gw/gw[0]-1)
-let n = length(dv)
-let k = 0
-while k < n
-  if dv[k] > 0.01
-    break
-  end
-  let k = k + 1
-end
-let whi = v(cmw)[k-1]
-echo "win_hi_v = $&whi"
 * ---------------- macro-like loads: DC sweep and an op after each step (the log must show no transient op) ----------------
 dc vd -0.25 0.25 0.01
 let v = vecmin(v(xm1x))

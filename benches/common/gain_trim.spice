@@ -135,11 +135,6 @@ while $pass lt 9
     if $pass gt 2
       set next = 8
     end
-    if $pass = 2
-      if $attrim = 1
-        set ktrimrun = $ktrim
-      end
-    end
   end
   if $pass = 8
     set ktrimrun = $&k

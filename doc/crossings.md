@@ -43,8 +43,8 @@ No block stops working at a crossing. These miss:
   saturation. It is the output-swing finding, listed as output-swing.
 * The mirror delay of hb_sub is 25 to 28 ns against the 20 ns budget, as at the sign-off corners.
 
-The full tb_gm spends most of its time above the window's upper edge, where its operating points fall back
-to transient ones (listed as gm-startup-convergence). At ff_hot_lv it finished with the edges at 0.3525 and
-0.87 V. At ss_cold_bcs it found the edges at 0.37 and 0.8875 V and then stopped on a failed transient
-operating point in a later analysis, so its figures after the window are missing there. The rows read the
-window from tb_gm_window above.
+The full tb_gm of commit f31b5bf still swept the window itself. Above the upper edge its operating points
+fell back to transient ones (listed as gm-startup-convergence): at ff_hot_lv it finished with the edges at
+0.3525 and 0.87 V, and at ss_cold_bcs it found 0.37 and 0.8875 V and then stopped on a failed transient
+operating point in a later analysis, so its figures after the window are missing there. tb_gm no longer
+sweeps the window, and the rows read it from tb_gm_window above.

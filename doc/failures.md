@@ -75,14 +75,15 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   capacitances, which leaves the followers, folds and shunts off with TAIL at 0 V (ss_cold came up at
   1362 nA for 386 nA). Fix: MSUS and MSUD sense TAIL and drive a follower MSU into D1 while TAIL is low; in
   normal operation MSU sits at VGS of about -0.2 V (6 pA).
-- **tb_gm at ss_cold falls back to transient operating points since the start-up path** (about a dozen,
-  some 2 minutes each, where it took 2.5 minutes in all before). The first point of each +-0.25 V input
-  sweep fails every continuation method, and so does each window point above the common-mode edge, where
-  MPC cannot carry Ib and the bench's ideal tail sinks pull TAIL below VSS so that the start-up turns fully
-  on. Removing MSU alone clears the input-sweep failures. A stronger MSUD (1u/1u) cleared one of them but
-  stopped the macro's start-up transient at ss_cold ("timestep too small"), and mirror outputs in place of
-  the window copies' ideal tail sinks did not remove the fallbacks. Not fixed: the start-up needs a sense
-  that only a dead cell shows (listed).
+- **tb_gm at ss_cold fell back to transient operating points since the start-up path** (about a dozen,
+  some 2 minutes each, 25 minutes in all where it had taken 2.5). The first point of each +-0.25 V input
+  sweep failed every continuation method, and so did each window point above the common-mode edge, where
+  MPC cannot carry Ib, the bench's ideal tail sinks pulled TAIL below VSS and the start-up turned fully on.
+  A stronger MSUD (1u/1u) stopped the macro's start-up transient at ss_cold ("timestep too small"), so it
+  was dropped. Fix in the benches: the copies' tails are mirror outputs, as hb_bias gives them, which
+  clears the input sweeps, and the window is read by tb_gm_window, whose sweep stops at 0.85 V. tb_gm now
+  runs in 138 s at ss_cold with no fallback. The start-up still fires above the window's upper edge, outside
+  the input range (listed).
 - **A pull-down on CMS held its own stuck state** (it sank more than the shunts could carry) and, limited to
   Ib/8, leaked 6 nA at ff_hot. Fix: the follower into D1 above.
 - **Sensing D1 and D2 made the transient stop** ("timestep too small") through a tight local loop from SU to
