@@ -8,8 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a ~/.xschem folder; CI runs with an empty HOME, so give it one of its own.
 XSHOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists seq clean test crossings
-all: netlists seq loops
+.PHONY: all netlists seq clean test crossings layouts
+all: netlists seq loops layouts
 
 netlists: $(patsubst %,$(NETDIR)/%.spice,$(CELLS))
 
@@ -47,7 +47,8 @@ $(BUILD)/syn:
 # tools/loopcut.py writes them from the schematic netlists and the top; the product never uses them.
 # The *_loop copies hold a Tian pair (0 V in series, 0 A shunt) at every cut of the loop bench (benches/loop.sp).
 LOOPDIR := $(BUILD)/loop
-LOOPCUTS_hb_core := XMp8:1:LBX
+# mp8's gate, by model and net, so that the cut finds its fingers in the drawn core's extracted netlist too
+LOOPCUTS_hb_core := sg13_lv_pmos@X1:1:LBX
 LOOPCUTS_hb_gm := XM3:1:LBP XM4:1:LBN XMC5X:1:LEQ XMC5D:1:LDUMP
 LOOPCUTS_hb_bias := XMCPM:1:LPB XMCIX:1:LIX XMCIB2:1:LIB XMCN:1:LCN XMCP:1:LCP XMCB:1:LCB XMCA:1:LCA \
   XMCVCP:1:LVCP XMCTAIL1:1:LTAILA XMCTAIL2:1:LTAILB XMCBYR:1:LBYR XMCBYI2:1:LBYI XMCOSR:1:LOSR \
@@ -85,11 +86,38 @@ main-tt: all
 	signoff sim signoff/hornbeam.toml tran dcfamily --corner tt --out $(BUILD)/signoff/main-tt
 	$(PYTHON) tools/plots.py
 
+# ---- Layouts: each drawn block's Magic script writes build/layout/CELL.mag and CELL.gds (never committed).
+LAYOUT_CELLS := hb_core hb_sub
+LAYDIR := $(BUILD)/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+
+layouts: $(patsubst %,$(LAYDIR)/%.gds,$(LAYOUT_CELLS))
+
+$(LAYDIR)/%.gds: layout/%.tcl | $(LAYDIR)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(LAYDIR)/$*.magic.log 2>&1 \
+	  || { echo "magic failed on $<; see $(LAYDIR)/$*.magic.log"; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@; see $(LAYDIR)/$*.magic.log"; exit 1; }
+
+$(LAYDIR):
+	mkdir -p $@
+
+# The kit's rules LU.b and the wide-metal spacing, measured on each drawn layout by the project's own script.
+.PHONY: rules
+rules: layouts
+	for c in $(LAYOUT_CELLS); do $(PYTHON) tools/rulecheck.py $(LAYDIR)/$$c.gds --cell $$c || exit 1; done
+
+# Layout pictures for the documents (outside CI).
+.PHONY: layout-png
+layout-png: layouts
+	for c in $(LAYOUT_CELLS); do $(PYTHON) tools/layout_png.py $(LAYDIR)/$$c.gds doc/$${c}_layout.png --cell $$c || exit 1; done
+
 # ---- The test command that CI runs: the measurement code's tests, then the whole sign-off.
 .PHONY: test
 test: all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/hornbeam.toml -j $$(nproc)
+	$(MAKE) rules
+	status=0; for c in hb_core hb_sub hornbeam; do signoff run signoff/$$c.toml -j $$(nproc) || status=1; done; exit $$status
 
 # ---- Crossings, outside CI: each block bench at the corners beyond the sign-off's three (crossings/).
 # The figures are collected in build/crossings/summary.txt and recorded in doc/crossings.md.

@@ -35,5 +35,11 @@ echo "in2_pos_na = $&in2pos"
 echo "in2_neg_na = $&in2neg"
 echo "zero_spread_na = $&spread"
 echo "max_na = $&worst"
+
+* each input's odd term (signed), whose spread over the mismatch samples is that input's random part
+let term1 = (iout[1] - iout[3])/2*1e9
+let term2 = (iout[5] - iout[7])/2*1e9
+echo "in1_term_na = $&term1"
+echo "in2_term_na = $&term2"
 .endc
 .end

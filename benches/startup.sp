@@ -1,7 +1,8 @@
 * startup: VDD ramps from 0 to the corner's supply, once in 1 us and once in 1 ms, with IREF present and the
 * inputs at (+Vfs, +Vfs). The operating point at the same inputs gives the expected product. The post script
 * gives, for each ramp, the time from the end of the ramp until Iout stays within 2% of full scale (10 nA)
-* of its settled value, and refuses a settled value more than 10% from the expected product.
+* of its settled value. An output that settles more than 10% from the expected product, or not at all,
+* reads as the 150 us recorded after the ramp, above the 100 us limit.
 .include $ROOT/benches/common/fixture.spice
 .include $ROOT/benches/common/dut.spice
 .include $ROOT/benches/common/normal_mode.spice

@@ -135,41 +135,3 @@ C {sg13g2_pr/rppd.sym} -700 0 0 0 {name=Rz w=0.5e-6 l=156e-6 model=rppd body=VSS
 C {lab_pin.sym} -700 -30 0 0 {name=l923 lab=X1}
 C {lab_pin.sym} -700 30 0 0 {name=l924 lab=XC}
 C {lab_pin.sym} -600 30 0 0 {name=l922 lab=VDD}
-T {Estimated wire and well loads (schematic only): n-wells of BX (mp3, mp4, mp5, mpd, mp8) and BY (mp1, mp2,
-mp6, mp7), about 4500 um2 each at 0.1 fF/um2 plus perimeter; long core nets 20 fF; short nets 5 fF.} -400 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -300 0 0 0 {name=Cw1 model=cparasitic C=600f spiceprefix=X}
-C {lab_pin.sym} -300 -30 0 0 {name=l931 lab=BX}
-C {lab_pin.sym} -300 30 0 0 {name=l932 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -200 0 0 0 {name=Cw2 model=cparasitic C=600f spiceprefix=X}
-C {lab_pin.sym} -200 -30 0 0 {name=l933 lab=BY}
-C {lab_pin.sym} -200 30 0 0 {name=l934 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} -100 0 0 0 {name=Cw3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} -100 -30 0 0 {name=l935 lab=IB2}
-C {lab_pin.sym} -100 30 0 0 {name=l936 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 0 0 0 0 {name=Cw4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 0 {name=l937 lab=X2}
-C {lab_pin.sym} 0 30 0 0 {name=l938 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 0 0 0 {name=Cw5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 100 -30 0 0 {name=l939 lab=X1}
-C {lab_pin.sym} 100 30 0 0 {name=l940 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 0 0 0 {name=Cw6 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 -30 0 0 {name=l941 lab=IO1}
-C {lab_pin.sym} 200 30 0 0 {name=l942 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 0 0 0 {name=Cw7 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 300 -30 0 0 {name=l943 lab=IO2}
-C {lab_pin.sym} 300 30 0 0 {name=l944 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=Cw8 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 0 {name=l945 lab=D1}
-C {lab_pin.sym} 400 30 0 0 {name=l946 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 500 0 0 0 {name=Cw9 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 0 {name=l947 lab=D3}
-C {lab_pin.sym} 500 30 0 0 {name=l948 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=Cw10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 600 -30 0 0 {name=l949 lab=D4}
-C {lab_pin.sym} 600 30 0 0 {name=l950 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=Cw11 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 700 -30 0 0 {name=l951 lab=D5}
-C {lab_pin.sym} 700 30 0 0 {name=l952 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 0 0 0 {name=Cw12 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 0 {name=l953 lab=D7}
-C {lab_pin.sym} 800 30 0 0 {name=l954 lab=VSS}

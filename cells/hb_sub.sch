@@ -40,16 +40,3 @@ C {lab_pin.sym} -280 -130 0 0 {name=l21 lab=B}
 C {lab_pin.sym} -320 -100 0 0 {name=l22 lab=IO2}
 C {lab_pin.sym} -280 -70 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} -280 -100 0 0 {name=l24 lab=VSS}
-T {Estimated wire loads (schematic only).} 0 -220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -100 0 0 {name=Cw1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 0 -130 0 0 {name=l51 lab=IO2}
-C {lab_pin.sym} 0 -70 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 100 -100 0 0 {name=Cw2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 100 -130 0 0 {name=l53 lab=A}
-C {lab_pin.sym} 100 -70 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 200 -100 0 0 {name=Cw3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 -130 0 0 {name=l55 lab=B}
-C {lab_pin.sym} 200 -70 0 0 {name=l56 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 300 -100 0 0 {name=Cw4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 300 -130 0 0 {name=l57 lab=OUT}
-C {lab_pin.sym} 300 -70 0 0 {name=l58 lab=VSS}

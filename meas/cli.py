@@ -104,6 +104,9 @@ def tran(d: Path) -> None:
 
 RAMPS = (("fast", 1e-6), ("slow", 1e-3))
 SETTLE_TAIL = 50e-6
+# Each record runs 1.5 times the specification's 100 us start-up limit past its ramp, so an output that
+# never settles reads above the limit.
+UNSETTLED_SPAN = 150e-6
 
 
 def startup(d: Path) -> None:
@@ -133,14 +136,22 @@ def startup(d: Path) -> None:
         if abs(t[up] - 0.99 * ramp) > 0.1 * ramp:
             raise MeasurementError(
                 f"startup_{tag}.dat: VDD reaches 99% at {t[up] * 1e6:.4g} us, planned ramp {ramp * 1e6:.4g} us")
-        if t[-1] < ramp + 2 * SETTLE_TAIL:
-            raise MeasurementError(f"startup_{tag}.dat: record ends {(t[-1] - ramp) * 1e6:.4g} us after the ramp")
+        span = t[-1] - ramp
+        if span < 0.99 * UNSETTLED_SPAN:
+            raise MeasurementError(
+                f"startup_{tag}.dat: record ends {span * 1e6:.4g} us after the ramp, "
+                f"less than {UNSETTLED_SPAN * 1e6:.4g} us")
 
+        # an output that never settles to the expected product reads as the record's span after the ramp
         try:
             ts, final = settle.settle_time(t, v["iout"], tol=0.02 * FS, t0=ramp,
                                            tail=SETTLE_TAIL / (t[-1] - t[0]), expected=expected, rel=0.1)
+            emit(f"settled_{tag}", 1)
         except MeasurementError as e:
-            raise MeasurementError(f"startup_{tag}.dat: {e}") from None
+            print(f"startup_{tag}.dat: not settled within the record ({e}); "
+                  f"its settling time is more than the {span * 1e6:.4g} us recorded after the ramp")
+            ts, final = span, float(v["iout"][-1])
+            emit(f"settled_{tag}", 0)
         emit(f"settle_{tag}_us", ts * 1e6)
         emit(f"settle_vdd_{tag}_v", float(np.interp(ts + ramp, t, vs)))
         emit(f"final_{tag}_na", final * 1e9)

@@ -293,21 +293,35 @@ def test_cli_startup_reports_the_worse_ramp(tmp_path, capsys, fast, slow):
     assert got["settle_vdd_slow_v"] == pytest.approx(1.2, rel=0.01)
 
 
-def test_cli_startup_fails_on_a_flat_zero(tmp_path, capsys):
+def test_cli_startup_reads_a_flat_zero_as_unsettled(tmp_path, capsys):
     write_startup(tmp_path, 440e-9, (0.0, 10e-6, 4e-6), (0.0, 980e-6, 8e-6))
-    assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 0
     captured = capsys.readouterr()
-    assert "startup_fast.dat" in captured.err
-    assert "settle_us" not in figures(captured.out)
+    got = figures(captured.out)
+    assert "startup_fast.dat: not settled" in captured.out
+    assert got["settled_fast"] == 0 and got["settled_slow"] == 0
+    assert got["settle_us"] == pytest.approx(150, rel=0.01)  # the record's span, over the 100 us limit
+    assert got["final_fast_na"] == pytest.approx(0, abs=1e-6)
 
 
-def test_cli_startup_fails_on_a_final_value_20pct_off(tmp_path, capsys):
+def test_cli_startup_reads_a_final_value_20pct_off_as_unsettled(tmp_path, capsys):
     # the fast ramp is fine; the slow one settles 20% high, as a bias caught in a second state would
     write_startup(tmp_path, 440e-9, (440e-9, 10e-6, 4e-6), (528e-9, 980e-6, 8e-6))
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["settled_fast"] == 1 and got["settled_slow"] == 0
+    assert got["settle_fast_us"] == pytest.approx(settle_known(440e-9, 10e-6, 4e-6, ramp=1e-6), rel=0.01)
+    assert got["settle_slow_us"] == pytest.approx(150, rel=0.01)
+    assert got["settle_us"] == pytest.approx(150, rel=0.01)
+
+
+def test_cli_startup_fails_on_a_short_record(tmp_path, capsys):
+    write_startup(tmp_path, 440e-9, (440e-9, 10e-6, 4e-6), (440e-9, 980e-6, 8e-6))
+    t, y = wrdata.read(tmp_path / "startup_fast.dat", ["iout", "vs", "pb"])
+    keep = t <= 100e-6
+    write_cols(tmp_path / "startup_fast.dat", t[keep], y["iout"][keep], y["vs"][keep], y["pb"][keep])
     assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
-    captured = capsys.readouterr()
-    assert "startup_slow.dat" in captured.err
-    assert "settle_us" not in figures(captured.out)
+    assert "record ends" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("expected", [0.0, -440e-9, 200e-9, 800e-9])
@@ -510,6 +524,25 @@ def test_loopcut_probe_moves_the_gate_and_places_a_tian_pair():
 def test_loopcut_probe_refuses_a_wrong_cut(cut):
     with pytest.raises(SystemExit):
         loopcut.probe_cell(CELL, "amp", [cut])
+
+
+FINGERS = (".subckt amp A B\nX1 D G A A sg13_lv_nmos w=1u l=1u\nX2 A G D A sg13_lv_nmos w=1u l=1u\n"
+           "X3 G D B B sg13_lv_pmos w=1u l=1u\nX4 B G A rppd w=1u l=9u\nX5 D A G A sg13_lv_nmos w=1u l=1u\n.ends\n")
+
+
+def test_loopcut_probe_by_model_and_net_moves_every_finger_only():
+    # the two nmos fingers with their gate on G move; the pmos, the resistor and the nmos whose drain is G do not
+    lines = loopcut.probe_cell(FINGERS, "amp", ["sg13_lv_nmos@G:1:LG"]).splitlines()
+    assert "X1 D LG A A sg13_lv_nmos w=1u l=1u" in lines and "X2 A LG D A sg13_lv_nmos w=1u l=1u" in lines
+    assert "X3 G D B B sg13_lv_pmos w=1u l=1u" in lines and "X4 B G A rppd w=1u l=9u" in lines
+    assert "X5 D A G A sg13_lv_nmos w=1u l=1u" in lines
+    assert "Vloop_LG LG G dc 0 ac 0" in lines and "* cuts: sg13_lv_nmos@G:1:LG" in lines
+
+
+@pytest.mark.parametrize("cut", ["sg13_lv_nmos@B:1:LG", "sg13_lv_pmos@G:1:LG", "rppd@A:1:LG"])
+def test_loopcut_probe_by_model_and_net_refuses_no_match(cut):
+    with pytest.raises(SystemExit):
+        loopcut.probe_cell(FINGERS, "amp", [cut])
 
 
 def test_loopcut_swap_rewires_and_exposes():

@@ -67,31 +67,34 @@ def sources(net: str) -> tuple[str, str]:
     return f"v.{path}.vloop_{name}", f"i.{path}.iloop_{name}"
 
 
-def body(deck: str) -> str:
-    """The bench deck without its title and .end, with $ROOT filled in."""
-    lines = (ROOT / deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+def body(deck: str, copies: dict[str, Path]) -> str:
+    """The bench deck without its title and .end, with $ROOT filled in and each cell's cut copy taken from
+    this run's folder."""
+    text = (ROOT / deck).read_text().replace("$ROOT", str(ROOT))
+    for cell, path in copies.items():
+        if str(ROOT / COPIES[cell]) not in text:
+            fail(f"{deck} does not include {COPIES[cell]}")
+        text = text.replace(str(ROOT / COPIES[cell]), str(path))
+    lines = text.splitlines()
     return "\n".join(l for l in lines[1:] if l.strip().lower() != ".end") + "\n"
 
 
-def devices(text: str) -> list[str]:
-    return [" ".join(l.split()).lower() for l in loopcut.logical_lines(text) if l.strip() and not l.startswith("*")]
-
-
-def check_copies(netlist: Path) -> None:
-    """Refuse copies that are not the cells being signed off, cut as their header says, and a cut without a probe."""
+def write_copies(netlist: Path, folder: Path) -> dict[str, Path]:
+    """Cut each cell as signed off (a drawn block's extracted netlist included) at the cuts that its copy in
+    build/loop lists, and refuse a cut without a probe or a probe without a cut."""
     cells = netlist.read_text()
-    opened = set()
+    opened, copies = set(), {}
     for cell, path in COPIES.items():
-        copy = (ROOT / path).read_text()
-        cuts = re.search(r"(?m)^\* cuts: (.*)$", copy)
+        built = (ROOT / path).read_text()
+        cuts = re.search(r"(?m)^\* cuts: (.*)$", built)
         if not cuts:
             fail(f"{path} has no cuts line; run make loops")
         try:
-            again = loopcut.probe_cell(cells, cell, cuts[1].split())
+            copy = loopcut.probe_cell(cells, cell, cuts[1].split())
         except SystemExit as e:
             fail(f"{cell} in {netlist.name}: {e}")
-        if devices(again) != devices(copy):
-            fail(f"{path} is not a copy of {cell} as signed off; run make loops")
+        copies[cell] = folder / Path(path).name
+        copies[cell].write_text(copy)
         opened |= {f"{inst}.{cut.split(':')[2].lower()}" for inst, of in INSTANCES.items() if of == cell
                    for cut in cuts[1].split()}
 
@@ -101,6 +104,7 @@ def check_copies(netlist: Path) -> None:
         fail(f"loops opened but not probed: {', '.join(sorted(opened - planned))}")
     if planned - opened:
         fail(f"probes at no cut: {', '.join(sorted(planned - opened))}")
+    return copies
 
 
 def run(deck: Path) -> str:
@@ -124,17 +128,17 @@ def node_voltages(path: Path) -> dict[str, float]:
     return found
 
 
-def deck(title: str, state: str, extra: str, control: list[str]) -> str:
+def deck(title: str, state: str, extra: str, control: list[str], copies: dict[str, Path]) -> str:
     bench, vid1, vid2 = STATES[state]
     head = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
             f".include {Path(os.environ['PDK_ROOT']) / STDCELLS}"]
     steps = [".control", "set num_threads=1", f"alter Vd1 dc={vid1}", f"alter Vd2 dc={vid2}", *control, ".endc", ".end"]
-    return "\n".join(head) + "\n" + body(bench) + extra + "\n".join(steps) + "\n"
+    return "\n".join(head) + "\n" + body(bench, copies) + extra + "\n".join(steps) + "\n"
 
 
 def main() -> int:
     folder = Path(os.environ["SIGNOFF_DIR"])
-    check_copies(Path(os.environ["SIGNOFF_NETLIST"]))
+    copies = write_copies(Path(os.environ["SIGNOFF_NETLIST"]), folder)
 
     # write the plan
     plan: dict[str, list[tuple[str, int, str]]] = {state: [] for state in STATES}
@@ -148,7 +152,7 @@ def main() -> int:
 
         # solve the operating point from scratch
         op = folder / f"op_{state}.sp"
-        op.write_text(deck(f"loop: operating point at {state}", state, "", ["op", f"print all > op_{state}.txt"]))
+        op.write_text(deck(f"loop: operating point at {state}", state, "", ["op", f"print all > op_{state}.txt"], copies))
         run(op)
         volts = node_voltages(folder / f"op_{state}.txt")
         t1 = time.time()
@@ -164,7 +168,7 @@ def main() -> int:
                 control += [f"alter @{src}[acmag]=1", AC, f"let vv = v({net})", f"let ii = i({vsrc})",
                             f"wrdata {kind}_{name}{k} vv ii", f"alter @{src}[acmag]=0"]
         ac = folder / f"ac_{state}.sp"
-        ac.write_text(deck(f"loop: injections at {state}", state, nodesets, control))
+        ac.write_text(deck(f"loop: injections at {state}", state, nodesets, control, copies))
         run(ac)
 
         # confirm that the warm start found the same point

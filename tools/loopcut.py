@@ -12,7 +12,8 @@ in generated copies used by the loop benches alone:
         copy .subckt CELL as CELL_loop with the same ports and every listed terminal moved to its NEWNET,
         and a Tian pair at each cut: Vloop_NEWNET from NEWNET to the original net and Iloop_NEWNET from
         ground into NEWNET, both dc 0 ac 0. With every source at 0 the copy is the cell; a bench excites
-        one pair at a time.
+        one pair at a time. DEVICE may also be MODEL@NET: every instance of MODEL whose terminal TERM is on
+        NET, which finds a drawn block's fingers in its extracted netlist as well as the schematic's device.
   swap  NETLIST TOPCELL OUT --name NEWTOP --cell INST=CELL ... [--rewire INST:NET=NEWNET] [--expose NET ...]
         copy .subckt TOPCELL as NEWTOP with each INST an instance of CELL, the node NET of INST renamed
         NEWNET, and the nets NET ... appended to the ports.
@@ -93,6 +94,23 @@ def parse_cut(text: str) -> tuple[str, int, str]:
     return parts[0], int(parts[1]), parts[2]
 
 
+def cut_targets(lines: list[str], s: int, e: int, device: str, term: int, cell: str) -> list[int]:
+    """Line indices of the instances that a cut names: one DEVICE, or every MODEL@NET."""
+    if "@" not in device:
+        return [instance_index(lines, s, e, device, cell)]
+    model, net = device.split("@", 1)
+    hits = []
+    for i in range(s + 1, e):
+        if not lines[i].split() or lines[i].startswith("*"):
+            continue
+        nodes, _ = split_nodes(lines[i])
+        if nodes[-1].lower() == model.lower() and term + 1 < len(nodes) - 1 and nodes[term + 1].lower() == net.lower():
+            hits.append(i)
+    if not hits:
+        raise SystemExit(f"loopcut: no {model} with terminal {term} on {net} in {cell}")
+    return hits
+
+
 def probe_cell(text: str, cell: str, cuts: list[str]) -> str:
     lines = logical_lines(text)
     s, e = find_subckt(lines, cell)
@@ -105,13 +123,15 @@ def probe_cell(text: str, cell: str, cuts: list[str]) -> str:
         device, term, newnet = parse_cut(cut)
         if newnet.lower() in nets:
             raise SystemExit(f"loopcut: net {newnet} already exists in {cell}")
-        i = instance_index(lines, s, e, device, cell)
-        nodes, params = split_nodes(body[i - s - 1])
-        if term + 1 >= len(nodes) - 1:
-            raise SystemExit(f"loopcut: {device} has no terminal {term}")
-        orig = nodes[term + 1]
-        nodes[term + 1] = newnet
-        body[i - s - 1] = " ".join(nodes + params)
+        origs = set()
+        for i in cut_targets(lines, s, e, device, term, cell):
+            nodes, params = split_nodes(body[i - s - 1])
+            if term + 1 >= len(nodes) - 1:
+                raise SystemExit(f"loopcut: {nodes[0]} has no terminal {term}")
+            origs.add(nodes[term + 1])
+            nodes[term + 1] = newnet
+            body[i - s - 1] = " ".join(nodes + params)
+        orig = origs.pop()
         nets.add(newnet.lower())
         notes.append(f"{device}:{term}:{newnet}")
         probes += [f"Vloop_{newnet} {newnet} {orig} dc 0 ac 0", f"Iloop_{newnet} 0 {newnet} dc 0 ac 0"]

@@ -96,6 +96,8 @@ end
 
 let lsbna = $lsbv*1e9
 let trimna = $itrim*1e9
+let untrim = $i0*1e9
+echo "untrimmed_27c_na = $&untrim"
 echo "os_lsb_na = $&lsbna"
 echo "os_code = $oscode"
 echo "trimmed_27c_na = $&trimna"

@@ -1,0 +1,429 @@
+# hb_core layout
+
+# Run from the project root with
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hb_core.tcl
+# Sizes are in um.
+
+file mkdir build/layout
+load hb_core_draw
+puts "hb_core: placing devices"
+
+proc um {v} {format %.3fum $v}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Place a kit device with its bounding box's lower-left corner at (x, y)
+proc device {name type x y args} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::$type $name {*}$args
+}
+
+# Place a PMOS by the lower-left corner of its active area. With topc 1 the gate contacts are on top.
+proc pmos {name ax ay w l nf topc} {
+    set dy [expr {$topc ? 0.31 : 0.37}]
+    device $name sg13_lv_pmos [expr {$ax - 0.31}] [expr {$ay - $dy}] \
+        w $w l $l nf $nf m 1 guard 0 topc $topc botc [expr {1 - $topc}] \
+        viasrc 0 viadrn 0 viagate 0 conn_gates 0 doports 0
+}
+
+# Via on a vertical strip or stub centred at x, filling the bus from y1 to y2
+proc via_at {layer x y1 y2} {
+    rect $layer [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
+}
+
+# Tap ring: diffusion, a contact row and Metal1, 1 um wide
+proc ring {diff cont x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1}] \
+                            $x1 [expr {$y2 - 1}] $x2 $y2 \
+                            $x1 $y1 [expr {$x1 + 1}] $y2 \
+                            [expr {$x2 - 1}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect m1 $a $b $c $d
+    }
+    set h 0.15
+    rect $cont [expr {$x1 + 0.5 - $h}] [expr {$y1 + 0.5 - $h}] [expr {$x2 - 0.5 + $h}] [expr {$y1 + 0.5 + $h}]
+    rect $cont [expr {$x1 + 0.5 - $h}] [expr {$y2 - 0.5 - $h}] [expr {$x2 - 0.5 + $h}] [expr {$y2 - 0.5 + $h}]
+    rect $cont [expr {$x1 + 0.5 - $h}] [expr {$y1 + 0.5 - $h}] [expr {$x1 + 0.5 + $h}] [expr {$y2 - 0.5 + $h}]
+    rect $cont [expr {$x2 - 0.5 - $h}] [expr {$y1 + 0.5 - $h}] [expr {$x2 - 0.5 + $h}] [expr {$y2 - 0.5 + $h}]
+}
+
+proc nwell_ring {x1 y1 x2 y2} {
+    rect nwell [expr {$x1 - 0.24}] [expr {$y1 - 0.24}] [expr {$x2 + 0.24}] [expr {$y2 + 0.24}]
+    ring nsd nsc $x1 $y1 $x2 $y2
+}
+
+# Core unit of 10 fingers of 20/0.8 with strips 1.18 apart. Even strips are sources and odd strips drains.
+set pitch 1.18
+set unit_dx 11.8
+set dummy_dx 2.36
+
+# Drain bus centres above the lower edge of each row, alike in both rows so that all links are equally long
+array set bus_d {A 1.5 B 8.5 C 15.5 D 18.5}
+
+# Links from the lower row's buses to the upper row's, right of the rows
+array set link_x {D 105.42 C 106.42 B 107.42 A 108.42}
+
+set x0 5.0
+set row_end [expr {$x0 + 2 * $dummy_dx + 8 * $unit_dx + 0.3}]
+
+# One matched well: two rows of eight units between end dummies, gates facing each other across
+# two gate buses. Each row holds two units of each device, and the lower row repeats the upper one
+# mirrored (ABCDDCBA over DCBAABCD), so the four devices share one centroid in x and in y.
+# The dict dev gives each letter its drain and gate nets, and y2 is the bottom of the lower row's
+# active area.
+proc matched_well {tag y2 dev} {
+    global pitch unit_dx dummy_dx bus_d link_x x0 row_end
+    set y1 [expr {$y2 + 24.0}]
+    set gb_lo [expr {$y2 + 20.9}]
+    set ga_lo [expr {$y2 + 22.3}]
+    array set gate_bus [list [lindex [dict get $dev A] 1] $ga_lo]
+    foreach letter {A B C D} {
+        set g [lindex [dict get $dev $letter] 1]
+        if {![info exists gate_bus($g)]} {set gate_bus($g) $gb_lo}
+    }
+
+    # ring and well, kept apart from the other matched well so that BX and BY can differ
+    set wy0 [expr {$y2 - 2.9}]
+    set wy1 [expr {$y1 + 22.9}]
+    nwell_ring 2.5 $wy0 110.42 $wy1
+
+    # An n-tap strip between the rows, under the gate buses and joined to the ring at both ends,
+    # keeps the rows' far edges within 20 um of a well tie (LU.a). Its contacts sit at the unit
+    # boundaries, clear of the gate stubs, and are no more than 12 um apart (LU.d).
+    set ty [expr {$y2 + 21.7}]
+    rect nsd 2.5 [expr {$ty - 0.5}] 110.42 [expr {$ty + 0.5}]
+    for {set k 0} {$k <= 8} {incr k} {
+        set tx [expr {$x0 + $dummy_dx + $k * $unit_dx}]
+        rect nsc [expr {$tx - 0.15}] [expr {$ty - 0.15}] [expr {$tx + 0.15}] [expr {$ty + 0.15}]
+        rect m1 [expr {$tx - 0.25}] [expr {$ty - 0.15}] [expr {$tx + 0.25}] [expr {$ty + 0.15}]
+    }
+
+    set upper {A B C D D C B A}
+    set lower {D C B A A B C D}
+    foreach row {lower upper} ay [list $y2 $y1] topc {1 0} {
+        set order [set $row]
+
+        # end dummies with gate, source and drain at VDD, so the outer units see the same edges as the inner
+        pmos ${tag}_${row}_dl $x0 $ay 20 0.8 2 $topc
+        pmos ${tag}_${row}_dr [expr {$x0 + $dummy_dx + 8 * $unit_dx}] $ay 20 0.8 2 $topc
+
+        # units share their outer source strips, so each row is one unbroken diffusion
+        for {set k 0} {$k < 8} {incr k} {
+            pmos ${tag}_${row}_u$k [expr {$x0 + $dummy_dx + $k * $unit_dx}] $ay 20 0.8 10 $topc
+        }
+
+        # VDD bus on the outer side, fed by every source strip and every dummy strip
+        if {$topc} {
+            set vb_lo [expr {$ay - 1.4}]; set vb_hi [expr {$ay - 0.4}]
+            set s_lo $vb_lo; set s_hi [expr {$ay + 0.07}]
+        } else {
+            set vb_lo [expr {$ay + 20.4}]; set vb_hi [expr {$ay + 21.4}]
+            set s_lo [expr {$ay + 19.93}]; set s_hi $vb_hi
+        }
+        rect m1 $x0 $vb_lo 108.9 $vb_hi
+        set nstrips [expr {int(round(($row_end - $x0 - 0.3) / $pitch)) + 1}]
+        for {set j 0} {$j < $nstrips} {incr j} {
+            set sx [expr {$x0 + 0.15 + $j * $pitch}]
+            set in_dummy [expr {$j <= 2 || $j >= $nstrips - 3}]
+            if {$in_dummy || ($j - 2) % 2 == 0} {
+                rect m1 [expr {$sx - 0.13}] $s_lo [expr {$sx + 0.13}] $s_hi
+            }
+        }
+        rect via1 108.0 [expr {$vb_lo + 0.05}] 108.7 [expr {$vb_hi - 0.05}]
+        rect m2 107.8 $vb_lo 115.0 $vb_hi
+        rect via1 114.2 [expr {$vb_lo + 0.05}] 114.8 [expr {$vb_hi - 0.05}]
+
+        # gate contacts of each dummy joined to its outer strip
+        foreach dx [list $x0 [expr {$x0 + $dummy_dx + 8 * $unit_dx}]] side {l r} {
+            if {$topc} {set gy1 [expr {$ay + 19.93}]; set gy2 [expr {$ay + 20.40}]
+            } else {set gy1 [expr {$ay - 0.40}]; set gy2 [expr {$ay + 0.07}]}
+            set gl [expr {$dx + 0.36}]
+            set gr [expr {$dx + 2.30}]
+            if {$topc} {rect m1 $gl [expr {$ay + 20.14}] $gr $gy2} else {rect m1 $gl $gy1 $gr [expr {$ay - 0.14}]}
+            if {$side eq "l"} {
+                rect m1 [expr {$dx + 0.02}] $gy1 $gl $gy2
+            } else {
+                rect m1 $gr $gy1 [expr {$dx + 2.64}] $gy2
+            }
+        }
+
+        # drain buses over the row, all ending past the outermost link (A's)
+        foreach letter {A B C D} {
+            set bc [expr {$ay + $bus_d($letter)}]
+            set bus($row,$letter) $bc
+            rect m2 $x0 [expr {$bc - 0.4}] [expr {$link_x(A) + 0.25}] [expr {$bc + 0.4}]
+        }
+
+        for {set k 0} {$k < 8} {incr k} {
+            set letter [lindex $order $k]
+            set ax [expr {$x0 + $dummy_dx + $k * $unit_dx}]
+            set bc $bus($row,$letter)
+
+            # drain strips to the device's bus
+            foreach j {1 3 5 7 9} {
+                via_at via1 [expr {$ax + 0.15 + $j * $pitch}] [expr {$bc - 0.4}] [expr {$bc + 0.4}]
+            }
+
+            # gate contacts joined, then one stub to the device's gate bus. The two rows' stubs are
+            # offset so that they never meet.
+            set glo $gate_bus([lindex [dict get $dev $letter] 1])
+            set ghi [expr {$glo + 0.8}]
+            set cx [expr {$ax + 6.05}]
+            if {$topc} {
+                rect m1 [expr {$ax + 0.36}] [expr {$ay + 20.14}] [expr {$ax + 11.74}] [expr {$ay + 20.40}]
+                set sx [expr {$cx + 3}]
+                rect m1 [expr {$sx - 0.25}] [expr {$ay + 20.14}] [expr {$sx + 0.25}] $ghi
+            } else {
+                rect m1 [expr {$ax + 0.36}] [expr {$ay - 0.40}] [expr {$ax + 11.74}] [expr {$ay - 0.14}]
+                set sx [expr {$cx - 3}]
+                rect m1 [expr {$sx - 0.25}] $glo [expr {$sx + 0.25}] [expr {$ay - 0.14}]
+            }
+            via_at via1 $sx $glo $ghi
+        }
+    }
+
+    # gate buses, out to the trunks right of the well
+    rect m2 [expr {$x0 + 0.5}] $ga_lo 111.6 [expr {$ga_lo + 0.8}]
+    rect m2 [expr {$x0 + 0.5}] $gb_lo 112.8 [expr {$gb_lo + 0.8}]
+    set trunk_x($ga_lo) 111.3
+    set trunk_x($gb_lo) 112.5
+    foreach g [list $ga_lo $gb_lo] {
+        rect via2 [expr {$trunk_x($g) - 0.2}] [expr {$g + 0.2}] [expr {$trunk_x($g) + 0.2}] [expr {$g + 0.6}]
+    }
+
+    # links between the rows. A diode's link also lands on its gate bus, and a drain at VDD
+    # reaches both VDD buses.
+    foreach letter {A B C D} {
+        set x $link_x($letter)
+        set drain [lindex [dict get $dev $letter] 0]
+        set lo [expr {$bus(lower,$letter) - 0.4}]
+        set hi [expr {$bus(upper,$letter) + 0.4}]
+        if {$drain eq "VDD"} {
+            set lo [expr {$y2 - 1.4}]
+            set hi [expr {$y1 + 21.4}]
+        }
+        rect m1 [expr {$x - 0.25}] $lo [expr {$x + 0.25}] $hi
+        foreach row {lower upper} {
+            via_at via1 $x [expr {$bus($row,$letter) - 0.4}] [expr {$bus($row,$letter) + 0.4}]
+        }
+        if {[info exists gate_bus($drain)]} {
+            via_at via1 $x $gate_bus($drain) [expr {$gate_bus($drain) + 0.8}]
+        }
+    }
+
+    set exits {}
+    foreach letter {A B C D} {lappend exits $letter $bus(upper,$letter)}
+    return $exits
+}
+
+# BX well below, BY well above. The core's bulk nets differ (BX moves with input 1, BY is fixed),
+# so each group gets a well and an n-tap ring of its own.
+set bx_y2 5.4
+set by_y2 58.2
+set bx [matched_well bx $bx_y2 [dict create A {D3 IB2} B {D4 IB2} C {D5 X2} D {VDD X2}]]
+set by [matched_well by $by_y2 [dict create A {D1 IB2} B {D7 X2} C {IB2 IB2} D {X2 X2}]]
+array set bx_exit $bx
+array set by_exit $by
+
+# Trunks for IB2 and X2 between the two wells
+rect m3 111.0 [expr {$bx_y2 + 22.3}] 111.6 [expr {$by_y2 + 23.1}]
+rect m3 112.2 [expr {$bx_y2 + 20.9}] 112.8 [expr {$by_y2 + 21.7}]
+
+# Substrate tie between the two wells
+rect psd 1.0 53.3 110.4 54.3
+rect m1 1.0 53.3 110.4 54.3
+rect psc 1.2 53.65 110.25 53.95
+
+puts "hb_core: placing cascodes and the Ix mirror"
+
+# Cascodes and the Ix mirror in one VDD well right of the core
+nwell_ring 114.0 2.5 128.5 105.1
+
+set cax 116.3
+set cpitch 1.38
+
+# Cascode whose source bus continues a core drain bus at height ye
+proc cascode {name ye out_x} {
+    global cax cpitch
+    set ay [expr {$ye - 1.5}]
+    pmos $name $cax $ay 5 1 4 1
+    foreach j {0 2 4} {via_at via1 [expr {$cax + 0.15 + $j * $cpitch}] [expr {$ye - 0.4}] [expr {$ye + 0.4}]}
+    rect m2 105.0 [expr {$ye - 0.4}] [expr {$cax + 5.8}] [expr {$ye + 0.4}]
+
+    # drain bus out to its trunk
+    set yd [expr {$ye + 2.0}]
+    foreach j {1 3} {via_at via1 [expr {$cax + 0.15 + $j * $cpitch}] [expr {$yd - 0.4}] [expr {$yd + 0.4}]}
+    rect m2 [expr {$cax + 1.2}] [expr {$yd - 0.4}] [expr {$out_x + 0.3}] [expr {$yd + 0.4}]
+    rect via2 [expr {$out_x - 0.2}] [expr {$yd - 0.2}] [expr {$out_x + 0.2}] [expr {$yd + 0.2}]
+
+    # gate contacts to VCP
+    set gt [expr {$ay + 5}]
+    rect m1 [expr {$cax + 0.36}] [expr {$gt + 0.14}] [expr {$cax + 5.46}] [expr {$gt + 0.40}]
+    rect via1 [expr {$cax + 0.5}] [expr {$gt + 0.17}] [expr {$cax + 5.3}] [expr {$gt + 0.37}]
+    rect m2 [expr {$cax + 0.36}] [expr {$gt + 0.07}] 123.6 [expr {$gt + 0.47}]
+    rect via2 123.1 [expr {$gt + 0.07}] 123.5 [expr {$gt + 0.47}]
+    return [expr {$gt + 0.47}]
+}
+
+set vcp_x 123.3
+set io1_x 124.5
+set io2_x 125.7
+set x1_x 129.6
+cascode mc3 $bx_exit(A) $io2_x
+cascode mc4 $bx_exit(B) $x1_x
+cascode mc5 $bx_exit(C) $io1_x
+cascode mc1 $by_exit(A) $io1_x
+set vcp_top [cascode mc7 $by_exit(B) $io2_x]
+
+# Trunks for VCP, IO1 and IO2
+rect m3 [expr {$vcp_x - 0.3}] [expr {$bx_exit(A) + 3.5}] [expr {$vcp_x + 0.3}] $vcp_top
+rect m3 [expr {$io1_x - 0.3}] [expr {$bx_exit(C) + 1.6}] [expr {$io1_x + 0.3}] [expr {$by_exit(A) + 2.4}]
+rect m3 [expr {$io2_x - 0.3}] [expr {$bx_exit(A) + 1.6}] [expr {$io2_x + 0.3}] [expr {$by_exit(B) + 2.4}]
+
+# Ix mirror with its sources on the ring at both sides and its drains on IX (mpx1) and BX (mpx2)
+set mpitch 2.38
+foreach name {mpx1 mpx2} ay {5.0 17.5} {
+    pmos $name $cax $ay 10 2 4 1
+    set ys [expr {$ay + 1.4}]
+    foreach j {0 2 4} {via_at via1 [expr {$cax + 0.15 + $j * $mpitch}] [expr {$ys - 0.4}] [expr {$ys + 0.4}]}
+    rect m2 114.0 [expr {$ys - 0.4}] 128.5 [expr {$ys + 0.4}]
+    via_at via1 114.5 [expr {$ys - 0.4}] [expr {$ys + 0.4}]
+    via_at via1 128.0 [expr {$ys - 0.4}] [expr {$ys + 0.4}]
+    set yd($name) [expr {$ay + 6.4}]
+    foreach j {1 3} {via_at via1 [expr {$cax + 0.15 + $j * $mpitch}] [expr {$yd($name) - 0.4}] [expr {$yd($name) + 0.4}]}
+    set gt [expr {$ay + 10}]
+    rect m1 [expr {$cax + 0.36}] [expr {$gt + 0.14}] [expr {$cax + 9.46}] [expr {$gt + 0.40}]
+    rect via1 [expr {$cax + 0.5}] [expr {$gt + 0.17}] [expr {$cax + 9.3}] [expr {$gt + 0.37}]
+    rect m2 [expr {$cax + 0.36}] [expr {$gt + 0.07}] [expr {$cax + 9.46}] [expr {$gt + 0.47}]
+    rect via2 123.1 [expr {$gt + 0.07}] 123.5 [expr {$gt + 0.47}]
+    set gtop($name) [expr {$gt + 0.47}]
+}
+rect m2 [expr {$cax + 1.5}] [expr {$yd(mpx1) - 0.4}] [expr {$cax + 8.0}] [expr {$yd(mpx1) + 0.4}]
+rect via2 123.1 [expr {$yd(mpx1) - 0.2}] 123.5 [expr {$yd(mpx1) + 0.2}]
+rect m3 123.0 [expr {$yd(mpx1) - 0.4}] 123.6 $gtop(mpx2)
+
+# mpx2's drain runs from the BX well's ring to mp8's ring
+rect m2 109.42 [expr {$yd(mpx2) - 0.4}] 132.0 [expr {$yd(mpx2) + 0.4}]
+via_at via1 109.92 [expr {$yd(mpx2) - 0.4}] [expr {$yd(mpx2) + 0.4}]
+via_at via1 131.5 [expr {$yd(mpx2) - 0.4}] [expr {$yd(mpx2) + 0.4}]
+
+puts "hb_core: placing mp8, Rz and Cx1"
+
+# mp8 in a small well of its own tied to BX, near X1 and the mirror
+nwell_ring 131.0 16.0 138.06 30.5
+set m8x 133.0
+set m8y 18.0
+pmos mp8 $m8x $m8y 10 1 2 1
+foreach j {0 2} {
+    set sx [expr {$m8x + 0.15 + $j * $cpitch}]
+    rect m1 [expr {$sx - 0.13}] 16.5 [expr {$sx + 0.13}] [expr {$m8y + 0.07}]
+}
+set sx [expr {$m8x + 0.15 + $cpitch}]
+via_at via1 $sx 20.0 20.8
+rect m2 [expr {$sx - 0.3}] 20.0 143.7 20.8
+via_at via1 143.2 20.0 20.8
+set gt [expr {$m8y + 10}]
+rect m1 [expr {$m8x + 0.36}] [expr {$gt + 0.14}] [expr {$m8x + 2.70}] [expr {$gt + 0.40}]
+rect via1 [expr {$m8x + 0.5}] [expr {$gt + 0.17}] [expr {$m8x + 2.5}] [expr {$gt + 0.37}]
+rect m2 [expr {$x1_x - 0.3}] [expr {$gt + 0.07}] [expr {$m8x + 2.70}] [expr {$gt + 0.47}]
+rect via2 [expr {$x1_x - 0.2}] [expr {$gt + 0.07}] [expr {$x1_x + 0.2}] [expr {$gt + 0.47}]
+
+# Rz as four 39 um segments in series, so that it fits beside the VDD well
+set rzx 132.5
+set rzy 32.0
+device rz rppd $rzx $rzy w 0.5 l 39 nx 4 m 1 bar 0 guard 0 doports 0
+set pb_lo [expr {$rzy + 0.005}]
+set pb_hi [expr {$rzy + 0.375}]
+set pt_lo [expr {$rzy + 39.485}]
+set pt_hi [expr {$rzy + 39.855}]
+proc pad_x {k side} {
+    global rzx
+    expr {$rzx + 0.98 * $k + ($side eq "l" ? 0.07 : 0.43)}
+}
+rect m2 [pad_x 0 l] $pt_lo [pad_x 1 r] $pt_hi
+rect m2 [pad_x 1 l] $pb_lo [pad_x 2 r] $pb_hi
+rect m2 [pad_x 2 l] $pt_lo [pad_x 3 r] $pt_hi
+
+# X1 trunk joining mp8's gate, mc4's drain and Rz's first segment
+rect m2 [expr {$x1_x - 0.3}] $pb_lo [pad_x 0 r] $pb_hi
+rect via2 [expr {$x1_x - 0.2}] [expr {$pb_lo + 0.085}] [expr {$x1_x + 0.2}] [expr {$pb_hi - 0.085}]
+rect m3 [expr {$x1_x - 0.3}] [expr {$gt + 0.07}] [expr {$x1_x + 0.3}] [expr {$bx_exit(B) + 2.4}]
+
+# XC from Rz's last segment up to the MIM's top plate
+set xc_x 136.8
+rect m2 [pad_x 3 l] $pb_lo [expr {$xc_x + 0.3}] $pb_hi
+rect via2 [expr {$xc_x - 0.2}] [expr {$pb_lo + 0.085}] [expr {$xc_x + 0.2}] [expr {$pb_hi - 0.085}]
+rect m3 [expr {$xc_x - 0.3}] $pb_lo [expr {$xc_x + 0.3}] 74.8
+rect via3 [expr {$xc_x - 0.2}] 74.2 [expr {$xc_x + 0.2}] 74.6
+rect m4 [expr {$xc_x - 0.5}] 74.0 [expr {$xc_x + 0.5}] 76.6
+rect via4 [expr {$xc_x - 0.2}] 76.0 [expr {$xc_x + 0.2}] 76.4
+rect m5 136.3 75.8 139.2 78.4
+rect via5 137.9 76.9 138.52 77.52
+rect m6 137.5 76.4 139.2 81.0
+
+# Cx1 over the cascodes, with its bottom plate (Metal5) at VDD
+set cx 116.0
+set cy 79.9
+device cx1 cap_cmim $cx $cy w 24 l 24 doports 0
+
+# bottom plate down to the VDD ring
+rect m5 114.0 103.9 116.2 105.1
+rect via4 114.3 104.4 114.7 104.8
+rect m4 114.1 104.25 115.7 104.95
+rect via3 115.1 104.4 115.5 104.8
+rect m3 114.9 104.25 116.5 104.95
+rect via2 115.9 104.4 116.3 104.8
+rect m2 115.7 104.25 117.3 104.95
+rect via1 116.7 104.4 117.1 104.8
+
+# Substrate guard ring around the block
+ring psd psc 0.0 0.0 143.7 107.6
+
+puts "hb_core: flattening and labelling"
+select top cell
+flatten hb_core
+load hb_core
+
+# Ports, each on metal
+proc port_label {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    select area label
+    port make
+}
+port_label VDD m1 114.1 60.0
+port_label VSS m1 0.1 60.0
+port_label IB2 m3 111.3 60.0
+port_label X2 m3 112.5 60.0
+port_label BX m1 2.6 12.9
+port_label BY m1 2.6 65.7
+port_label X1 m3 $x1_x 33.0
+port_label IX m3 123.3 15.0
+port_label VCP m3 $vcp_x 60.0
+port_label IO1 m3 $io1_x 60.0
+port_label IO2 m3 $io2_x 60.0
+
+select top cell
+puts "hb_core: bounding box [box values]"
+gds write build/layout/hb_core.gds
+save build/layout/hb_core.mag
+
+# Add EXTBlock (111/0) over each rppd, because Magic does not write it. The kit's PCell draws it
+# exactly on SalBlock (28/0).
+puts "hb_core: adding EXTBlock"
+if {[info exists env(PYTHON_EXE)]} {set python $env(PYTHON_EXE)} else {set python python3}
+exec $python - << {
+import klayout.db as db
+path = "build/layout/hb_core.gds"
+layout = db.Layout()
+layout.read(path)
+top = layout.top_cell()
+salblock = db.Region(top.begin_shapes_rec(layout.layer(28, 0)))
+top.shapes(layout.layer(111, 0)).insert(salblock.merged())
+layout.write(path)
+}
+puts "hb_core: wrote build/layout/hb_core.mag and build/layout/hb_core.gds"
+quit -noprompt

@@ -122,6 +122,33 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   Yosys's JSON with each cell's pins in the order of the kit's own subckt lines.
 - Transistor-level bench stopped with "timestep too small" at TCK edges: tight abstol and chgtol.
 
+## Layout (hb_core, hb_sub)
+- **Gate via bar against the source and drain Metal2.** With the generator's gates joined and via1 on them,
+  the gate bar on Metal2 came 0.105 to 0.15 um from the source and drain strips (M2.b). Fix: `viagate 0`,
+  gates joined on Metal1 and the buses drawn by the script.
+- **Abutted units shorted their gates.** With `conn_gates 1` the generator's gate bar reaches the centres of
+  the end strips, so two abutted units on different gates touched. Fix: `conn_gates 0` and the script's own
+  gate bars.
+- **Generated devices missing from the GDS.** Generated cells live only in memory, `save` writes the top cell
+  alone, and in batch mode `magic::gencell` places nothing before a cell is loaded. Fix: the scripts load
+  and rename the top cell first, and write the GDS before the .mag (saving first renamed the GDS cell).
+- **A port label off metal.** A label placed on a ring's contact row went to the contact layer. Fix: the
+  ring labels sit beside the contact row.
+- **Latch-up rules on 20 um fingers.** Two rows of 20 um fingers put P+ more than 20 um from a well tie
+  (LU.a), and an uncontacted tie strip reached too far from its contacts (LU.d). Fix: an n-tap strip between
+  the rows with a contact at every unit boundary.
+- **rppd without EXTBlock.** Magic writes no EXTBlock (111/0) for rppd. Fix: the core's script copies SalBlock
+  onto EXTBlock in the GDS it writes.
+- **The n-wells' junction capacitance is not extracted.** The kit's Magic extraction rules leave the n-well
+  out, so the 600 fF estimates on BX and BY went with the schematic's wire loads. Fix: the drawn wells'
+  capacitance (740 fF on BX, 700 fF on BY, from their area and perimeter) is added in the top and in the core
+  benches' fixture.
+- **The wide-metal space between two wide lines.** On test layouts the kit's KLayout deck passed two 0.5 um
+  Metal1 lines 0.2 um apart, two 12 um lines 0.5 um apart on Metal1 and Metal3, and two 6 um TopMetal2
+  lines 4 um apart over 60 um, because its shielded space check from a layer to its own wide part lets two
+  facing wide edges shield each other. The project's rule script (tools/rulecheck.py) measures these rules
+  on the whole layer and catches each case; its tests keep them.
+
 ## Benches
 - **A dead macro read as started.** The settling time was measured to the record's own final value, so a
   flat zero settled at t = 0. Fix: the settled value must lie within 10% of the operating point's product,
