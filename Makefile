@@ -8,8 +8,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a ~/.xschem folder; CI runs with an empty HOME, so give it one of its own.
 XSHOME := $(abspath $(BUILD)/xschem_home)
 
-.PHONY: all netlists seq clean test crossings layouts
-all: netlists seq loops layouts
+.PHONY: all netlists seq clean test crossings layouts pex
+all: netlists seq loops layouts pex
 
 netlists: $(patsubst %,$(NETDIR)/%.spice,$(CELLS))
 
@@ -100,6 +100,19 @@ $(LAYDIR)/%.gds: layout/%.tcl | $(LAYDIR)
 	@test -s $@ || { echo "magic wrote no $@; see $(LAYDIR)/$*.magic.log"; exit 1; }
 
 $(LAYDIR):
+	mkdir -p $@
+
+# The core's extraction for the macro's benches: signoff's own extraction, with the parallel fingers of each
+# device merged into one (18 devices in place of 366 fingers, which made every macro bench twice as slow).
+PEXDIR := $(BUILD)/pex
+pex: $(PEXDIR)/hb_core.spice
+
+$(PEXDIR)/hb_core.spice: $(LAYDIR)/hb_core.gds $(NETDIR)/hb_core.spice tools/mergefingers.py | $(PEXDIR)
+	signoff extract signoff/hb_core.toml hb_core >$(PEXDIR)/hb_core.extract.log 2>&1 \
+	  || { echo "signoff extract failed on hb_core; see $(PEXDIR)/hb_core.extract.log"; exit 1; }
+	$(PYTHON) tools/mergefingers.py $(BUILD)/extracted/hb_core.spice $@
+
+$(PEXDIR):
 	mkdir -p $@
 
 # The kit's rules LU.b and the wide-metal spacing, measured on each drawn layout by the project's own script.
