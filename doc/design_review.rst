@@ -5,9 +5,11 @@ The macro's plan was reviewed before any design work (findings R1 to R8), the fi
 on its netlists, benches and runs (findings L1 to L14), and the plan's own open questions were worked as cases
 C1 to C4. A proposed change to the core, described with its review in "Plan change: regulated diodes in the
 core", was reviewed before any design work by two reviews that had no part in it (findings D1 to D7), and its
-revised form by two more (findings E1 to E7); neither form is built. Each row below gives the failing case,
+revised form by two more (findings E1 to E7); neither form is built. Drawing the core and the subtractor
+raised findings P1 to P6. Each row below gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it with what that run showed.
-Figures are schematic and name their bench, corner and commit. A run named "whole run" is ``signoff run
+Figures name their bench, corner and commit; up to commit f5a7949 every block is schematic, and from commit
+c7addce hb_core and hb_sub are simulated from their extracted layouts. A run named "whole run" is ``signoff run
 signoff/hornbeam.toml`` on the commit given; the others are ``signoff sim signoff/hornbeam.toml BENCH --corner
 CORNER``.
 
@@ -148,7 +150,11 @@ Findings
      - feedthru and offset with 30 samples, each case printed: feedthrough 20.2 nA worst of 30 at tt, each
        case printed (in1_pos_na, in1_neg_na, in2_pos_na, in2_neg_na); tb_bias at the macro's voltages: TAIL
        -0.06% and ITB -0.20% against IB2 at ff_hot, within 0.3% at every corner (the whole run of 38afd57).
-       The sigma of each term is not printed (listed with systematic-feedthrough).
+       From commit 532f290 the feedthru deck prints each input's signed odd term, whose spread over the 30
+       samples is a stretch row (7.95 nA for input 1 and 6.49 nA for input 2 at tt, against the plan's 7
+       nA), the offset trim prints the untrimmed offset (spread 28.2 nA, against 20 nA), and the project's
+       row systematic_feedthrough holds the single-input terms with no mismatch at every corner: 3.01 / 2.36 /
+       42.7 nA at tt / ss_cold / ff_hot against 3 nA (whole run of 532f290; listed).
    * - L6
      - One wildcard in the pending list covered every row, so a met row could fail unseen.
      - high
@@ -202,7 +208,9 @@ Findings
      - medium
      - cparasitic on X1, X2, IB2, TAIL1, TAIL2, IX, BY, VCP, VCN, IO2, OUT and the test-mode nets, from a
        floorplan estimate (top/hornbeam.spice).
-     - Included in every bench of the whole run of 38afd57.
+     - Included in every bench of the whole run of 38afd57. From commit c7addce hb_core and hb_sub lose
+       their estimated loads and are simulated from their extractions; the core's two wells keep an
+       estimate in the top (P1).
    * - L13
      - The gain DAC steps 6.5% near code 13 at ss_cold in the macro.
      - high
@@ -217,7 +225,8 @@ Findings
      - Not fixed yet.
      - quadrants at ss_cold prints OUT's lowest value and hb_sub's output cascode headroom: OUT no lower than
        0.345 V, with 50 mV across hb_sub's output cascode (the whole run of 38afd57); tb_sub's copy is 1.1%
-       low at OUT = 0.3 V at the slow crossings. Listed as output-swing.
+       low at OUT = 0.3 V at the slow crossings. On the extracted subtractor tb_sub's output floor is 0.269 /
+       0.317 / 0.296 V at tt / ss_cold / ff_hot (commit c7addce). Listed as output-swing.
    * - C1
      - Whether one VCM_IN serves every corner.
      - medium
@@ -345,3 +354,53 @@ Findings
        BX
        from BY, print If and the wells' current in the benches.
      - As E1.
+   * - P1
+     - Magic's extraction with the kit's rules leaves out the n-well junction, so the core's BX and BY wells
+       lost their 600 fF estimates with the schematic's wire loads.
+     - medium
+     - The drawn wells' capacitance to the substrate, 740 fF on BX and 700 fF on BY from their area and
+       perimeter, is added in the top and in the core benches' fixture.
+     - bw and loop on the extracted core with the wells' capacitance: bandwidth 296.7 / 259.3 / 337.8 kHz,
+       loop margin 54.4 / 54.8 / 52.6 degrees at tt / ss_cold / ff_hot (whole run of 532f290).
+   * - P2
+     - signoff's extraction gives one finger of mpd, whose source and drain are both VDD, the block's whole
+       VDD diffusion (1743 um², 9.67 mm) besides every finger's own share: a spurious forward-biased junction
+       from VDD into BX.
+     - medium
+     - None in the drawing: Magic merges a device's two terminals on one net and then gives the missing one
+       the node's area, and signoff extracts flat. Listed as a tool item (extraction-shared-terminal).
+     - bw at tt with that finger's area set to a finger's own share: 293.2 kHz against 296.1 kHz (commit
+       c7addce; the same run at ss_cold did not converge).
+   * - P3
+     - The kit's KLayout deck does not flag the space between two wide lines (0.2 um between two 0.5 um
+       Metal1 lines, 0.5 um between two 12 um lines, 4 um between two 6 um TopMetal2 lines).
+     - medium
+     - The project's rule script measures LU.b and the wide-metal spaces on the whole layer, and runs on
+       both layouts in CI (make rules).
+     - tests/test_rulecheck.py: a pass and a fail for each rule, the cases above among them; make rules: no
+       violation on hb_core or hb_sub (commit 532f290).
+   * - P4
+     - The flat extraction of the core (366 fingers) made every macro bench about twice as slow (207
+       CPU-minutes and 34 minutes for the whole run of c7addce), and the operating points of bw and the loop
+       bench at ss_cold no longer converged.
+     - high
+     - The macro's benches simulate signoff's extraction with the parallel fingers of each device merged
+       into one (tools/mergefingers.py, 18 devices), every junction area, perimeter and capacitance kept.
+     - Whole run of 532f290: 1782 s of wall time and 147 CPU-minutes on 8 cores, bw and loop converge at
+       every corner; tests/test_mergefingers.py.
+   * - P5
+     - Feedthrough over 30 samples read 26.5 nA at tt (sample 25) on the flat extraction, against 25 nA,
+       where the schematic had read 20.2 nA: the fingers drew other mismatch samples, and the random terms
+       are larger than the plan's 7 nA.
+     - high
+     - hb_sub's lower pair (W·L = 40 um², a tenth of the plan's) is the largest share; not changed yet
+       (listed as random-feedthrough).
+     - feedthru at tt, 30 samples: 19.7 nA worst with the merged core (whole run of 532f290); the stretch rows
+       print each term's spread (L5).
+   * - P6
+     - The core's row on the block alone reads device probes that an extracted netlist does not have.
+     - low
+     - The input paths have a deck of their own (tb_core_ac) with no device probe; tb_core keeps the probes
+       for the schematic.
+     - signoff run signoff/hb_core.toml: in1_f3db_khz 595 / 628 / 597 kHz at tt / ss_cold / ff_hot against
+       512 kHz, DRC and LVS clean, the planted well bridge caught by LVS (commit 532f290).

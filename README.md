@@ -34,8 +34,9 @@ ZERO on the second rising TCK edge, then (+,+), (+,−), (−,+), (−,−), ZER
 
 ## Results
 
-Every figure below is schematic (xschem netlists with estimated wire loads) and comes from the whole
-sign-off run `signoff run signoff/hornbeam.toml` of commit 38afd57, run in a clean clone by `bash .ci/run`.
+The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 532f290, run
+in a clean clone by `bash .ci/run`. hb_core and hb_sub are simulated from their extracted layouts (C only,
+the core's parallel fingers merged), every other block from its schematic with estimated wire loads.
 Offset and feedthrough are the worst of 30 fixed-seed mismatch samples at the typical corner, and rows that
 the specification states at one corner leave the other columns empty. What misses is listed, with its reason,
 in `signoff/pending`.
@@ -43,29 +44,50 @@ in `signoff/pending`.
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | function_typical, tran.err_pct | at most 3% | 2.62% | | | met |
-| function_corners, quadrants.err_pct (untrimmed) | at most 30% | 10.0% | 22.8% | 18.8% | met |
-| nonlinearity, nonlin.dev_pct | at most 4% | 2.52% | 1.92% | 3.93% | met |
-| gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −4.62% (70 °C, 1.08 V) | −2.90% (70 °C, 1.08 V) | −6.49% (70 °C, 1.08 V) | misses at 70 °C (tt, ff_hot) |
-| gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −5.6% | −22.2% | +16.1% | printed |
-| offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 8.2 nA (70 °C) | | | met |
-| feedthrough, feedthru.max_na, 30 samples | at most 25 nA | 20.2 nA | | | met |
-| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 289.8 kHz | 252.9 kHz | 331.9 kHz | misses at tt and ss_cold |
-| test_mode, testmode.err_pct | at most 8% | 8.60% | 6.73% | 22.5% | misses at tt and ff_hot |
+| function_corners, quadrants.err_pct (untrimmed) | at most 30% | 9.86% | 22.7% | 18.7% | met |
+| nonlinearity, nonlin.dev_pct | at most 4% | 2.50% | 1.90% | 3.91% | met |
+| gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −4.50% (70 °C, 1.08 V) | −2.78% (70 °C, 1.08 V) | −6.40% (70 °C, 1.08 V) | misses at 70 °C (tt, ff_hot) |
+| gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −5.6% | −22.2% | +16.2% | printed |
+| offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 11.3 nA (70 °C) | | | met |
+| feedthrough, feedthru.max_na, 30 samples | at most 25 nA | 19.7 nA | | | met |
+| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 296.7 kHz | 259.3 kHz | 337.8 kHz | misses at tt and ss_cold |
+| test_mode, testmode.err_pct | at most 8% | 8.48% | 6.69% | 22.1% | misses at tt and ff_hot |
 | power, power.uw | at most 70 µW | 56.5 µW | | | met |
-| loop_stability, loop.pm_deg, 43 loops | at least 45° | 52.3° | 51.7° | 51.6° | met |
-| startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 24.3 µs | 25.7 µs | 23.9 µs | met |
-| noise (stretch), noise.irms_na | at most 5 nA | 3.31 nA | 3.01 nA | 3.67 nA | printed |
-| supply_rejection (stretch), psrr.db | at least 30 dB | 18.1 dB | 17.0 dB | 14.0 dB | printed, missed |
-| single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 14.8 nA | | | met |
+| loop_stability, loop.pm_deg, 43 loops | at least 45° | 54.4° | 54.8° | 52.6° | met |
+| startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 24.1 µs | 25.6 µs | 23.6 µs | met |
+| noise (stretch), noise.irms_na | at most 5 nA | 3.29 nA | 3.01 nA | 3.64 nA | printed |
+| supply_rejection (stretch), psrr.db | at least 30 dB | 18.1 dB | 17.0 dB | 13.9 dB | printed, missed |
+| single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 14.9 nA | | | met |
 | input window, tb_gm_window low / high edge (own rows) | 0.475 / 0.725 V | 0.315 / ≥ 0.85 V | 0.375 / ≥ 0.85 V | 0.355 / ≥ 0.85 V | met |
+| systematic feedthrough, feedthru.max_na with no mismatch (own row) | at most 3 nA | 3.01 nA | 2.36 nA | 42.7 nA | misses at tt and ff_hot |
+| spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 7.95 / 6.49 nA | | | printed |
+| spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 28.2 nA | | | printed, missed |
 | model, logic and flow rows | | not built | | | pending |
 
-The whole run, with the measurement code's 60 tests before it, took 1001 s of wall time and 6810 s of CPU
-time on 8 cores (`.ci/run` prints both). Without mismatch the worst single-input output is 3.34 nA at tt,
-2.68 nA at ss_cold and 44.1 nA at ff_hot (`signoff sim signoff/hornbeam.toml feedthru --samples 0`, same
-commit), where the core's divisor runs out of saturation. The block benches at the crossings beyond the three
-corners are in `doc/crossings.md`, and the plots of the DC family and the transient in `doc/plots/`.
+The whole run, with the measurement code's 81 tests and the layout rule check before it, took 1782 s of wall
+time and 8802 s of CPU time on 8 cores (`.ci/run` prints both). The block benches at the crossings beyond the
+three corners (run on the schematics of f5a7949) are in `doc/crossings.md`, and the plots of the DC family and
+the transient in `doc/plots/`.
 
+## Layout
+
+hb_core and hb_sub are drawn by Magic scripts (`layout/`) from the kit's device generators; `make layouts`
+writes their GDS under build/. Each has a sign-off configuration of its own (`signoff/hb_core.toml`,
+`signoff/hb_sub.toml`) that runs the kit's DRC, LVS against the schematic, the extraction and one row on the
+block alone. The macro's configuration simulates both blocks from their extractions.
+
+| block | size | drawn | row on the block alone (commit 532f290) |
+|---|---|---|---|
+| hb_core | 143.7 × 107.6 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes, a substrate ring | input 1's path 595 / 628 / 597 kHz at tt / ss_cold / ff_hot, at least 512 kHz: met |
+| hb_sub | 65.8 × 16.7 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the cascodes either side of the centre, a substrate ring | the Io2 path's delay at 100 kHz 24.3 / 28.1 / 25.6 ns, at most 20 ns: missed (pending) |
+
+![hb_core](doc/hb_core_layout.png)
+![hb_sub](doc/hb_sub_layout.png)
+
+Magic's extraction leaves out the n-well junction, so the top carries the core's two wells (740 fF on BX,
+700 fF on BY) as estimates. The project's own rule script (`tools/rulecheck.py`, `make rules`) measures the
+kit's rules LU.b and the wide-metal spacing on both layouts, because the kit's deck misses the space between
+two wide lines.
 
 ## Commands
 
@@ -73,8 +95,8 @@ The main job at the typical corner, the transient and the DC family with their p
 
     make main-tt
 
-The test command that CI (`.ci/run`) calls: the measurement code's tests, then the whole sign-off on every
-configuration in signoff/:
+The test command that CI (`.ci/run`) calls: the measurement code's tests, the layout rule check, then the
+whole sign-off on every configuration in signoff/:
 
     make test
 
@@ -85,23 +107,29 @@ and slow transistors with fast passives and the reverse), outside CI, with the r
     make crossings
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`), with ngspice,
-xschem and Yosys, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and
+xschem, Yosys, Magic and the klayout Python module, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and
 only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints. Everything under build/ is generated by `make` (xschem netlists, the
-sequencer's gate netlist, the loop benches' probe copies); no netlist is edited by hand.
+sequencer's gate netlist, the loop benches' probe copies, the layouts and the core's merged extraction); no
+netlist or layout is edited by hand.
 
 ## Layout of the project
 
 - `cells/`: the five leaf cells (xschem); `top/`: the top; `rtl/`, `syn/`: the sequencer and its synthesis.
 - `benches/`: one plain ngspice deck a bench; `benches/common/`: the fixture they share (sources through the
   pins' real impedances, the macro) and the gain and offset trims; `benches/blocks/`: the block benches.
+- `layout/`: the Magic scripts of hb_core and hb_sub.
 - `tools/`: the loop bench (`loopbench.py`, a command bench that opens every feedback loop in bench-only
-  copies made by `loopcut.py`) and the datasheet plots (`plots.py`).
+  copies made by `loopcut.py`), the layout rule script (`rulecheck.py`), the finger merge of the core's
+  extraction (`mergefingers.py`), the layout pictures (`layout_png.py`) and the datasheet plots (`plots.py`).
 - `meas/`: the measurement code (bilinear fit, gain-and-delay fit, settling time, phase margin) run as the
   benches' post scripts; `tests/`: its known-answer tests.
 - `crossings/`: the configuration of the crossing corners, run by `make crossings` outside CI.
 - `signoff/hornbeam.toml`: benches and cells; `signoff/hornbeam.limits.toml`: the specification's limits
-  (an equal copy of the locked file); `signoff/pending`: what is open.
+  (an equal copy of the locked file); `signoff/hb_core.toml`, `signoff/hb_sub.toml`: the drawn blocks;
+  `signoff/pending`: what is open.
+- `tests/faults/`: the planted faults (a start-up label typo in hb_bias, caught by the startup row; an
+  n-well bridge in hb_core's layout, caught by LVS).
 - `doc/design_review.rst`: the review table (findings, their fixes and the runs that cover them);
   `doc/failures.md`: design failures with cause and fix; `doc/crossings.md`: the crossing runs;
   `doc/plan_regulated_diodes.md`: a change to the core that its review turned back, with the direction

@@ -143,6 +143,14 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   out, so the 600 fF estimates on BX and BY went with the schematic's wire loads. Fix: the drawn wells'
   capacitance (740 fF on BX, 700 fF on BY, from their area and perimeter) is added in the top and in the core
   benches' fixture.
+- **The macro twice as slow on the extracted core.** signoff's extraction writes each of the core's 366
+  fingers as a device, and every macro bench slowed by about two (207 CPU-minutes for the whole run), while
+  the operating points of bw and the loop bench at ss_cold stopped converging. Fix: the macro's benches take
+  that extraction with each device's parallel fingers merged (18 devices), areas, perimeters and
+  capacitances kept: 147 CPU-minutes, and every point converges.
+- **A device with source and drain on one net.** The gate-load dummy mpd has both on VDD, and the extraction
+  then gives one of its fingers the block's whole VDD diffusion (1743 um²). Not fixed: no drawing avoids it
+  (listed as a tool item).
 - **The wide-metal space between two wide lines.** On test layouts the kit's KLayout deck passed two 0.5 um
   Metal1 lines 0.2 um apart, two 12 um lines 0.5 um apart on Metal1 and Metal3, and two 6 um TopMetal2
   lines 4 um apart over 60 um, because its shielded space check from a layer to its own wide part lets two
@@ -181,3 +189,26 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - The main transient's fit failed its gain bound at tt (11.2 uA/V^2, 10.4% below nominal): the untrimmed
   gain (-5.6%) and the roll-off at 100 kHz add up. Fix: the deck trims the gain code at 27 C and 1.2 V
   first, as a user trims the die.
+
+## Rows still missed, and the attempts on each
+Figures of the whole runs named; "tb_core" runs are the core with ideal sinks.
+
+- **bandwidth** (at least 300 kHz). 1: a faster bias loop (wider mp8, a local Ix ratio up to 4, a smaller
+  C_X1) moved the loop's crossover to 4 to 6 MHz, but input 1's path in tb_core stayed at 520 to 600 kHz.
+  2: a capacitor on IB2, which would need more than 100 pF against gm2 of 68 uS at 100 kHz, so it was not
+  built. 3: C_X1 of 0.9 pF with an 80 kohm zero: 289.8 / 252.9 / 331.9 kHz at tt / ss_cold / ff_hot (whole
+  run of 38afd57). With the drawn core and subtractor: 296.7 / 259.3 / 337.8 kHz (whole run of 532f290).
+  What remains is BX's coupling into IB2 through mp3 and mp4 (with IB2 and X2 held still, input 1's path
+  reaches 2.7 to 7 MHz).
+- **gain_error** (within 3% after trim). 1: the regulated divisor and a follower on X2 (the first form of
+  "Plan change: regulated diodes in the core"), turned back by its review (D1 to D7). 2: the revised form,
+  turned back too (E1 to E7). 3: both diodes' drains shifted 0.15 V below their gates by an ideal source in
+  tb_core (a check, not a design): the core's share of the drift from 27 to 70 C fell from -1.5% to -0.6%
+  at tt. Now -4.50% at tt and -6.40% at ff_hot at 70 C (whole run of 532f290).
+- **test_mode** (at most 8%). 1: the +It copy of the injector's second cut read 9 to 11% high; hb_bias's
+  own It sink is switched onto X. 2: the NMOS +It copy in weak inversion read 20% high from its drain
+  voltage; a strong-inversion copy. 3: hb_bias's gated copies lost their leaking pull-downs (ITB -0.20% at
+  ff_hot). Now 8.48 / 6.69 / 22.1% at tt / ss_cold / ff_hot (whole run of 532f290), from the core's (+,+)
+  product with ideal sinks (6.4% low at tt, 21% low at ff_hot).
+- **systematic_feedthrough** (the project's row, 3 nA). Its ff_hot term (42.7 nA) is the divisor out of
+  saturation, the cause that the gain_error attempts aim at.
