@@ -6,7 +6,7 @@ on its netlists, benches and runs (findings L1 to L14), and the plan's own open 
 C1 to C4. A proposed change to the core, described with its review in "Plan change: regulated diodes in the
 core", was reviewed before any design work by two reviews that had no part in it (findings D1 to D7), and its
 revised form by two more (findings E1 to E7); neither form is built. Drawing the core and the subtractor
-raised findings P1 to P6. Each row below gives the failing case,
+raised findings P1 to P7. Each row below gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers it with what that run showed.
 Figures name their bench, corner and commit; up to commit f5a7949 every block is schematic, and from commit
 c7addce hb_core and hb_sub are simulated from their extracted layouts. A run named "whole run" is ``signoff run
@@ -25,9 +25,11 @@ These depart from the plan, each for the reason given.
   inversion, and a cascode inside a diode needs VSG above VSD + 0.1 V. Every copy's cascode holds its drain
   at the diode's voltage instead (VCP = VDD - VSG(core) - VSG(cascode)), so masters and copies still sit at
   one VSD.
-* hb_sub's lower pair is 4u/10u (W·L = 40 um²) in strong inversion, with no regulating amplifier. At 4 uA the
-  plan's area gives about 100 ns of mirror delay. Strong inversion gives 0.5% matching for 1 pF of gates and
-  24 ns of delay (tb_sub, tt), close to the 20 ns wanted without an amplifier and its power.
+* hb_sub's lower pair is 4u/10u (W·L = 40 um²) in strong inversion. Its gates are regulated by a small
+  amplifier, as the plan has it, and the loop needs the pair's transit frequency (16.5 MHz here, 4 to 8 MHz
+  at the plan's 400 um²). The amplifier's tail and the output cascode's bias are made inside hb_sub from
+  always-on PMOS sources, so hb_bias's VCN is no longer used (the port stays): with the cascode on VCN the
+  macro's operating points failed their gmin stepping.
 * One input common mode, VCM_IN = 0.60 V, serves every corner, supply and temperature (C1).
 * The core devices are 800u/0.8u (W/L = 1000, W·L = 640 um²). At nearly the plan's area the lower inversion
   coefficient lowers the error from the gate-voltage dependence of the back gate's leverage.
@@ -222,8 +224,11 @@ Findings
    * - L14
      - The output cannot swing low enough at ss_cold (OUT no lower than 0.345 V).
      - high
-     - Not fixed yet.
-     - quadrants at ss_cold prints OUT's lowest value and hb_sub's output cascode headroom: OUT no lower than
+     - From commit d47065a: hb_sub's amplifier holds the input device's drain (IO2)
+       at the output device's (B), so the copy holds when the output cascode leaves saturation.
+     - tb_sub on the extracted subtractor: the copy falls 1% below 1:1 only at OUT = 0.159 / 0.151 / 0.178 V
+       at tt / ss_cold / ff_hot, and at OUT = 0.28 V it is within 0.064% of its value at 0.5 V; the delay at
+       100 kHz is 7.9 / 9.5 / 6.4 ns. Before: quadrants at ss_cold prints OUT's lowest value and hb_sub's output cascode headroom: OUT no lower than
        0.345 V, with 50 mV across hb_sub's output cascode (the whole run of 38afd57); tb_sub's copy is 1.1%
        low at OUT = 0.3 V at the slow crossings. On the extracted subtractor tb_sub's output floor is 0.269 /
        0.317 / 0.296 V at tt / ss_cold / ff_hot (commit c7addce). Listed as output-swing.
@@ -404,3 +409,14 @@ Findings
        for the schematic.
      - signoff run signoff/hb_core.toml: in1_f3db_khz 595 / 628 / 597 kHz at tt / ss_cold / ff_hot against
        512 kHz, DRC and LVS clean, the planted well bridge caught by LVS (commit 532f290).
+   * - P7
+     - hb_sub's mirror was 24 to 28 ns slow against the plan's 20 ns, and its output cascode left saturation
+       near 0.3 V at ss_cold (L14).
+     - high
+     - A PMOS-pair amplifier drives the lower pair's gates and holds IO2 equal to B, compensated by 0.36 pF
+       with 137 kohm from G to IO2 and 59 kohm on the output device's gate; tail and cascode bias inside
+       hb_sub.
+     - tb_sub's bench-only copy cut at the amplifier's output: margin 71.0 / 84.4 / 54.1 degrees (worst over
+       Io2 = 2 to 6 uA and OUT at 0.5 V or 0.28 V on R_L) at tt / ss_cold / ff_hot, start-up 10.2 us from a
+       10 us ramp; the row sub_delay_100k on the extracted subtractor. The macro's loop bench does not cut
+       this loop yet (listed as sub-loop-in-macro).

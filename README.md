@@ -21,7 +21,7 @@ steps a test mode through zero and the four quadrants.
 |---|---|---|
 | hb_gm (two) | degenerated NMOS transconductor, gm-boosted followers, R_deg = 2 × 100 kΩ rppd, output mirror sinking from X | `cells/hb_gm.sch` |
 | hb_core | mp1 to mp7 equal (W/L = 800u/0.8u), wells of mp3, mp4, mp5 on BX driven by the follower mp8 (the bias loop, compensated by 0.9 pF with an 80 kΩ zero on X1), every copy cascoded from VCP | `cells/hb_core.sch` |
-| hb_sub | wide-swing cascoded NMOS mirror: OUT receives Io1 − Io2 | `cells/hb_sub.sch` |
+| hb_sub | cascoded NMOS mirror whose gates are driven by a small amplifier that holds its input drain at the output device's drain: OUT receives Io1 − Io2, down to OUT = 0.16 V | `cells/hb_sub.sch` |
 | hb_bias | IREF copies, 6-bit gain DAC (equal relative steps, r(32) = 1), signed offset DAC (4 nA LSB), Ix, It, BY, VCP, VCN, a start-up path for the PB master | `cells/hb_bias.sch` |
 | hb_inj | test-current injector, biased only in test mode: hb_bias's It sink switched onto X for +It, a PMOS copy of It sourced below the base switch for −It | `cells/hb_inj.sch` |
 | hb_seq | test sequencer, SystemVerilog synthesised on sg13g2_stdcell | `rtl/hb_seq.sv`, `syn/` |
@@ -35,7 +35,8 @@ ZERO on the second rising TCK edge, then (+,+), (+,−), (−,+), (−,−), ZER
 ## Results
 
 The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 532f290, run
-in a clean clone by `bash .ci/run`. hb_core and hb_sub are simulated from their extracted layouts (C only,
+in a clean clone by `bash .ci/run`, before hb_sub got its amplifier (commit d47065a; see the review table's
+P7 and L14 for what that changed). hb_core and hb_sub are simulated from their extracted layouts (C only,
 the core's parallel fingers merged), every other block from its schematic with estimated wire loads.
 Offset and feedthrough are the worst of 30 fixed-seed mismatch samples at the typical corner, and rows that
 the specification states at one corner leave the other columns empty. What misses is listed, with its reason,
@@ -79,7 +80,7 @@ block alone. The macro's configuration simulates both blocks from their extracti
 | block | size | drawn | row on the block alone (commit 532f290) |
 |---|---|---|---|
 | hb_core | 143.7 × 107.6 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes, a substrate ring | input 1's path 595 / 628 / 597 kHz at tt / ss_cold / ff_hot, at least 512 kHz: met |
-| hb_sub | 65.8 × 16.7 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the cascodes either side of the centre, a substrate ring | the Io2 path's delay at 100 kHz 24.3 / 28.1 / 25.6 ns, at most 20 ns: missed (pending) |
+| hb_sub | 65.8 × 44.5 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the output cascode, the amplifier, its compensation (MIM and rppd) and bias, a substrate ring | the Io2 path's delay at 100 kHz, at most 20 ns: 24.3 / 28.1 / 25.6 ns at tt / ss_cold / ff_hot before the amplifier (532f290), 7.9 / 9.5 / 6.4 ns with it (d47065a) |
 
 ![hb_core](doc/hb_core_layout.png)
 ![hb_sub](doc/hb_sub_layout.png)
