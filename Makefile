@@ -94,10 +94,11 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layouts: $(patsubst %,$(LAYDIR)/%.gds,$(LAYOUT_CELLS))
 
-$(LAYDIR)/%.gds: layout/%.tcl | $(LAYDIR)
+$(LAYDIR)/%.gds: layout/%.tcl tools/extblock.py | $(LAYDIR)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(LAYDIR)/$*.magic.log 2>&1 \
 	  || { echo "magic failed on $<; see $(LAYDIR)/$*.magic.log"; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@; see $(LAYDIR)/$*.magic.log"; exit 1; }
+	$(PYTHON) tools/extblock.py $@
 
 $(LAYDIR):
 	mkdir -p $@

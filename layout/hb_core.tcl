@@ -411,19 +411,6 @@ puts "hb_core: bounding box [box values]"
 gds write build/layout/hb_core.gds
 save build/layout/hb_core.mag
 
-# Add EXTBlock (111/0) over each rppd, because Magic does not write it. The kit's PCell draws it
-# exactly on SalBlock (28/0).
-puts "hb_core: adding EXTBlock"
-if {[info exists env(PYTHON_EXE)]} {set python $env(PYTHON_EXE)} else {set python python3}
-exec $python - << {
-import klayout.db as db
-path = "build/layout/hb_core.gds"
-layout = db.Layout()
-layout.read(path)
-top = layout.top_cell()
-salblock = db.Region(top.begin_shapes_rec(layout.layer(28, 0)))
-top.shapes(layout.layer(111, 0)).insert(salblock.merged())
-layout.write(path)
-}
+# EXTBlock over the rppd bodies is added to the GDS by tools/extblock.py (make layouts)
 puts "hb_core: wrote build/layout/hb_core.mag and build/layout/hb_core.gds"
 quit -noprompt

@@ -354,19 +354,6 @@ foreach {rule boxes} [drc listall why] {
     puts "  $rule: [llength $boxes]"
 }
 
-# Add EXTBlock (111/0) over each rppd, because Magic does not write it. The kit's PCell draws it
-# exactly on SalBlock (28/0).
-puts "hb_sub: adding EXTBlock"
-if {[info exists env(PYTHON_EXE)]} {set python $env(PYTHON_EXE)} else {set python python3}
-exec $python - << {
-import klayout.db as db
-path = "build/layout/hb_sub.gds"
-layout = db.Layout()
-layout.read(path)
-top = layout.top_cell()
-salblock = db.Region(top.begin_shapes_rec(layout.layer(28, 0)))
-top.shapes(layout.layer(111, 0)).insert(salblock.merged())
-layout.write(path)
-}
+# EXTBlock over the rppd bodies is added to the GDS by tools/extblock.py (make layouts)
 puts "hb_sub: done"
 quit -noprompt

@@ -137,8 +137,8 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - **Latch-up rules on 20 um fingers.** Two rows of 20 um fingers put P+ more than 20 um from a well tie
   (LU.a), and an uncontacted tie strip reached too far from its contacts (LU.d). Fix: an n-tap strip between
   the rows with a contact at every unit boundary.
-- **rppd without EXTBlock.** Magic writes no EXTBlock (111/0) for rppd. Fix: the core's script copies SalBlock
-  onto EXTBlock in the GDS it writes.
+- **rppd without EXTBlock.** Magic writes no EXTBlock (111/0) for rppd. Fix: after Magic, make layouts copies
+  SalBlock onto EXTBlock in each GDS (tools/extblock.py).
 - **The n-wells' junction capacitance is not extracted.** The kit's Magic extraction rules leave the n-well
   out, so the 600 fF estimates on BX and BY went with the schematic's wire loads. Fix: the drawn wells'
   capacitance (740 fF on BX, 700 fF on BY, from their area and perimeter) is added in the top and in the core
