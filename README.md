@@ -34,9 +34,8 @@ ZERO on the second rising TCK edge, then (+,+), (+,−), (−,+), (−,−), ZER
 
 ## Results
 
-The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 532f290, run
-in a clean clone by `bash .ci/run`, before hb_sub got its amplifier (commit d47065a; see the review table's
-P7 and L14 for what that changed). hb_core and hb_sub are simulated from their extracted layouts (C only,
+The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 1bb1617, run
+in a clean clone by `bash .ci/run`. hb_core and hb_sub are simulated from their extracted layouts (C only,
 the core's parallel fingers merged), every other block from its schematic with estimated wire loads.
 Offset and feedthrough are the worst of 30 fixed-seed mismatch samples at the typical corner, and rows that
 the specification states at one corner leave the other columns empty. What misses is listed, with its reason,
@@ -44,31 +43,31 @@ in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical, tran.err_pct | at most 3% | 2.62% | | | met |
-| function_corners, quadrants.err_pct (untrimmed) | at most 30% | 9.86% | 22.7% | 18.7% | met |
-| nonlinearity, nonlin.dev_pct | at most 4% | 2.50% | 1.90% | 3.91% | met |
-| gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −4.50% (70 °C, 1.08 V) | −2.78% (70 °C, 1.08 V) | −6.40% (70 °C, 1.08 V) | misses at 70 °C (tt, ff_hot) |
-| gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −5.6% | −22.2% | +16.2% | printed |
-| offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 11.3 nA (70 °C) | | | met |
-| feedthrough, feedthru.max_na, 30 samples | at most 25 nA | 19.7 nA | | | met |
-| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 296.7 kHz | 259.3 kHz | 337.8 kHz | misses at tt and ss_cold |
-| test_mode, testmode.err_pct | at most 8% | 8.48% | 6.69% | 22.1% | misses at tt and ff_hot |
-| power, power.uw | at most 70 µW | 56.5 µW | | | met |
-| loop_stability, loop.pm_deg, 43 loops | at least 45° | 54.4° | 54.8° | 52.6° | met |
-| startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 24.1 µs | 25.6 µs | 23.6 µs | met |
-| noise (stretch), noise.irms_na | at most 5 nA | 3.29 nA | 3.01 nA | 3.64 nA | printed |
-| supply_rejection (stretch), psrr.db | at least 30 dB | 18.1 dB | 17.0 dB | 13.9 dB | printed, missed |
-| single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 14.9 nA | | | met |
+| function_typical, tran.err_pct | at most 3% | 1.57% | | | met |
+| function_corners, quadrants.err_pct (untrimmed) | at most 30% | 6.82% | 21.1% | 20.2% | met |
+| nonlinearity, nonlin.dev_pct | at most 4% | 1.74% | 1.77% | 2.23% | met |
+| gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −3.97% (70 °C, 1.32 V) | −3.12% (70 °C, 1.32 V) | −5.32% (70 °C, 1.32 V) | misses at 70 °C |
+| gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −4.3% | −20.9% | +18.1% | printed |
+| offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 10.7 nA (70 °C) | | | met |
+| feedthrough, feedthru.max_na, 30 samples | at most 25 nA | 22.4 nA | | | met |
+| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 299.98 kHz | 257.2 kHz | 359.3 kHz | misses at tt and ss_cold |
+| test_mode, testmode.err_pct | at most 8% | 5.98% | 5.19% | 17.2% | misses at ff_hot |
+| power, power.uw | at most 70 µW | 58.9 µW | | | met |
+| loop_stability, loop.pm_deg, 43 loops | at least 45° | 51.1° | 51.6° | 49.3° | met |
+| startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 23.6 µs | 25.7 µs | 22.9 µs | met |
+| noise (stretch), noise.irms_na | at most 5 nA | 3.46 nA | 3.18 nA | 3.90 nA | printed |
+| supply_rejection (stretch), psrr.db | at least 30 dB | 16.5 dB | 15.0 dB | 13.2 dB | printed, missed |
+| single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 6.05 nA | | | met |
 | input window, tb_gm_window low / high edge (own rows) | 0.475 / 0.725 V | 0.315 / ≥ 0.85 V | 0.375 / ≥ 0.85 V | 0.355 / ≥ 0.85 V | met |
-| systematic feedthrough, feedthru.max_na with no mismatch (own row) | at most 3 nA | 3.01 nA | 2.36 nA | 42.7 nA | misses at tt and ff_hot |
-| spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 7.95 / 6.49 nA | | | printed |
-| spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 28.2 nA | | | printed, missed |
+| systematic feedthrough, feedthru.max_na with no mismatch (own row) | at most 3 nA | 2.77 nA | 3.85 nA | 39.2 nA | misses at ss_cold and ff_hot |
+| spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 7.49 / 9.04 nA | | | printed, missed |
+| spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 34.1 nA | | | printed, missed |
 | model, logic and flow rows | | not built | | | pending |
 
-The whole run, with the measurement code's 81 tests and the layout rule check before it, took 1782 s of wall
-time and 8802 s of CPU time on 8 cores (`.ci/run` prints both). The block benches at the crossings beyond the
-three corners (run on the schematics of f5a7949) are in `doc/crossings.md`, and the plots of the DC family and
-the transient in `doc/plots/`.
+The whole run, with the measurement code's 81 tests and the layout rule check before it, took 2019 s of wall
+time and 12369 s of CPU time on 8 cores (`.ci/run` prints both), part of it beside another whole run on the
+same cores. The block benches at the crossings beyond the three corners (run on the schematics of f5a7949)
+are in `doc/crossings.md`, and the plots of the DC family and the transient in `doc/plots/`.
 
 ## Layout
 
@@ -80,7 +79,7 @@ block alone. The macro's configuration simulates both blocks from their extracti
 | block | size | drawn | row on the block alone (commit 532f290) |
 |---|---|---|---|
 | hb_core | 143.7 × 107.6 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes, a substrate ring | input 1's path 595 / 628 / 597 kHz at tt / ss_cold / ff_hot, at least 512 kHz: met |
-| hb_sub | 65.8 × 44.5 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the output cascode, the amplifier, its compensation (MIM and rppd) and bias, a substrate ring | the Io2 path's delay at 100 kHz, at most 20 ns: 24.3 / 28.1 / 25.6 ns at tt / ss_cold / ff_hot before the amplifier (532f290), 7.9 / 9.5 / 6.4 ns with it (d47065a) |
+| hb_sub | 65.8 × 44.5 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the output cascode, the amplifier, its compensation (MIM and rppd) and bias, a substrate ring | the Io2 path's delay at 100 kHz, at most 20 ns: 24.3 / 28.1 / 25.6 ns at tt / ss_cold / ff_hot before the amplifier (532f290), 7.9 / 9.5 / 6.4 ns with it (d47065a): met |
 
 ![hb_core](doc/hb_core_layout.png)
 ![hb_sub](doc/hb_sub_layout.png)
