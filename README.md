@@ -66,7 +66,8 @@ in `signoff/pending`.
 
 The whole run, with the measurement code's 81 tests and the layout rule check before it, took 2019 s of wall
 time and 12369 s of CPU time on 8 cores (`.ci/run` prints both), part of it beside another whole run on the
-same cores. The block benches at the crossings beyond the three corners (run on the schematics of f5a7949)
+same cores; the run of 7f8600d, with the same figures, took 1798 s and 11275 s, over the budget of 30 minutes
+and 180 CPU-minutes (listed as ci-time). The block benches at the crossings beyond the three corners (run on the schematics of f5a7949)
 are in `doc/crossings.md`, and the plots of the DC family and the transient in `doc/plots/`.
 
 ## Layout
