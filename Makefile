@@ -91,7 +91,6 @@ LAYOUT_CELLS := hb_core hb_sub
 LAYDIR := $(BUILD)/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-
 layouts: $(patsubst %,$(LAYDIR)/%.gds,$(LAYOUT_CELLS))
 
 $(LAYDIR)/%.gds: layout/%.tcl tools/extblock.py | $(LAYDIR)
