@@ -53,10 +53,13 @@ LOOPCUTS_hb_gm := XM3:1:LBP XM4:1:LBN XMC5X:1:LEQ XMC5D:1:LDUMP
 LOOPCUTS_hb_bias := XMCPM:1:LPB XMCIX:1:LIX XMCIB2:1:LIB XMCN:1:LCN XMCP:1:LCP XMCB:1:LCB XMCA:1:LCA \
   XMCVCP:1:LVCP XMCTAIL1:1:LTAILA XMCTAIL2:1:LTAILB XMCBYR:1:LBYR XMCBYI2:1:LBYI XMCOSR:1:LOSR \
   XMBY2:1:LBYF XMCIT1:1:LITA XMCIT2:1:LITB XMCITB1:1:LTIBA XMCITB2:1:LTIBB
-LOOPSWAPS := Xgm1=hb_gm_loop Xgm2=hb_gm_loop Xcore=hb_core_loop Xbias=hb_bias_loop
+# hb_sub's amplifier output G, cut from all its loads (Mn1's gate fingers, Rd, Cc), by model and net, so that
+# the cut finds them in the drawn subtractor too
+LOOPCUTS_hb_sub := sg13_lv_nmos@G:1+rppd@G:0+cap_cmim@G:1:LG
+LOOPSWAPS := Xgm1=hb_gm_loop Xgm2=hb_gm_loop Xcore=hb_core_loop Xbias=hb_bias_loop Xsub=hb_sub_loop
 
 .PHONY: loops
-loops: $(patsubst %,$(LOOPDIR)/%_loop.spice,hb_core hb_gm hb_bias) \
+loops: $(patsubst %,$(LOOPDIR)/%_loop.spice,hb_core hb_gm hb_bias hb_sub) \
        $(LOOPDIR)/hornbeam_loop.spice $(LOOPDIR)/hornbeam_loop_tm.spice \
        $(LOOPDIR)/hb_gm_cut_LB1.spice $(LOOPDIR)/hb_gm_cut_LB2.spice
 

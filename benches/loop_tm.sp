@@ -9,6 +9,7 @@
 .include $ROOT/build/loop/hb_gm_loop.spice
 .include $ROOT/build/loop/hb_core_loop.spice
 .include $ROOT/build/loop/hb_bias_loop.spice
+.include $ROOT/build/loop/hb_sub_loop.spice
 .include $ROOT/build/loop/hornbeam_loop_tm.spice
 VTM tm 0 {vdd}
 xdut vdd vss inp1 inn1 inp2 inn2 iref out vref g0 g1 g2 g3 g4 g5 oss os0 os1 os2 os3 os4 os5 ten tck tm

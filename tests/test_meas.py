@@ -545,6 +545,29 @@ def test_loopcut_probe_by_model_and_net_refuses_no_match(cut):
         loopcut.probe_cell(FINGERS, "amp", [cut])
 
 
+DRIVERS = (".subckt amp A B\nXn G D A A sg13_lv_nmos w=1u l=1u\nXp G B A B sg13_lv_pmos w=1u l=1u\n"
+           "Xl A G A A sg13_lv_nmos w=1u l=1u\nXr G A A rppd w=1u l=9u\nXc A G cap_cmim w=9u l=9u\n.ends\n")
+
+
+def test_loopcut_probe_joined_cuts_move_every_load_of_a_node_to_one_net():
+    # the gate finger, the resistor's first terminal and the capacitor's second move from G to LG; the
+    # drivers (drains on G) stay
+    cut = "sg13_lv_nmos@G:1+rppd@G:0+cap_cmim@G:1:LG"
+    lines = loopcut.probe_cell(DRIVERS, "amp", [cut]).splitlines()
+    assert "Xl A LG A A sg13_lv_nmos w=1u l=1u" in lines and "Xr LG A A rppd w=1u l=9u" in lines
+    assert "Xc A LG cap_cmim w=9u l=9u" in lines
+    assert "Xn G D A A sg13_lv_nmos w=1u l=1u" in lines and "Xp G B A B sg13_lv_pmos w=1u l=1u" in lines
+    assert sum(l.startswith("Vloop_") for l in lines) == 1 and "Vloop_LG LG G dc 0 ac 0" in lines
+    assert f"* cuts: {cut}" in lines
+
+
+@pytest.mark.parametrize("cut", ["sg13_lv_nmos@G:1+rppd@B:0:LG", "Xl:1+Xl:1:LG", "Xl:1+Xn:1:LG",
+                                 "sg13_lv_nmos@G:1+:LG", "sg13_lv_nmos@G:x+rppd@G:0:LG"])
+def test_loopcut_probe_joined_cuts_refuse_a_miss_a_repeat_two_nets_or_bad_syntax(cut):
+    with pytest.raises(SystemExit):
+        loopcut.probe_cell(DRIVERS, "amp", [cut])
+
+
 def test_loopcut_swap_rewires_and_exposes():
     top = ".subckt top A B\nXa A N amp\nXs A B N seq\n.ends\n"
     out = loopcut.swap_top(top, "top", "top_loop", ["Xa=amp_loop"], ["Xs:N=N_SEQ"], ["N"]).splitlines()

@@ -17,8 +17,9 @@ FS = 0.2
 AC = "ac dec 20 10 1g"
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COPIES = {"hb_gm": "build/loop/hb_gm_loop.spice", "hb_core": "build/loop/hb_core_loop.spice",
-          "hb_bias": "build/loop/hb_bias_loop.spice"}
-INSTANCES = {"xdut.xgm1": "hb_gm", "xdut.xgm2": "hb_gm", "xdut.xcore": "hb_core", "xdut.xbias": "hb_bias"}
+          "hb_bias": "build/loop/hb_bias_loop.spice", "hb_sub": "build/loop/hb_sub_loop.spice"}
+INSTANCES = {"xdut.xgm1": "hb_gm", "xdut.xgm2": "hb_gm", "xdut.xcore": "hb_core", "xdut.xbias": "hb_bias",
+             "xdut.xsub": "hb_sub"}
 
 # input states: bench deck, Vid1, Vid2
 STATES = {
@@ -27,6 +28,8 @@ STATES = {
     "in1pos": ("benches/loop.sp", FS, 0.0),
     "in2neg": ("benches/loop.sp", 0.0, -FS),
     "in2pos": ("benches/loop.sp", 0.0, FS),
+    "prodneg": ("benches/loop.sp", FS, -FS),
+    "prodpos": ("benches/loop.sp", FS, FS),
     "test": ("benches/loop_tm.sp", 0.0, 0.0),
 }
 
@@ -36,7 +39,8 @@ BIAS = "xdut.xbias"
 
 # loops: name, opened net (instance path and cut net), states in the order of their index k
 LOOPS = [
-    ("bx", "xdut.xcore.lbx", ("in1neg", "zero", "in1pos", "in2neg", "in2pos")),
+    ("bx", "xdut.xcore.lbx", ("in1neg", "zero", "in1pos", "in2neg", "in2pos", "prodneg", "prodpos")),
+    ("sub", "xdut.xsub.lg", ("prodneg", "zero", "prodpos")),
     ("boostpa", "xdut.xgm1.lbp", IN1),
     ("boostna", "xdut.xgm1.lbn", IN1),
     ("eqa", "xdut.xgm1.leq", IN1),
@@ -95,7 +99,7 @@ def write_copies(netlist: Path, folder: Path) -> dict[str, Path]:
             fail(f"{cell} in {netlist.name}: {e}")
         copies[cell] = folder / Path(path).name
         copies[cell].write_text(copy)
-        opened |= {f"{inst}.{cut.split(':')[2].lower()}" for inst, of in INSTANCES.items() if of == cell
+        opened |= {f"{inst}.{cut.rpartition(':')[2].lower()}" for inst, of in INSTANCES.items() if of == cell
                    for cut in cuts[1].split()}
 
     # every cut is probed, and every probe is a cut

@@ -12,9 +12,10 @@ IIX ix vss 4u
 VBY by 0 {vdd-bydrop}
 VCP vcp 0 {vdd-0.25-0.35}
 
-* outputs held at VREF, the level of OUT and of the subtractor's input
+* outputs held where the macro holds them: IO1 at VREF (OUT's level), IO2 at the subtractor's input, which
+* its amplifier sets to Mn1's gate-source voltage (0.367 V in the macro's operating point at tt)
 VO1 io1 0 0.5
-VO2 io2 0 0.5
+VO2 io2 0 0.37
 xdut vdd vss ib2 x1 x2 ix by io1 io2 vcp bx hb_core
 
 * the drawn n-wells to the substrate, which the extraction leaves out (as in the top)

@@ -186,6 +186,23 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   walked by one sweep along a path of the inputs (each point starts from the last and needs no stepping),
   and the trims predict the code and measure it once. The offset and feedthru benches, which shared one
   deck, each run only their own cases. The circuit itself still needs the stepping (listed).
+- **The whole run over its CPU budget (188 CPU-minutes) with hb_sub's amplifier.** The offset and feedthru
+  runs (93 of the run's 152) spent up to six fresh operating points each: one at the run's
+  conditions only to read its temperature and supply, code 0, code 16 for the step, the prediction, its
+  neighbour and the run's conditions. Fix: the deck reads the temperature ($temp) and the supply (@VDD[dc])
+  before any analysis, predicts from the plan's 4 nA step, corrects once from the step measured between code
+  0 and the prediction, and keeps the best measured code: three or four operating points for an offset run,
+  two or three at 27 C and 1.2 V before the feedthru sweep. The old deck also kept a worse code when the prediction missed by
+  less than 0.6 LSB (ff_hot: -2.03 nA kept against 2.01 nA at code 0); the new one compares every measured code.
+- **Three ways to spare the gmin stepping that did not serve.** (1) Nodesets from the tt solution at 27 C and
+  1.2 V, on every node: direct convergence at tt (27 and 70 C) and ff_hot, none at ss_cold or at tt at 0 C and
+  1.08 V, with absolute values or with those above mid-supply taken from VDD; any smaller set (the top's nets,
+  the named nets of each block) fails at tt too. With KLU, any nodeset ends the run with "out of memory"
+  (ngspice 45). (2) Walking the trim codes inside one DC sweep, the code pins driven by B sources from one
+  code voltage with linear steps between codes: half-on DAC switches between codes sent Newton back to gmin
+  stepping within the sweep (52 s for 13 points). (3) A TEMP outer loop or a second source as outer loop of a
+  nested DC sweep: each outer step, and each inner jump, restarts from nothing. A single `dc TEMP` sweep does
+  continue from point to point.
 - The main transient's fit failed its gain bound at tt (11.2 uA/V^2, 10.4% below nominal): the untrimmed
   gain (-5.6%) and the roll-off at 100 kHz add up. Fix: the deck trims the gain code at 27 C and 1.2 V
   first, as a user trims the die.
