@@ -137,11 +137,15 @@ test: all
 
 # ---- Crossings, outside CI: each block bench at the corners beyond the sign-off's three (crossings/).
 # The figures are collected in build/crossings/summary.txt and recorded in doc/crossings.md.
-CROSS_BENCHES := tb_gm_window tb_gm tb_core tb_sub tb_bias tb_inj tb_seq
+# hb_core and hb_sub run from their drawn blocks' extractions, as in the sign-off; tb_core reads device probes
+# that only the schematic has, so it runs on the schematics (--schematic) and tb_core_ac on the drawn core.
+CROSS_BENCHES := tb_gm_window tb_gm tb_core tb_core_ac tb_sub tb_bias tb_inj tb_seq
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
+CROSS_SCHEMATIC := tb_core
 crossings: all
 	mkdir -p $(BUILD)/crossings
 	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo "$$b $$c"; done; done \
-	  | xargs -P 4 -n 2 sh -c 'signoff sim crossings/crossings.toml $$0 --corner $$1 --out $(BUILD)/crossings/$$0.$$1 \
+	  | xargs -P 4 -n 2 sh -c 'case " $(CROSS_SCHEMATIC) " in *" $$0 "*) s=--schematic;; *) s=;; esac; \
+	      signoff sim crossings/crossings.toml $$0 --corner $$1 $$s --out $(BUILD)/crossings/$$0.$$1 \
 	      > $(BUILD)/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1 exit $$?"'
 	cat $(BUILD)/crossings/*.txt > $(BUILD)/crossings/summary.txt

@@ -62,16 +62,16 @@ C {lab_pin.sym} 420 -480 0 0 {name=l91 lab=G}
 C {lab_pin.sym} 380 -450 0 0 {name=l92 lab=D}
 C {lab_pin.sym} 420 -420 0 0 {name=l93 lab=VSS}
 C {lab_pin.sym} 420 -450 0 0 {name=l94 lab=VSS}
-T {Tail 1u/15u with its gate on VSS: 1.5 uA at tt, 0.8 to 2.1 uA over the corners. Always on,
-so the loop has no dead state.} 600 -730 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=Mp3 l=15u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Tail 0.5u/15u with its gate on VSS, always on, so the loop has no dead state. hb_sub draws
+1.37 uA at tt with it. The first 1u/15u (2.02 uA) left 30.6 degrees at slow, 0 C and 1.32 V.} 600 -730 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -600 0 0 {name=Mp3 l=15u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -630 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 580 -600 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 620 -570 0 0 {name=l103 lab=T}
 C {lab_pin.sym} 620 -600 0 0 {name=l104 lab=VDD}
 T {compensation} 100 -360 0 0 0.2 0.2 {}
-T {Cc 0.36 pF with Rc 137 kohm from G to IO2: 54 to 104 degrees of margin over the corners
-and Io2 = 2 to 6 uA. Bottom plate on G, which carries 0.6 pF of gates anyway.} 100 -330 0 0 0.15 0.15 {}
+T {Cc 0.36 pF with Rc 137 kohm from G to IO2: 59 degrees of margin at worst over the three
+corners, four crossings and Io2 = 2 to 6 uA. Bottom plate on G, which carries 0.6 pF of gates.} 100 -330 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -220 0 0 {name=Cc model=cap_cmim w=15.4e-6 l=15.4e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 -250 0 0 {name=l111 lab=Z}
 C {lab_pin.sym} 100 -190 0 0 {name=l112 lab=G}

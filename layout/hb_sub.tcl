@@ -79,7 +79,7 @@ nmos Mn4 [expr {$mn4 - 2.53}] $cascode_y w 10 l 2 nf 2 conn_gates 1 {*}$common
 # Place the amplifier's PMOS in one well: the bias sources along the bottom, the pair above
 set pw_x 27.6
 pmos Mp4 $pw_x 31.6 w 0.5 l 30 nf 1 {*}$bare
-pmos Mp3 $pw_x 34.2 w 1 l 15 nf 1 {*}$bare
+pmos Mp3 $pw_x 34.29 w 0.5 l 15 nf 1 {*}$bare
 pmos Mp1 46.0 34.2 w 2 l 1 nf 1 {*}$bare
 pmos Mp2 50.0 34.2 w 2 l 1 nf 1 {*}$bare
 
@@ -283,12 +283,12 @@ rect m6 6.30 15.00 8.00 20.50
 
 # Tie the PMOS sources to the well ring, their gates to VSS
 rect m1 26.90 31.98 [expr {$pw_x + 0.59}] 32.34
-rect m1 26.90 34.58 [expr {$pw_x + 0.59}] 35.44
+rect m1 26.90 34.67 [expr {$pw_x + 0.59}] 35.03
 rect m1 29.35 32.55 29.75 32.95
 via via1 m1 m2 29.55 32.75
-rect m1 29.35 35.65 29.75 36.05
-via via1 m1 m2 29.55 35.85
-vwire m2 29.55 32.55 36.05 0.4
+rect m1 29.35 35.24 29.75 35.64
+via via1 m1 m2 29.55 35.44
+vwire m2 29.55 32.55 35.64 0.4
 via via2 m2 m3 29.55 32.75
 vwire m3 29.55 23.70 32.95
 via via2 m2 m3 29.55 23.90

@@ -48,7 +48,7 @@ XMp1 D IO2 T VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 XMp2 G B T VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
 XMn5 D D VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
 XMn6 G D VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMp3 T VSS VDD VDD sg13_lv_pmos w=1u l=15u ng=1 m=1
+XMp3 T VSS VDD VDD sg13_lv_pmos w=0.5u l=15u ng=1 m=1
 XCc Z GL cap_cmim w=15.4e-6 l=15.4e-6 m=1
 XRc Z IO2 VSS rppd w=0.5e-6 l=270e-6 m=1 b=0
 XMp4 VC VSS VDD VDD sg13_lv_pmos w=0.5u l=30u ng=1 m=1
