@@ -176,17 +176,20 @@ Findings
    * - L8
      - The loop row covers only the bias loop.
      - high
-     - The loop bench opens all 43 loops (the bias loop, each hb_gm's boost loops and drain equaliser, every
-       regulated cascode, BY's follower) in bench-only copies at six input and mode states. BY's follower
-       got half its zero resistor and twice its capacitor.
+     - The loop bench opens every loop (the bias loop, each hb_gm's boost loops and drain equaliser, every
+       regulated cascode, BY's follower, and from 8d8aaf3 hb_sub's amplifier) in bench-only copies at eight
+       input and mode states, the two products at +-FS among them. BY's follower got half its zero resistor
+       and twice its capacitor.
      - loop at every corner: 43 loops at six states, the worst 52.3 / 51.7 / 51.6 degrees at tt / ss_cold /
        ff_hot, the bias loop at Iin1 = +FS; BY's follower, 41.9 and 30.8 degrees at tt and ss_cold when first
-       probed, now 74 / 60 / 89 degrees (the whole run of 38afd57).
+       probed, now 74 / 60 / 89 degrees (the whole run of 38afd57). With hb_sub's loop and the product
+       states (the whole run of ee06db2): the worst 50.6 / 50.9 / 48.8 degrees, the bias
+       loop with both inputs at +FS.
    * - L9
      - Operating points fail or need gmin stepping; the nonlinearity sweep stops at ss_cold.
      - high
      - Partly mended in the benches: input cases are walked by one DC sweep along a path, so every point
-       starts from the last, and trims predict the code and verify it once. The circuit still does not
+       starts from the last, and trims measure as few codes as they can. The circuit still does not
        converge directly from zero: nodesets on every node converge directly, but no subset short of
        nearly all of them does, and the sequencer's latches are a third of those nodes (runs of the
        macro's operating point at tt with gmin and source stepping off).
@@ -204,7 +207,11 @@ Findings
      - DC input cases walked by one sweep, the offset and feedthrough benches split so that each runs only
        its own cases, trims that predict and verify once, KLU in the DC decks. .ci/run prints its wall and
        CPU time.
-     - The whole run of 38afd57: the README gives the run's wall and CPU time as .ci/run printed them.
+     - The whole run of 38afd57: the README gives the run's wall and CPU time as .ci/run printed them. The
+       drawn blocks and hb_sub's amplifier brought it to 1798 s and 188 CPU-minutes (7f8600d); the offset
+       trim that reads the run's conditions without an analysis and measures two or three codes brought it
+       to 1321 s and 146 CPU-minutes (6c36519) and, with hb_sub's loop probed, 1325 s and 149
+       CPU-minutes (ee06db2).
    * - L12
      - The top had no wire loads on the nets between blocks.
      - medium
@@ -231,7 +238,10 @@ Findings
        100 kHz is 7.9 / 9.5 / 6.4 ns. Before: quadrants at ss_cold prints OUT's lowest value and hb_sub's output cascode headroom: OUT no lower than
        0.345 V, with 50 mV across hb_sub's output cascode (the whole run of 38afd57); tb_sub's copy is 1.1%
        low at OUT = 0.3 V at the slow crossings. On the extracted subtractor tb_sub's output floor is 0.269 /
-       0.317 / 0.296 V at tt / ss_cold / ff_hot (commit c7addce). Listed as output-swing.
+       0.317 / 0.296 V at tt / ss_cold / ff_hot (commit c7addce), then listed as output-swing. At the four
+       crossings the floor is 0.148 to 0.206 V (make crossings on the cells of 9eb656c). The crossings
+       found the amplifier's loop at 30.6 degrees at ss_cold_hv on ee06db2; 9eb656c halves its tail (85.8
+       degrees there, 63.2 worst over the crossings).
    * - C1
      - Whether one VCM_IN serves every corner.
      - medium
@@ -418,5 +428,7 @@ Findings
        hb_sub.
      - tb_sub's bench-only copy cut at the amplifier's output: margin 71.0 / 84.4 / 54.1 degrees (worst over
        Io2 = 2 to 6 uA and OUT at 0.5 V or 0.28 V on R_L) at tt / ss_cold / ff_hot, start-up 10.2 us from a
-       10 us ramp; the row sub_delay_100k on the extracted subtractor. The macro's loop bench does not cut
-       this loop yet (listed as sub-loop-in-macro).
+       10 us ramp; the row sub_delay_100k on the extracted subtractor. With the tail halved (9eb656c): 74.7 /
+       86.4 / 59.1 degrees, delay 8.8 / 10.8 / 7.3 ns (signoff sim tb_sub). In the macro's loop bench, cut at G
+       from all its loads on the extracted subtractor: 79.3 to 90.6 / 88.8 to 100.4 / 67.4 to 75.5 degrees at
+       tt / ss_cold / ff_hot over the product's -FS, zero and +FS (the whole run of ee06db2).

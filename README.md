@@ -34,7 +34,7 @@ ZERO on the second rising TCK edge, then (+,+), (+,−), (−,+), (−,−), ZER
 
 ## Results
 
-The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 1bb1617, run
+The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit ee06db2, run
 in a clean clone by `bash .ci/run`. hb_core and hb_sub are simulated from their extracted layouts (C only,
 the core's parallel fingers merged), every other block from its schematic with estimated wire loads.
 Offset and feedthrough are the worst of 30 fixed-seed mismatch samples at the typical corner, and rows that
@@ -53,22 +53,21 @@ in `signoff/pending`.
 | bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 299.98 kHz | 257.2 kHz | 359.3 kHz | misses at tt and ss_cold |
 | test_mode, testmode.err_pct | at most 8% | 5.98% | 5.19% | 17.2% | misses at ff_hot |
 | power, power.uw | at most 70 µW | 58.9 µW | | | met |
-| loop_stability, loop.pm_deg, 43 loops | at least 45° | 51.1° | 51.6° | 49.3° | met |
+| loop_stability, loop.pm_deg, 44 loops | at least 45° | 50.6° | 50.9° | 48.8° | met |
 | startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 23.6 µs | 25.7 µs | 22.9 µs | met |
 | noise (stretch), noise.irms_na | at most 5 nA | 3.46 nA | 3.18 nA | 3.90 nA | printed |
 | supply_rejection (stretch), psrr.db | at least 30 dB | 16.5 dB | 15.0 dB | 13.2 dB | printed, missed |
 | single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 6.05 nA | | | met |
 | input window, tb_gm_window low / high edge (own rows) | 0.475 / 0.725 V | 0.315 / ≥ 0.85 V | 0.375 / ≥ 0.85 V | 0.355 / ≥ 0.85 V | met |
-| systematic feedthrough, feedthru.max_na with no mismatch (own row) | at most 3 nA | 2.77 nA | 3.85 nA | 39.2 nA | misses at ss_cold and ff_hot |
+| systematic feedthrough, feedthru.max_na with no mismatch (own row) | at most 3 nA | 2.77 nA | 3.85 nA | 42.5 nA | misses at ss_cold and ff_hot |
 | spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 7.49 / 9.04 nA | | | printed, missed |
 | spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 34.1 nA | | | printed, missed |
 | model, logic and flow rows | | not built | | | pending |
 
-The whole run, with the measurement code's 81 tests and the layout rule check before it, took 2019 s of wall
-time and 12369 s of CPU time on 8 cores (`.ci/run` prints both), part of it beside another whole run on the
-same cores; the run of 7f8600d, with the same figures, took 1798 s and 11275 s, over the budget of 30 minutes
-and 180 CPU-minutes (listed as ci-time). The block benches at the crossings beyond the three corners (run on the schematics of f5a7949)
-are in `doc/crossings.md`, and the plots of the DC family and the transient in `doc/plots/`.
+The whole run, with the measurement code's 87 tests and the layout rule check before it, took 1325 s of wall
+time and 8964 s of CPU time (149 CPU-minutes) on 8 cores, as `.ci/run` printed them, within the budget of 30
+minutes and 180 CPU-minutes. The block benches at the crossings beyond the three corners (on the cells of ee06db2, hb_core and hb_sub
+from their extractions) are in `doc/crossings.md`, and the plots of the DC family and the transient in `doc/plots/`.
 
 ## Layout
 

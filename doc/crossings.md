@@ -2,8 +2,10 @@
 
 The sign-off runs the macro at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings
 below, where each block's own bench was run once, outside CI, by `make crossings` (configuration
-`crossings/crossings.toml`). Figures are schematic. The block benches ran on commit f31b5bf, whose cells are
-those of 38afd57 (the commit of the sign-off figures), and tb_gm_window on 38afd57.
+`crossings/crossings.toml`), on the cells of 9eb656c: hb_core and hb_sub from their drawn blocks'
+extractions as in the sign-off (tb_core_ac and tb_sub), tb_core on the schematic (its device probes exist
+only there), every other block from its schematic. Every bench but tb_sub ran on the cells of ee06db2,
+which differ from 9eb656c only in hb_sub.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -22,8 +24,11 @@ those of 38afd57 (the commit of the sign-off figures), and tb_gm_window on 38afd
 | tb_gm, boost loops' worst margin | 45° | 59.0° | 59.2° | 60.9° | 57.7° |
 | tb_core, product error (+,+) / (+,−) / (−,+) / (−,−), ideal sinks | | −5.4 / −1.4 / −4.8 / −3.0% | −21.9 / −20.8 / +1.0 / +0.9% | −5.4 / −1.4 / −4.8 / −3.0% | −21.9 / −20.7 / +1.1 / +0.9% |
 | tb_core, divisor diode's VSD | above 4.5 kT/q | 11.4 kT/q | 3.0 kT/q | 11.4 kT/q | 3.0 kT/q |
-| tb_sub, copy error at OUT = 0.3 / 0.7 V | | −1.10 / +0.81% | −0.92 / +0.17% | −1.10 / +0.81% | −0.92 / +0.17% |
-| tb_sub, mirror delay at 100 kHz | 20 ns | 27.6 ns | 25.3 ns | 27.5 ns | 25.4 ns |
+| tb_core_ac, input 1's / input 2's path −3 dB, ideal sinks, drawn core | 512 kHz | 614 / 1247 kHz | 578 / 932 kHz | 659 / 1247 kHz | 541 / 932 kHz |
+| tb_sub, copy error at OUT = 0.3 / 0.7 V, drawn subtractor | | −0.012 / +0.0004% | −0.090 / +0.011% | −0.012 / +0.0006% | −0.050 / +0.002% |
+| tb_sub, lowest OUT with the copy within 1% | 0.28 V | 0.148 V | 0.206 V | 0.159 V | 0.193 V |
+| tb_sub, mirror delay at 100 kHz | 20 ns | 9.24 ns | 10.9 ns | 9.33 ns | 8.37 ns |
+| tb_sub, amplifier loop's worst margin (Io2 = 2 to 6 µA, OUT 0.5 or 0.28 V) | 45° | 85.8° | 63.2° | 73.4° | 75.1° |
 | tb_bias, gain DAC's largest step | 1.45% | 1.40% | 2.51% | 1.39% | 1.70% |
 | tb_bias, ITB1 / IT1 against IB2 and IREF/2 (test mode) | 0.3 / 0.5% | −0.009 / −0.050% | −0.29 / −0.32% | −0.015 / −0.074% | −0.20 / −0.019% |
 | tb_bias, TAIL1 against IB2 | 0.3% | −0.003% | −0.059% | −0.004% | −0.058% |
@@ -32,16 +37,26 @@ those of 38afd57 (the commit of the sign-off figures), and tb_gm_window on 38afd
 | tb_inj, leakage into X with TM low | | 0.001 nA | 0.013 nA | 0.0004 nA | 0.029 nA |
 | tb_seq, wrong pin samples (TM on edge 2) | 0 | 0 of 145 (2) | 0 of 145 (2) | 0 of 145 (2) | 0 of 145 (2) |
 
-No block stops working at a crossing. These miss:
+No block stops working at a crossing. One miss was mended:
+
+* hb_sub's amplifier loop kept 30.6° of margin at ss_cold_hv with Io2 = 6 µA (49.8° at 4 µA, 78.6° at 2 µA,
+  33.0° at OUT = 0.28 V) on the cells of ee06db2, its crossover moved to 23 MHz against 3.7 to 9 MHz at the
+  sign-off's corners, while the slow, cold devices at 1.08 V kept 84.4° (ss_cold) and 69.0° (ss_cold_bcs).
+  The tail Mp3, whose gate is on VSS, takes more current at the high supply. Fix (9eb656c): Mp3 0.5u/15u in
+  place of 1u/15u; the table gives the figures after it, and tb_sub at the three corners reads 74.7 / 86.4 /
+  59.1° with delays of 8.8 / 10.8 / 7.3 ns.
+
+These miss:
 
 * The core at the two fast and hot crossings reads 21% low at (+,+) and (+,−), exactly as at ff_hot: the
   divisor and X2 diodes run at 2 to 3.5 kT/q of VSD there. The supply and the passives do not move it. It is
-  listed with the gain and test-mode rows; its fix, a regulated divisor, is not built (two review rounds turned back its first two forms).
+  listed with the gain and test-mode rows; its fix, a regulated divisor, is not built (two review rounds
+  turned back its first two forms).
 * The gain DAC's largest step is 2.51% at ff_hot_lv (1.70% at ff_hot), over the 1.45% budget. It is listed
   as dac-step-ff_hot.
-* hb_sub's copy is 1.1% low at OUT = 0.3 V at the slow crossings, where its output cascode leaves
-  saturation. It is the output-swing finding, listed as output-swing.
-* The mirror delay of hb_sub is 25 to 28 ns against the 20 ns budget, as at the sign-off corners.
+
+hb_sub's copy error at OUT = 0.3 V and its delay, which missed at every crossing before its amplifier
+(−1.1% and 25 to 28 ns on the schematic of 38afd57), are now met there.
 
 The full tb_gm of commit f31b5bf still swept the window itself. Above the upper edge its operating points
 fell back to transient ones (listed as gm-startup-convergence): at ff_hot_lv it finished with the edges at

@@ -37,6 +37,13 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - **Copy 0.7% high at Io2 = 6 uA.** VCN held the lower pair at 0.19 V, at the edge of triode at the top
   current. Fix: VCN drop raised to about 0.23 V.
 
+- **The amplifier loop at 30.6 degrees at the ss_cold_hv crossing** (slow devices, 0 C, 1.32 V), with Io2 =
+  6 uA; 84.4 degrees at ss_cold (1.08 V). Its crossover moved from 3.7 to 9 MHz to 23 MHz there, and
+  hb_sub's supply current rose from 1.25 to 2.38 uA: the tail Mp3, gate on VSS, takes its current from the
+  supply. A twice larger Cc did not help (29.0 degrees); a 30u-long tail gave 86 degrees. Fix: Mp3
+  0.5u/15u, which fits the drawn place: 59.1 degrees worst over the three corners and four crossings, the
+  delay at most 10.9 ns against 20.
+
 ## hb_inj
 - **+It copy 9 to 11% high (second cut).** The PMOS-to-NMOS It copy chain ran its devices at 0.83 to 1.0 V
   of drain against 0.35 V on the diodes. Fix: hb_bias's own It sink is switched onto X directly, so there is
