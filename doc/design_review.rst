@@ -183,8 +183,8 @@ Findings
      - loop at every corner: 43 loops at six states, the worst 52.3 / 51.7 / 51.6 degrees at tt / ss_cold /
        ff_hot, the bias loop at Iin1 = +FS; BY's follower, 41.9 and 30.8 degrees at tt and ss_cold when first
        probed, now 74 / 60 / 89 degrees (the whole run of 38afd57). With hb_sub's loop and the product
-       states (the whole run of ee06db2): the worst 50.6 / 50.9 / 48.8 degrees, the bias
-       loop with both inputs at +FS.
+       states (the whole run of ee06db2): the worst 50.6 / 50.9 / 48.8 degrees, the bias loop with both
+       inputs at +FS; 50.2 / 50.8 / 48.1 degrees with hb_sub's tail halved (the whole run of 2699100).
    * - L9
      - Operating points fail or need gmin stepping; the nonlinearity sweep stops at ss_cold.
      - high
@@ -211,7 +211,7 @@ Findings
        drawn blocks and hb_sub's amplifier brought it to 1798 s and 188 CPU-minutes (7f8600d); the offset
        trim that reads the run's conditions without an analysis and measures two or three codes brought it
        to 1321 s and 146 CPU-minutes (6c36519) and, with hb_sub's loop probed, 1325 s and 149
-       CPU-minutes (ee06db2).
+       CPU-minutes (ee06db2); 1387 s and 157 CPU-minutes on 2699100.
    * - L12
      - The top had no wire loads on the nets between blocks.
      - medium
@@ -431,4 +431,5 @@ Findings
        10 us ramp; the row sub_delay_100k on the extracted subtractor. With the tail halved (9eb656c): 74.7 /
        86.4 / 59.1 degrees, delay 8.8 / 10.8 / 7.3 ns (signoff sim tb_sub). In the macro's loop bench, cut at G
        from all its loads on the extracted subtractor: 79.3 to 90.6 / 88.8 to 100.4 / 67.4 to 75.5 degrees at
-       tt / ss_cold / ff_hot over the product's -FS, zero and +FS (the whole run of ee06db2).
+       tt / ss_cold / ff_hot over the product's -FS, zero and +FS (the whole run of ee06db2); 80.7 to 94.5 /
+       92.8 to 107.4 / 67.3 to 76.0 degrees with the tail halved (the whole run of 2699100).

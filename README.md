@@ -34,7 +34,7 @@ ZERO on the second rising TCK edge, then (+,+), (+,−), (−,+), (−,−), ZER
 
 ## Results
 
-The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit ee06db2, run
+The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 2699100, run
 in a clean clone by `bash .ci/run`. hb_core and hb_sub are simulated from their extracted layouts (C only,
 the core's parallel fingers merged), every other block from its schematic with estimated wire loads.
 Offset and feedthrough are the worst of 30 fixed-seed mismatch samples at the typical corner, and rows that
@@ -43,30 +43,30 @@ in `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical, tran.err_pct | at most 3% | 1.57% | | | met |
-| function_corners, quadrants.err_pct (untrimmed) | at most 30% | 6.82% | 21.1% | 20.2% | met |
-| nonlinearity, nonlin.dev_pct | at most 4% | 1.74% | 1.77% | 2.23% | met |
-| gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −3.97% (70 °C, 1.32 V) | −3.12% (70 °C, 1.32 V) | −5.32% (70 °C, 1.32 V) | misses at 70 °C |
+| function_typical, tran.err_pct | at most 3% | 1.61% | | | met |
+| function_corners, quadrants.err_pct (untrimmed) | at most 30% | 6.65% | 21.0% | 20.3% | met |
+| nonlinearity, nonlin.dev_pct | at most 4% | 1.73% | 1.77% | 2.18% | met |
+| gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −3.97% (70 °C, 1.32 V) | −3.13% (70 °C, 1.32 V) | −5.28% (70 °C, 1.32 V) | misses at 70 °C |
 | gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −4.3% | −20.9% | +18.1% | printed |
-| offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 10.7 nA (70 °C) | | | met |
-| feedthrough, feedthru.max_na, 30 samples | at most 25 nA | 22.4 nA | | | met |
-| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 299.98 kHz | 257.2 kHz | 359.3 kHz | misses at tt and ss_cold |
-| test_mode, testmode.err_pct | at most 8% | 5.98% | 5.19% | 17.2% | misses at ff_hot |
-| power, power.uw | at most 70 µW | 58.9 µW | | | met |
-| loop_stability, loop.pm_deg, 44 loops | at least 45° | 50.6° | 50.9° | 48.8° | met |
+| offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 9.47 nA (70 °C) | | | met |
+| feedthrough, feedthru.max_na, 30 samples | at most 25 nA | 23.1 nA | | | met |
+| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 296.4 kHz | 254.2 kHz | 353.4 kHz | misses at tt and ss_cold |
+| test_mode, testmode.err_pct | at most 8% | 5.94% | 5.17% | 17.0% | misses at ff_hot |
+| power, power.uw | at most 70 µW | 58.1 µW | | | met |
+| loop_stability, loop.pm_deg, 44 loops | at least 45° | 50.2° | 50.8° | 48.1° | met |
 | startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 23.6 µs | 25.7 µs | 22.9 µs | met |
-| noise (stretch), noise.irms_na | at most 5 nA | 3.46 nA | 3.18 nA | 3.90 nA | printed |
-| supply_rejection (stretch), psrr.db | at least 30 dB | 16.5 dB | 15.0 dB | 13.2 dB | printed, missed |
-| single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 6.05 nA | | | met |
+| noise (stretch), noise.irms_na | at most 5 nA | 3.47 nA | 3.19 nA | 3.90 nA | printed |
+| supply_rejection (stretch), psrr.db | at least 30 dB | 16.5 dB | 15.1 dB | 13.2 dB | printed, missed |
+| single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 6.62 nA | | | met |
 | input window, tb_gm_window low / high edge (own rows) | 0.475 / 0.725 V | 0.315 / ≥ 0.85 V | 0.375 / ≥ 0.85 V | 0.355 / ≥ 0.85 V | met |
-| systematic feedthrough, feedthru.max_na with no mismatch (own row) | at most 3 nA | 2.77 nA | 3.85 nA | 42.5 nA | misses at ss_cold and ff_hot |
-| spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 7.49 / 9.04 nA | | | printed, missed |
-| spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 34.1 nA | | | printed, missed |
+| systematic feedthrough, feedthru.max_na with no mismatch (own row) | at most 3 nA | 2.92 nA | 4.35 nA | 39.8 nA | misses at ss_cold and ff_hot |
+| spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 7.58 / 9.03 nA | | | printed, missed |
+| spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 29.4 nA | | | printed, missed |
 | model, logic and flow rows | | not built | | | pending |
 
-The whole run, with the measurement code's 87 tests and the layout rule check before it, took 1325 s of wall
-time and 8964 s of CPU time (149 CPU-minutes) on 8 cores, as `.ci/run` printed them, within the budget of 30
-minutes and 180 CPU-minutes. The block benches at the crossings beyond the three corners (on the cells of ee06db2, hb_core and hb_sub
+The whole run, with the measurement code's 87 tests and the layout rule check before it, took 1387 s of wall
+time and 9390 s of CPU time (157 CPU-minutes) on 8 cores, as `.ci/run` printed them, within the budget of 30
+minutes and 180 CPU-minutes. The block benches at the crossings beyond the three corners (on the cells of 9eb656c, hb_core and hb_sub
 from their extractions) are in `doc/crossings.md`, and the plots of the DC family and the transient in `doc/plots/`.
 
 ## Layout
@@ -76,10 +76,10 @@ writes their GDS under build/. Each has a sign-off configuration of its own (`si
 `signoff/hb_sub.toml`) that runs the kit's DRC, LVS against the schematic, the extraction and one row on the
 block alone. The macro's configuration simulates both blocks from their extractions.
 
-| block | size | drawn | row on the block alone (commit 532f290) |
+| block | size | drawn | row on the block alone (commits named) |
 |---|---|---|---|
-| hb_core | 143.7 × 107.6 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes, a substrate ring | input 1's path 595 / 628 / 597 kHz at tt / ss_cold / ff_hot, at least 512 kHz: met |
-| hb_sub | 65.8 × 44.5 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the output cascode, the amplifier, its compensation (MIM and rppd) and bias, a substrate ring | the Io2 path's delay at 100 kHz, at most 20 ns: 24.3 / 28.1 / 25.6 ns at tt / ss_cold / ff_hot before the amplifier (532f290), 7.9 / 9.5 / 6.4 ns with it (d47065a): met |
+| hb_core | 143.7 × 107.6 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes, a substrate ring | input 1's path 595 / 628 / 597 kHz at tt / ss_cold / ff_hot (532f290; the same on 2699100, with IO2 held at 0.37 V), at least 512 kHz: met |
+| hb_sub | 65.8 × 44.5 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the output cascode, the amplifier, its compensation (MIM and rppd) and bias, a substrate ring | the Io2 path's delay at 100 kHz, at most 20 ns: 24.3 / 28.1 / 25.6 ns at tt / ss_cold / ff_hot before the amplifier (532f290), 7.9 / 9.5 / 6.4 ns with it (d47065a), 8.8 / 10.8 / 7.3 ns with its tail halved (2699100): met |
 
 ![hb_core](doc/hb_core_layout.png)
 ![hb_sub](doc/hb_sub_layout.png)
