@@ -1,5 +1,8 @@
 * tb_sub: hb_sub operating point, copy over OUT and Io2, delay, loop margin and start-up (block bench)
 .include $ROOT/build/netlist/hb_sub.spice
+* make loops' bench-only copy of the schematic, opened at G from its loads (Mn1's gates, Rd, Cc) with a
+* Tian pair Vloop_LG, Iloop_LG; probe_dg_mv below compares its G with the cell under test
+.include $ROOT/build/loop/hb_sub_loop.spice
 .param iin=4u vout=0.5 vcnv=0.5
 
 * Drive the cell with Io2 from an ideal source (the core's cascodes are high-impedance), AC 1 for the delay;
@@ -18,14 +21,14 @@ VDDP vddp 0 {vdd}
 IINP1 vddp io2p1 dc {iin}
 CIO2P1 io2p1 0 30f
 VOUTP1 outp1 0 0.5
-xp1 vddp vss io2p1 outp1 vcn hb_sub_probe
+xp1 vddp vss io2p1 outp1 vcn hb_sub_loop
 IINP2 vddp io2p2 dc {iin}
 CIO2P2 io2p2 0 30f
 IIO1P2 vddp outp2 dc 3.45u
 RLP2 outp2 vrefp2 400k
 VREFP2 vrefp2 0 0.5
 CLP2 outp2 0 1p
-xp2 vddp vss io2p2 outp2 vcn hb_sub_probe
+xp2 vddp vss io2p2 outp2 vcn hb_sub_loop
 
 * Ramp the supply, Io2 and Io1 from zero in 10 us for the start-up, with OUT on R_L and 1 pF
 VDDS vdds 0 pwl(0 0 10u {vdd})
@@ -37,26 +40,6 @@ VREFS vrefs 0 0.5
 CLS outs 0 1p
 xsu vdds vss io2s outs vcn hb_sub
 
-* Keep this copy in step with cells/hb_sub.sch: the loop figures come from it, and probe_dg_mv below
-* compares its gate voltage with the cell under test.
-.subckt hb_sub_probe VDD VSS IO2 OUT VCN
-XMn1 IO2 GL VSS VSS sg13_lv_nmos w=4u l=10u ng=2 m=1
-XMn2 B GC VSS VSS sg13_lv_nmos w=4u l=10u ng=2 m=1
-XMn4 OUT VC B VSS sg13_lv_nmos w=20u l=2u ng=2 m=1
-XRd GL GC VSS rppd w=0.5e-6 l=115.5e-6 m=1 b=0
-XMp1 D IO2 T VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
-XMp2 G B T VDD sg13_lv_pmos w=2u l=1u ng=1 m=1
-XMn5 D D VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMn6 G D VSS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMp3 T VSS VDD VDD sg13_lv_pmos w=0.5u l=15u ng=1 m=1
-XCc Z GL cap_cmim w=15.4e-6 l=15.4e-6 m=1
-XRc Z IO2 VSS rppd w=0.5e-6 l=270e-6 m=1 b=0
-XMp4 VC VSS VDD VDD sg13_lv_pmos w=0.5u l=30u ng=1 m=1
-XMn7 VC VC VS VSS sg13_lv_nmos w=1u l=4u ng=1 m=1
-XMn8 VS VS VSS VSS sg13_lv_nmos w=2u l=4u ng=1 m=1
-Vloop GL G dc 0 ac 0
-Iloop 0 GL dc 0 ac 0
-.ends hb_sub_probe
 
 .control
 set num_threads=1
@@ -112,9 +95,9 @@ echo "delay_1m_ns = $&tau2"
 * the margin is 180 degrees less the wrapped phase at the unity crossing
 set worst = 360
 foreach case 1 2 3 4
-  set vl = v.xp1.vloop
-  set il = i.xp1.iloop
-  set gn = xp1.gl
+  set vl = v.xp1.vloop_lg
+  set il = i.xp1.iloop_lg
+  set gn = xp1.lg
   if $case = 1
     alter IINP1 dc=2u
   end
@@ -125,9 +108,9 @@ foreach case 1 2 3 4
     alter IINP1 dc=6u
   end
   if $case = 4
-    set vl = v.xp2.vloop
-    set il = i.xp2.iloop
-    set gn = xp2.gl
+    set vl = v.xp2.vloop_lg
+    set il = i.xp2.iloop_lg
+    set gn = xp2.lg
   end
   alter $vl acmag=1
   ac dec 40 10k 1g
