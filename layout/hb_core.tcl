@@ -1,8 +1,6 @@
 # hb_core layout
 
-# Run from the project root with
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/hb_core.tcl
-# Sizes are in um.
+# Run from the project root, as make layouts does. Sizes are in um.
 
 file mkdir build/layout
 load hb_core_draw
@@ -15,13 +13,13 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Place a kit device with its bounding box's lower-left corner at (x, y)
+# Place a kit device
 proc device {name type x y args} {
     box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sg13g2::$type $name {*}$args
 }
 
-# Place a PMOS by the lower-left corner of its active area. With topc 1 the gate contacts are on top.
+# Place a PMOS by its Activ corner
 proc pmos {name ax ay w l nf topc} {
     set dy [expr {$topc ? 0.31 : 0.37}]
     device $name sg13_lv_pmos [expr {$ax - 0.31}] [expr {$ay - $dy}] \
@@ -29,12 +27,12 @@ proc pmos {name ax ay w l nf topc} {
         viasrc 0 viadrn 0 viagate 0 conn_gates 0 doports 0
 }
 
-# Via on a vertical strip or stub centred at x, filling the bus from y1 to y2
+# Fill a bus with a via
 proc via_at {layer x y1 y2} {
     rect $layer [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] [expr {$y2 - 0.05}]
 }
 
-# Tap ring: diffusion, a contact row and Metal1, 1 um wide
+# Draw a 1 um tap ring
 proc ring {diff cont x1 y1 x2 y2} {
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 1}] \
                             $x1 [expr {$y2 - 1}] $x2 $y2 \
@@ -55,25 +53,22 @@ proc nwell_ring {x1 y1 x2 y2} {
     ring nsd nsc $x1 $y1 $x2 $y2
 }
 
-# Core unit of 10 fingers of 20/0.8 with strips 1.18 apart. Even strips are sources and odd strips drains.
+# Set the unit pitches
 set pitch 1.18
 set unit_dx 11.8
 set dummy_dx 2.36
 
-# Drain bus centres above the lower edge of each row, alike in both rows so that all links are equally long
+# Set the drain bus heights
 array set bus_d {A 1.5 B 8.5 C 15.5 D 18.5}
 
-# Links from the lower row's buses to the upper row's, right of the rows
+# Set the link columns
 array set link_x {D 105.42 C 106.42 B 107.42 A 108.42}
 
 set x0 5.0
 set row_end [expr {$x0 + 2 * $dummy_dx + 8 * $unit_dx + 0.3}]
 
-# One matched well: two rows of eight units between end dummies, gates facing each other across
-# two gate buses. Each row holds two units of each device, and the lower row repeats the upper one
-# mirrored (ABCDDCBA over DCBAABCD), so the four devices share one centroid in x and in y.
-# The dict dev gives each letter its drain and gate nets, and y2 is the bottom of the lower row's
-# active area.
+# Draw one common-centroid well
+# The dict dev gives each letter its drain and gate nets, and y2 is the lower row's Activ bottom.
 proc matched_well {tag y2 dev} {
     global pitch unit_dx dummy_dx bus_d link_x x0 row_end
     set y1 [expr {$y2 + 24.0}]
@@ -85,14 +80,14 @@ proc matched_well {tag y2 dev} {
         if {![info exists gate_bus($g)]} {set gate_bus($g) $gb_lo}
     }
 
-    # ring and well, kept apart from the other matched well so that BX and BY can differ
+    # Draw the well and its ring
     set wy0 [expr {$y2 - 2.9}]
     set wy1 [expr {$y1 + 22.9}]
     nwell_ring 2.5 $wy0 110.42 $wy1
 
-    # An n-tap strip between the rows, under the gate buses and joined to the ring at both ends,
-    # keeps the rows' far edges within 20 um of a well tie (LU.a). Its contacts sit at the unit
-    # boundaries, clear of the gate stubs, and are no more than 12 um apart (LU.d).
+    # Add an n-tap strip between the rows
+    # It keeps the rows' far edges within 20 um of a well tie (LU.a). Its contacts sit at the unit
+    # boundaries, clear of the gate stubs, no more than 12 um apart (LU.d).
     set ty [expr {$y2 + 21.7}]
     rect nsd 2.5 [expr {$ty - 0.5}] 110.42 [expr {$ty + 0.5}]
     for {set k 0} {$k <= 8} {incr k} {
@@ -106,16 +101,16 @@ proc matched_well {tag y2 dev} {
     foreach row {lower upper} ay [list $y2 $y1] topc {1 0} {
         set order [set $row]
 
-        # end dummies with gate, source and drain at VDD, so the outer units see the same edges as the inner
+        # Place the end dummies
         pmos ${tag}_${row}_dl $x0 $ay 20 0.8 2 $topc
         pmos ${tag}_${row}_dr [expr {$x0 + $dummy_dx + 8 * $unit_dx}] $ay 20 0.8 2 $topc
 
-        # units share their outer source strips, so each row is one unbroken diffusion
+        # Place the units on one diffusion
         for {set k 0} {$k < 8} {incr k} {
             pmos ${tag}_${row}_u$k [expr {$x0 + $dummy_dx + $k * $unit_dx}] $ay 20 0.8 10 $topc
         }
 
-        # VDD bus on the outer side, fed by every source strip and every dummy strip
+        # Draw the outer VDD bus
         if {$topc} {
             set vb_lo [expr {$ay - 1.4}]; set vb_hi [expr {$ay - 0.4}]
             set s_lo $vb_lo; set s_hi [expr {$ay + 0.07}]
@@ -136,7 +131,7 @@ proc matched_well {tag y2 dev} {
         rect m2 107.8 $vb_lo 115.0 $vb_hi
         rect via1 114.2 [expr {$vb_lo + 0.05}] 114.8 [expr {$vb_hi - 0.05}]
 
-        # gate contacts of each dummy joined to its outer strip
+        # Tie the dummy gates to VDD
         foreach dx [list $x0 [expr {$x0 + $dummy_dx + 8 * $unit_dx}]] side {l r} {
             if {$topc} {set gy1 [expr {$ay + 19.93}]; set gy2 [expr {$ay + 20.40}]
             } else {set gy1 [expr {$ay - 0.40}]; set gy2 [expr {$ay + 0.07}]}
@@ -150,7 +145,7 @@ proc matched_well {tag y2 dev} {
             }
         }
 
-        # drain buses over the row, all ending past the outermost link (A's)
+        # Run the drain buses
         foreach letter {A B C D} {
             set bc [expr {$ay + $bus_d($letter)}]
             set bus($row,$letter) $bc
@@ -162,13 +157,13 @@ proc matched_well {tag y2 dev} {
             set ax [expr {$x0 + $dummy_dx + $k * $unit_dx}]
             set bc $bus($row,$letter)
 
-            # drain strips to the device's bus
+            # Join odd (drain) strips to the bus
             foreach j {1 3 5 7 9} {
                 via_at via1 [expr {$ax + 0.15 + $j * $pitch}] [expr {$bc - 0.4}] [expr {$bc + 0.4}]
             }
 
-            # gate contacts joined, then one stub to the device's gate bus. The two rows' stubs are
-            # offset so that they never meet.
+            # Join the gates to the gate bus
+            # The two rows' stubs are offset 3 um either way so that they never meet.
             set glo $gate_bus([lindex [dict get $dev $letter] 1])
             set ghi [expr {$glo + 0.8}]
             set cx [expr {$ax + 6.05}]
@@ -185,7 +180,7 @@ proc matched_well {tag y2 dev} {
         }
     }
 
-    # gate buses, out to the trunks right of the well
+    # Run the gate buses to the trunks
     rect m2 [expr {$x0 + 0.5}] $ga_lo 111.6 [expr {$ga_lo + 0.8}]
     rect m2 [expr {$x0 + 0.5}] $gb_lo 112.8 [expr {$gb_lo + 0.8}]
     set trunk_x($ga_lo) 111.3
@@ -194,8 +189,7 @@ proc matched_well {tag y2 dev} {
         rect via2 [expr {$trunk_x($g) - 0.2}] [expr {$g + 0.2}] [expr {$trunk_x($g) + 0.2}] [expr {$g + 0.6}]
     }
 
-    # links between the rows. A diode's link also lands on its gate bus, and a drain at VDD
-    # reaches both VDD buses.
+    # Link the rows' drain buses
     foreach letter {A B C D} {
         set x $link_x($letter)
         set drain [lindex [dict get $dev $letter] 0]
@@ -219,8 +213,8 @@ proc matched_well {tag y2 dev} {
     return $exits
 }
 
-# BX well below, BY well above. The core's bulk nets differ (BX moves with input 1, BY is fixed),
-# so each group gets a well and an n-tap ring of its own.
+# Draw the BX and BY wells
+# BX moves with input 1 and BY is fixed, so each group gets a well of its own.
 set bx_y2 5.4
 set by_y2 58.2
 set bx [matched_well bx $bx_y2 [dict create A {D3 IB2} B {D4 IB2} C {D5 X2} D {VDD X2}]]
@@ -228,24 +222,24 @@ set by [matched_well by $by_y2 [dict create A {D1 IB2} B {D7 X2} C {IB2 IB2} D {
 array set bx_exit $bx
 array set by_exit $by
 
-# Trunks for IB2 and X2 between the two wells
+# Run the IB2 and X2 trunks
 rect m3 111.0 [expr {$bx_y2 + 22.3}] 111.6 [expr {$by_y2 + 23.1}]
 rect m3 112.2 [expr {$bx_y2 + 20.9}] 112.8 [expr {$by_y2 + 21.7}]
 
-# Substrate tie between the two wells
+# Tie the substrate between the wells
 rect psd 1.0 53.3 110.4 54.3
 rect m1 1.0 53.3 110.4 54.3
 rect psc 1.2 53.65 110.25 53.95
 
 puts "hb_core: placing cascodes and the Ix mirror"
 
-# Cascodes and the Ix mirror in one VDD well right of the core
+# Draw the cascode well
 nwell_ring 114.0 2.5 128.5 105.1
 
 set cax 116.3
 set cpitch 1.38
 
-# Cascode whose source bus continues a core drain bus at height ye
+# Place a cascode on a drain bus
 proc cascode {name ye out_x} {
     global cax cpitch
     set ay [expr {$ye - 1.5}]
@@ -253,13 +247,13 @@ proc cascode {name ye out_x} {
     foreach j {0 2 4} {via_at via1 [expr {$cax + 0.15 + $j * $cpitch}] [expr {$ye - 0.4}] [expr {$ye + 0.4}]}
     rect m2 105.0 [expr {$ye - 0.4}] [expr {$cax + 5.8}] [expr {$ye + 0.4}]
 
-    # drain bus out to its trunk
+    # Run the drain to its trunk
     set yd [expr {$ye + 2.0}]
     foreach j {1 3} {via_at via1 [expr {$cax + 0.15 + $j * $cpitch}] [expr {$yd - 0.4}] [expr {$yd + 0.4}]}
     rect m2 [expr {$cax + 1.2}] [expr {$yd - 0.4}] [expr {$out_x + 0.3}] [expr {$yd + 0.4}]
     rect via2 [expr {$out_x - 0.2}] [expr {$yd - 0.2}] [expr {$out_x + 0.2}] [expr {$yd + 0.2}]
 
-    # gate contacts to VCP
+    # Join the gates to VCP
     set gt [expr {$ay + 5}]
     rect m1 [expr {$cax + 0.36}] [expr {$gt + 0.14}] [expr {$cax + 5.46}] [expr {$gt + 0.40}]
     rect via1 [expr {$cax + 0.5}] [expr {$gt + 0.17}] [expr {$cax + 5.3}] [expr {$gt + 0.37}]
@@ -278,12 +272,12 @@ cascode mc5 $bx_exit(C) $io1_x
 cascode mc1 $by_exit(A) $io1_x
 set vcp_top [cascode mc7 $by_exit(B) $io2_x]
 
-# Trunks for VCP, IO1 and IO2
+# Run the VCP, IO1 and IO2 trunks
 rect m3 [expr {$vcp_x - 0.3}] [expr {$bx_exit(A) + 3.5}] [expr {$vcp_x + 0.3}] $vcp_top
 rect m3 [expr {$io1_x - 0.3}] [expr {$bx_exit(C) + 1.6}] [expr {$io1_x + 0.3}] [expr {$by_exit(A) + 2.4}]
 rect m3 [expr {$io2_x - 0.3}] [expr {$bx_exit(A) + 1.6}] [expr {$io2_x + 0.3}] [expr {$by_exit(B) + 2.4}]
 
-# Ix mirror with its sources on the ring at both sides and its drains on IX (mpx1) and BX (mpx2)
+# Place the Ix mirror
 set mpitch 2.38
 foreach name {mpx1 mpx2} ay {5.0 17.5} {
     pmos $name $cax $ay 10 2 4 1
@@ -305,14 +299,14 @@ rect m2 [expr {$cax + 1.5}] [expr {$yd(mpx1) - 0.4}] [expr {$cax + 8.0}] [expr {
 rect via2 123.1 [expr {$yd(mpx1) - 0.2}] 123.5 [expr {$yd(mpx1) + 0.2}]
 rect m3 123.0 [expr {$yd(mpx1) - 0.4}] 123.6 $gtop(mpx2)
 
-# mpx2's drain runs from the BX well's ring to mp8's ring
+# Run BX between the rings
 rect m2 109.42 [expr {$yd(mpx2) - 0.4}] 132.0 [expr {$yd(mpx2) + 0.4}]
 via_at via1 109.92 [expr {$yd(mpx2) - 0.4}] [expr {$yd(mpx2) + 0.4}]
 via_at via1 131.5 [expr {$yd(mpx2) - 0.4}] [expr {$yd(mpx2) + 0.4}]
 
 puts "hb_core: placing mp8, Rz and Cx1"
 
-# mp8 in a small well of its own tied to BX, near X1 and the mirror
+# Place mp8 in its own well
 nwell_ring 131.0 16.0 138.06 30.5
 set m8x 133.0
 set m8y 18.0
@@ -331,7 +325,7 @@ rect via1 [expr {$m8x + 0.5}] [expr {$gt + 0.17}] [expr {$m8x + 2.5}] [expr {$gt
 rect m2 [expr {$x1_x - 0.3}] [expr {$gt + 0.07}] [expr {$m8x + 2.70}] [expr {$gt + 0.47}]
 rect via2 [expr {$x1_x - 0.2}] [expr {$gt + 0.07}] [expr {$x1_x + 0.2}] [expr {$gt + 0.47}]
 
-# Rz as four 39 um segments in series, so that it fits beside the VDD well
+# Place Rz in four segments
 set rzx 132.5
 set rzy 32.0
 device rz rppd $rzx $rzy w 0.5 l 39 nx 4 m 1 bar 0 guard 0 doports 0
@@ -347,12 +341,12 @@ rect m2 [pad_x 0 l] $pt_lo [pad_x 1 r] $pt_hi
 rect m2 [pad_x 1 l] $pb_lo [pad_x 2 r] $pb_hi
 rect m2 [pad_x 2 l] $pt_lo [pad_x 3 r] $pt_hi
 
-# X1 trunk joining mp8's gate, mc4's drain and Rz's first segment
+# Run the X1 trunk
 rect m2 [expr {$x1_x - 0.3}] $pb_lo [pad_x 0 r] $pb_hi
 rect via2 [expr {$x1_x - 0.2}] [expr {$pb_lo + 0.085}] [expr {$x1_x + 0.2}] [expr {$pb_hi - 0.085}]
 rect m3 [expr {$x1_x - 0.3}] [expr {$gt + 0.07}] [expr {$x1_x + 0.3}] [expr {$bx_exit(B) + 2.4}]
 
-# XC from Rz's last segment up to the MIM's top plate
+# Run XC up to Cx1
 set xc_x 136.8
 rect m2 [pad_x 3 l] $pb_lo [expr {$xc_x + 0.3}] $pb_hi
 rect via2 [expr {$xc_x - 0.2}] [expr {$pb_lo + 0.085}] [expr {$xc_x + 0.2}] [expr {$pb_hi - 0.085}]
@@ -364,12 +358,12 @@ rect m5 136.3 75.8 139.2 78.4
 rect via5 137.9 76.9 138.52 77.52
 rect m6 137.5 76.4 139.2 81.0
 
-# Cx1 over the cascodes, with its bottom plate (Metal5) at VDD
+# Place Cx1 over the cascodes
 set cx 116.0
 set cy 79.9
 device cx1 cap_cmim $cx $cy w 24 l 24 doports 0
 
-# bottom plate down to the VDD ring
+# Drop the bottom plate to VDD
 rect m5 114.0 103.9 116.2 105.1
 rect via4 114.3 104.4 114.7 104.8
 rect m4 114.1 104.25 115.7 104.95
@@ -379,7 +373,7 @@ rect via2 115.9 104.4 116.3 104.8
 rect m2 115.7 104.25 117.3 104.95
 rect via1 116.7 104.4 117.1 104.8
 
-# Substrate guard ring around the block
+# Draw the substrate guard ring
 ring psd psc 0.0 0.0 143.7 107.6
 
 puts "hb_core: flattening and labelling"
@@ -387,7 +381,7 @@ select top cell
 flatten hb_core
 load hb_core
 
-# Ports, each on metal
+# Label the ports
 proc port_label {name layer x y} {
     box values [um $x] [um $y] [um $x] [um $y]
     label $name c $layer
@@ -411,6 +405,6 @@ puts "hb_core: bounding box [box values]"
 gds write build/layout/hb_core.gds
 save build/layout/hb_core.mag
 
-# EXTBlock over the rppd bodies is added to the GDS by tools/extblock.py (make layouts)
+# Magic writes no EXTBlock over the rppd bodies, so tools/extblock.py adds it to the GDS.
 puts "hb_core: wrote build/layout/hb_core.mag and build/layout/hb_core.gds"
 quit -noprompt

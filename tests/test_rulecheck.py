@@ -11,7 +11,7 @@ import pytest
 
 SCRIPT = Path(__file__).resolve().parent.parent / "tools" / "rulecheck.py"
 
-ACTIV, PSD, IND, NWELL = (1, 0), (14, 0), (27, 0), (31, 0)
+ACTIV, CONT, PSD, IND, NWELL = (1, 0), (6, 0), (14, 0), (27, 0), (31, 0)
 METAL = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "TopMetal2": (134, 0)}
 
 NUMBER = r"([-\d.]+)"
@@ -31,8 +31,9 @@ def draw(folder: Path, boxes: list[tuple], name: str = "TOP") -> Path:
     return path
 
 
-def tie(x: float, y: float) -> list[tuple]:
-    return [(ACTIV, x, y, x + 1, y + 1), (PSD, x - 0.1, y - 0.1, x + 1.1, y + 1.1)]
+def tie(x: float, y: float, contact: bool = True) -> list[tuple]:
+    boxes = [(ACTIV, x, y, x + 1, y + 1), (PSD, x - 0.1, y - 0.1, x + 1.1, y + 1.1)]
+    return boxes + [(CONT, x + 0.42, y + 0.42, x + 0.58, y + 0.58)] if contact else boxes
 
 
 def pair(layer: str, y: float, width_a: float, width_b: float, gap: float, length: float,
@@ -90,6 +91,20 @@ def test_tie_reach_fails_25_um_away_and_on_the_far_part_of_a_strip(tmp_path):
     assert single[2:] == pytest.approx((26, 0, 27, 1))
 
 
+def test_a_tie_without_a_contact_is_not_a_tie(tmp_path):
+    # place a contact beside the bare tie, off its Activ, which must not make it a tie either
+    boxes = tie(0, 0, contact=False) + [(CONT, 1.3, 0.42, 1.46, 0.58), (ACTIV, 16, 0, 17, 1)]
+    failing = run(draw(tmp_path, boxes, "FAIL"))
+    passing = run(draw(tmp_path, tie(0, 0) + [(ACTIV, 16, 0, 17, 1)], "PASS"))
+
+    assert failing.returncode == 1
+    assert summary(failing, "LU.b") == (1, 1)
+    assert violations(failing, "LU.b")[0][2:] == pytest.approx((16, 0, 17, 1))
+    assert "0 substrate ties (1 P+ areas without a contact" in failing.stdout
+    assert passing.returncode == 0
+    assert summary(passing, "LU.b") == (0, 1)
+
+
 # ---- wide-metal spacing -------------------------------------------------------------------------
 def test_metal1_wide_line_space(tmp_path):
     passing = run(draw(tmp_path, pair("Metal1", 0, 0.5, 0.2, 0.25, 2), "PASS"))
@@ -125,6 +140,63 @@ def test_metal3_wide_line_space(tmp_path):
     assert failing.returncode == 1
     assert violations(failing, "M3.e") == [("Metal3", 0.22, 0, 0.5, 2, 0.72)]
     assert summary(failing, "M2.e")[0] == summary(failing, "M4.e")[0] == 0
+
+
+def notched(notch: float, pitch: float = 0.9, depth: float = 0.05) -> list[tuple]:
+    # cut notches into the top edge of a 5 um line of 0.5 um, 0.2 um below a neighbour
+    boxes = [(METAL["Metal1"], 0, 0, 5, 0.5 - depth), (METAL["Metal1"], 0, 0.7, 5, 0.9)]
+    left = 0.0
+    while left < 5:
+        right = min(left + pitch - notch, 5)
+        boxes.append((METAL["Metal1"], left, 0.5 - depth, right, 0.5))
+        left = right + notch
+    return boxes
+
+
+@pytest.mark.parametrize("notch", [0.05, 0.21])
+def test_a_notched_wide_line_runs_its_whole_length(tmp_path, notch):
+    # bridge notches narrower than the space, although no piece of the line's edge is over 0.85 um
+    result = run(draw(tmp_path, notched(notch)))
+
+    assert result.returncode == 1
+    assert violations(result, "M1.e") == [("Metal1", 0.2, 0, 0.5, 5, 0.7)]
+    assert "run 5.000 um" in result.stdout
+
+
+@pytest.mark.parametrize("notch", [0.22, 0.3])
+def test_a_notch_as_wide_as_the_space_ends_the_run(tmp_path, notch):
+    result = run(draw(tmp_path, notched(notch)))
+
+    assert result.returncode == 0
+    assert summary(result, "M1.e") == (0, 1)
+
+
+@pytest.mark.parametrize("near_first", [True, False])
+def test_a_run_reports_its_smallest_space(tmp_path, near_first):
+    # step the neighbour from 0.20 to 0.21 um along one run, in both orders
+    near, far = (0, 2.5), (2.5, 5)
+    if not near_first:
+        near, far = far, near
+    boxes = [(METAL["Metal1"], 0, 0, 5, 0.5), (METAL["Metal1"], near[0], 0.7, near[1], 0.9),
+             (METAL["Metal1"], far[0], 0.71, far[1], 0.91)]
+    result = run(draw(tmp_path, boxes))
+
+    assert result.returncode == 1
+    assert violations(result, "M1.e") == [("Metal1", 0.2, 0, 0.5, 5, 0.71)]
+
+
+def test_two_wide_lines_facing_each_other(tmp_path):
+    # report one gap once, judged on the run that the lines share
+    boxes = pair("Metal2", 0, 0.5, 0.5, 0.22, 3)
+    failing = run(draw(tmp_path, boxes + pair("Metal2", 10, 0.5, 0.5, 0.22, 3, 1.9), "FAIL"))
+    passing = run(draw(tmp_path, pair("Metal2", 0, 0.5, 0.5, 0.24, 3) + pair("Metal2", 10, 0.5, 0.5, 0.22, 3, 2.1),
+                       "PASS"))
+
+    assert failing.returncode == 1
+    assert sorted(violations(failing, "M2.e")) == [("Metal2", 0.22, 0, 0.5, 3, 0.72),
+                                                   ("Metal2", 0.22, 1.9, 10.5, 3, 10.72)]
+    assert passing.returncode == 0
+    assert summary(passing, "M2.e") == (0, 4)
 
 
 @pytest.mark.parametrize("layer, rule", [("Metal1", "M1.f"), ("Metal4", "M4.f")])

@@ -10,9 +10,9 @@ from pathlib import Path
 import klayout.db as db
 
 # SG13G2 GDS layers (layer, datatype)
-LAYERS = {"Activ": (1, 0), "nSD:block": (7, 21), "pSD": (14, 0), "IND": (27, 0), "NWell": (31, 0),
-          "PWell:block": (46, 21), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0),
-          "Metal5": (67, 0), "TopMetal2": (134, 0)}
+LAYERS = {"Activ": (1, 0), "Cont": (6, 0), "nSD:block": (7, 21), "pSD": (14, 0), "IND": (27, 0),
+          "NWell": (31, 0), "PWell:block": (46, 21), "Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0),
+          "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal2": (134, 0)}
 CHECKED = ["Activ", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal2"]
 
 # LU.b from "SG13G2 Layout Rules", section 7.2.2, with the derived layers of section 4.2
@@ -74,8 +74,12 @@ def check_tie_reach(layers: dict[str, db.Region], dbu: float) -> tuple[list[str]
     # derive N+ and substrate ties in PWell
     outside_pwell = layers["NWell"] + layers["PWell:block"]
     nplus = (layers["Activ"] - layers["pSD"] - layers["nSD:block"] - outside_pwell).merged()
-    ties = ((layers["Activ"] & layers["pSD"]) - outside_pwell).merged()
-    print(f"LU.b: {nplus.count()} N+ areas, {ties.count()} substrate ties")
+    pplus = ((layers["Activ"] & layers["pSD"]) - outside_pwell).merged()
+
+    # count a tie only where a contact lands on it
+    ties = pplus.interacting(layers["Cont"] & pplus)
+    print(f"LU.b: {nplus.count()} N+ areas, {ties.count()} substrate ties "
+          f"({pplus.count() - ties.count()} P+ areas without a contact not counted)")
 
     # keep the parts of N+ beyond reach of every tie
     reach = ties.minkowski_sum(disk(round(TIE_REACH / dbu))).merged()
@@ -85,22 +89,82 @@ def check_tie_reach(layers: dict[str, db.Region], dbu: float) -> tuple[list[str]
     return lines, nplus.count()
 
 
+def runs(edges: db.Edges, bridge: int) -> list[db.Edge]:
+    # lengthen every piece by under half the bridge, merge the collinear ones, and shorten them back
+    half = (bridge - 1) // 2
+    lengthened = db.Edges([edge.extended(half) for edge in edges.each()]).merged()
+    return [edge.extended(-half) for edge in lengthened.each()]
+
+
+def lies_on(edge: db.Edge, run: db.Edge) -> bool:
+    if run.distance_abs(edge.p1) > 1 or run.distance_abs(edge.p2) > 1:
+        return False
+    span = sorted((point - run.p1).sprod(run.d()) for point in (edge.p1, edge.p2))
+    return span[1] > 0 and span[0] < run.d().sprod(run.d())
+
+
+def facing_pairs(line: db.Polygon, other: db.Polygon, gap: int) -> db.EdgePairs:
+    # measure by projection, so that an edge pair's length is its parallel run
+    if line == other:
+        return db.Region(line).space_check(gap, metrics=db.Region.Projection)
+    return db.Region(line).separation_check(db.Region(other), gap, metrics=db.Region.Projection)
+
+
 def check_wide_space(layers: dict[str, db.Region], dbu: float, rule: str, layer: str, width: float, run: float,
                      space: float) -> tuple[list[str], int]:
     # open the layer by half the width to keep the wide parts only
     half = round(width / 2 / dbu)
-    wide_source = layers[layer] - layers["IND"] if rule == "TM2.bR" else layers[layer]
+    gap, limit = round(space / dbu), round(run / dbu)
+    metal = layers[layer]
+    wide_source = metal - layers["IND"] if rule == "TM2.bR" else metal
     wide = wide_source.sized(-half).sized(half)
 
-    # keep the spaces whose edge on a wide part runs longer than the limit
-    # A separation check from the layer to its own wide parts misses two wide lines, because the coincident
-    # edges shield each other, so the space check of the shapes near wide parts is filtered instead.
-    near = layers[layer].interacting(wide.sized(round(space / dbu)))
-    pairs = near.space_check(round(space / dbu), min_projection=round(run / dbu) + 1)
-    facing = (pairs.edges() & wide.edges()).with_length(round(run / dbu) + 1, None, False)
-    pairs = pairs.interacting(facing.extended(-1, -1, 1, 1, False))
-    lines = [f"{rule}  {layer}  space {pair.distance() * dbu:.3f} um at {um_box(pair.bbox(), dbu)}, "
-             f"limit {space:g} um" for pair in pairs.each()]
+    # check each wide line against every line near it and against itself, once a pair
+    # Each pair of lines is checked on its own, because a separation check from the layer to its own wide
+    # parts misses two wide lines (their coincident edges shield each other), and because a run belongs to
+    # two lines.
+    lines, done = [], set()
+    for line in metal.interacting(wide).each():
+        line_wide = wide & db.Region(line)
+        for other in metal.interacting(line_wide.sized(gap)).each():
+            key = frozenset((line, other))
+            if key in done:
+                continue
+            done.add(key)
+            other_wide = line_wide if other == line else wide & db.Region(other)
+            pairs = list(facing_pairs(line, other, gap).each())
+            if not pairs:
+                continue
+
+            # merge the facing edges of each wide part into runs
+            # A gap in an edge narrower than the space (a notch or a slot) is bridged, so that it cannot cut
+            # one run into pieces shorter than the limit.
+            facing = db.Edges()
+            for pair in pairs:
+                facing += db.Edges([pair.first]) & line_wide.edges()
+                facing += db.Edges([pair.second]) & other_wide.edges()
+            long_runs = [edge for edge in runs(facing, gap) if edge.length() > limit]
+
+            # report the pairs on each long run, one line for runs that share a pair
+            groups: list[tuple[set[int], int]] = []
+            for edge in long_runs:
+                members = {k for k, pair in enumerate(pairs)
+                           if lies_on(pair.first, edge) or lies_on(pair.second, edge)}
+                if not members:
+                    raise CheckError(f"{rule}: no edge pair lies on the run {edge}")
+                length = edge.length()
+                for group in [g for g in groups if g[0] & members]:
+                    groups.remove(group)
+                    members |= group[0]
+                    length = max(length, group[1])
+                groups.append((members, length))
+            for members, length in groups:
+                box = db.Box()
+                for k in members:
+                    box += pairs[k].bbox()
+                distance = min(pairs[k].distance() for k in members)
+                lines.append(f"{rule}  {layer}  space {distance * dbu:.3f} um at {um_box(box, dbu)}, "
+                             f"limit {space:g} um, run {length * dbu:.3f} um")
     return lines, wide.count()
 
 
@@ -132,7 +196,11 @@ def main() -> int:
     total += len(lines)
     for rule, layer, width, run, space in WIDE_RULES:
         print(f"{rule}: {layer} lines wider than {width:g} um, run over {run:g} um, space {space:g} um")
-        lines, count = check_wide_space(layers, layout.dbu, rule, layer, width, run, space)
+        try:
+            lines, count = check_wide_space(layers, layout.dbu, rule, layer, width, run, space)
+        except CheckError as error:
+            print(f"rulecheck: {error}", file=sys.stderr)
+            return 2
         for line in lines:
             print(line)
         summaries.append(f"rule {rule}: {len(lines)} violations ({count} wide {layer} shapes checked)")
