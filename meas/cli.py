@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasurementError, bilinear, gaindelay, loopgain, settle, wrdata
+from . import MeasurementError, bilinear, gaindelay, loopgain, picks, settle, wrdata
 from .wrdata import emit
 
 FS = 500e-9
@@ -104,6 +104,8 @@ def tran(d: Path) -> None:
 
 RAMPS = (("fast", 1e-6), ("slow", 1e-3))
 SETTLE_TAIL = 50e-6
+# start-up devices: figure name and wrdata column of each drain current
+STARTUP_DEVICES = (("bias", "subias"), ("gm1", "sugm1"), ("gm2", "sugm2"))
 # Each record runs 1.5 times the specification's 100 us start-up limit past its ramp, so an output that
 # never settles reads above the limit.
 UNSETTLED_SPAN = 150e-6
@@ -111,9 +113,13 @@ UNSETTLED_SPAN = 150e-6
 
 def startup(d: Path) -> None:
     """startup_dc.dat: wrdata of the operating point's iexp and pb at the bench's inputs;
-    startup_fast.dat and startup_slow.dat: wrdata of iout, vs (VDD) and pb from the start of each ramp.
+    startup_fast.dat and startup_slow.dat: wrdata of iout, vs (VDD), pb and the start-up devices' drain
+    currents (STARTUP_DEVICES) from the start of each ramp.
     Each ramp's settling time counts from the end of its ramp, when VDD reaches its final value; an output
-    that settled before then reads 0."""
+    that settled before then reads 0. Each start-up device's peak is its largest current over the record, and
+    its idle current the largest over the record's last SETTLE_TAIL; su_NAME_peak_na is the larger peak of
+    the two ramps (a slow ramp can start the bias with hardly any kick, a cut path kicks in neither) and
+    su_NAME_idle_na the larger idle current."""
     _, dc = wrdata.read(d / "startup_dc.dat", ["iexp", "pb"])
     expected = float(dc["iexp"][0])
     emit("expected_na", expected * 1e9)
@@ -125,8 +131,10 @@ def startup(d: Path) -> None:
             f"startup_dc.dat: expected product {expected * 1e9:.4g} nA is not within 50% of {FS * 1e9:.0f} nA")
 
     worst = None
+    peaks = {name: [] for name, _ in STARTUP_DEVICES}
+    idles = {name: [] for name, _ in STARTUP_DEVICES}
     for tag, ramp in RAMPS:
-        t, v = wrdata.read(d / f"startup_{tag}.dat", ["iout", "vs", "pb"])
+        t, v = wrdata.read(d / f"startup_{tag}.dat", ["iout", "vs", "pb", *(col for _, col in STARTUP_DEVICES)])
 
         # confirm the supply ramp that was run
         vs = v["vs"]
@@ -157,7 +165,20 @@ def startup(d: Path) -> None:
         emit(f"final_{tag}_na", final * 1e9)
         emit(f"pb_{tag}_v", float(v["pb"][-1]))
         worst = ts if worst is None else max(worst, ts)
+
+        # start-up devices: the kick, and what is left once settled
+        tail = t >= t[-1] - SETTLE_TAIL
+        for name, col in STARTUP_DEVICES:
+            current = np.abs(v[col])
+            peak, idle = float(current.max()), float(current[tail].max())
+            emit(f"su_{name}_peak_{tag}_na", peak * 1e9)
+            emit(f"su_{name}_idle_{tag}_na", idle * 1e9)
+            peaks[name].append(peak)
+            idles[name].append(idle)
     emit("settle_us", worst * 1e6)
+    for name, _ in STARTUP_DEVICES:
+        emit(f"su_{name}_peak_na", max(peaks[name]) * 1e9)
+        emit(f"su_{name}_idle_na", max(idles[name]) * 1e9)
 
 
 def loop(d: Path) -> None:
@@ -212,7 +233,9 @@ def loop(d: Path) -> None:
     emit("pm_deg", worst)
 
 
-KINDS = {"nonlin": nonlin, "tran": tran, "startup": startup, "loop": loop}
+KINDS = {"nonlin": nonlin, "tran": tran, "startup": startup, "loop": loop,
+         "bw": picks.bw, "feedthru": picks.feedthru, "power": picks.power, "noise": picks.noise,
+         "testmode": picks.testmode, "quadrants": picks.quadrants}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -249,21 +249,34 @@ def test_cli_tran_fails_on_a_wrong_product(tmp_path, capsys, gain):
 
 
 # ---- start-up post script -----------------------------------------------------------------------
-def startup_record(ramp, final, delay, tau, t_end, step):
-    """Supply ramp from 0 over `ramp`; output rises as final * (1 - exp(-(t - delay)/tau)) after `delay`."""
+# start-up devices' (peak, idle) currents of a plain start: the bias kick, and the gm devices nearly off
+# (the NMOS ones written with the opposite sign, as ngspice gives them)
+KICKS = {"bias": (800e-9, 2e-12), "gm1": (-30e-9, -1e-12), "gm2": (-40e-9, -3e-12)}
+
+
+def kick(t, at, width, peak, idle):
+    """A start-up device's current: idle, plus a pulse that reaches peak on the sample nearest `at`."""
+    at = t[np.argmin(np.abs(t - at))]
+    return idle + (peak - idle) * np.exp(-((t - at) / width) ** 2)
+
+
+def startup_record(ramp, final, delay, tau, t_end, step, kicks=None):
+    """Supply ramp from 0 over `ramp`; output rises as final * (1 - exp(-(t - delay)/tau)) after `delay`; each
+    start-up device kicks at the ramp's middle for a tenth of the delay."""
     t = np.arange(0, t_end + step / 2, step)
     vs = 1.2 * np.minimum(t / ramp, 1.0)
     iout = final * (1 - np.exp(-np.maximum(t - delay, 0) / tau))
-    return t, iout, vs, 0.9 * vs
+    su = [kick(t, ramp / 2, delay / 10, *k) for k in (kicks or KICKS).values()]
+    return (t, iout, vs, 0.9 * vs, *su)
 
 
-def write_startup(d, expected, fast, slow):
-    """fast and slow: (final, delay, tau) of each ramp's output."""
+def write_startup(d, expected, fast, slow, kicks=None):
+    """fast and slow: (final, delay, tau) of each ramp's output; kicks: {ramp: start-up currents} if not KICKS."""
     (d / "startup_dc.dat").write_text(f" 1.2 {expected:.9e} 1.2 0.9\n")
     for tag, ramp, t_end, step, (final, delay, tau) in (
             ("fast", 1e-6, 151e-6, 0.1e-6, fast), ("slow", 1e-3, 1.15e-3, 0.1e-6, slow)):
-        t, iout, vs, pb = startup_record(ramp, final, delay, tau, t_end, step)
-        write_cols(d / f"startup_{tag}.dat", t, iout, vs, pb)
+        cols = startup_record(ramp, final, delay, tau, t_end, step, (kicks or {}).get(tag))
+        write_cols(d / f"startup_{tag}.dat", *cols)
 
 
 def settle_known(final, delay, tau, ramp):
@@ -317,9 +330,10 @@ def test_cli_startup_reads_a_final_value_20pct_off_as_unsettled(tmp_path, capsys
 
 def test_cli_startup_fails_on_a_short_record(tmp_path, capsys):
     write_startup(tmp_path, 440e-9, (440e-9, 10e-6, 4e-6), (440e-9, 980e-6, 8e-6))
-    t, y = wrdata.read(tmp_path / "startup_fast.dat", ["iout", "vs", "pb"])
+    names = ["iout", "vs", "pb", "subias", "sugm1", "sugm2"]
+    t, y = wrdata.read(tmp_path / "startup_fast.dat", names)
     keep = t <= 100e-6
-    write_cols(tmp_path / "startup_fast.dat", t[keep], y["iout"][keep], y["vs"][keep], y["pb"][keep])
+    write_cols(tmp_path / "startup_fast.dat", t[keep], *(y[name][keep] for name in names))
     assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
     assert "record ends" in capsys.readouterr().err
 
@@ -334,13 +348,65 @@ def test_cli_startup_fails_on_a_dead_expected_product(tmp_path, capsys, expected
 def test_cli_startup_fails_on_a_missing_slow_ramp(tmp_path, capsys):
     write_startup(tmp_path, 440e-9, (440e-9, 10e-6, 4e-6), (440e-9, 980e-6, 8e-6))
     # the same 1 us ramp written twice: the deck's alter of the supply did not take
-    t, iout, vs, pb = startup_record(1e-6, 440e-9, 10e-6, 4e-6, 1.15e-3, 0.5e-6)
-    write_cols(tmp_path / "startup_slow.dat", t, iout, vs, pb)
+    write_cols(tmp_path / "startup_slow.dat", *startup_record(1e-6, 440e-9, 10e-6, 4e-6, 1.15e-3, 0.5e-6))
     assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
     assert "planned ramp" in capsys.readouterr().err
     (tmp_path / "startup_slow.dat").unlink()
     assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
     assert "no such file" in capsys.readouterr().err
+
+
+def test_cli_startup_reports_each_start_up_device(tmp_path, capsys):
+    write_startup(tmp_path, 440e-9, (440e-9, 10e-6, 4e-6), (440e-9, 1010e-6, 8e-6))
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    for name, (peak, idle) in KICKS.items():
+        for tag in ("fast", "slow"):
+            assert got[f"su_{name}_peak_{tag}_na"] == pytest.approx(abs(peak) * 1e9, rel=1e-4)
+            assert got[f"su_{name}_idle_{tag}_na"] == pytest.approx(abs(idle) * 1e9, rel=1e-3)
+    assert got["su_bias_peak_na"] == pytest.approx(800, rel=1e-4)
+    assert got["su_gm2_idle_na"] == pytest.approx(3e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("weak, leaky", [("fast", "slow"), ("slow", "fast")])
+def test_cli_startup_takes_the_stronger_kick_and_the_larger_idle(tmp_path, capsys, weak, leaky):
+    # one ramp kicks the bias master with 0.3 nA instead of 800 nA (as a slow ramp can); the other leaves 5 nA
+    # flowing after settling
+    kicks = {tag: dict(KICKS) for tag in ("fast", "slow")}
+    kicks[weak]["bias"] = (0.3e-9, 2e-12)
+    kicks[leaky]["bias"] = (800e-9, 5e-9)
+    kicks[weak]["gm2"] = (-1.3e-6, -3e-12)
+    write_startup(tmp_path, 440e-9, (440e-9, 10e-6, 4e-6), (440e-9, 1010e-6, 8e-6), kicks)
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got[f"su_bias_peak_{weak}_na"] == pytest.approx(0.3, rel=1e-3)
+    assert got[f"su_bias_peak_{leaky}_na"] == pytest.approx(800, rel=1e-4)
+    assert got["su_bias_peak_na"] == pytest.approx(800, rel=1e-4)
+    assert got[f"su_bias_idle_{leaky}_na"] == pytest.approx(5, rel=1e-3)
+    assert got["su_bias_idle_na"] == pytest.approx(5, rel=1e-3)
+    assert got["su_gm1_peak_na"] == pytest.approx(30, rel=1e-4)
+    assert got["su_gm2_peak_na"] == pytest.approx(1300, rel=1e-4)
+
+
+def test_cli_startup_reads_a_cut_start_up_path(tmp_path, capsys):
+    # neither ramp kicks the bias master: the peak stays at the femtoamperes of a floating drain
+    kicks = {tag: {**KICKS, "bias": (2e-15, 1e-15)} for tag in ("fast", "slow")}
+    write_startup(tmp_path, 440e-9, (440e-9, 10e-6, 4e-6), (440e-9, 1010e-6, 8e-6), kicks)
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 0
+    got = figures(capsys.readouterr().out)
+    assert got["su_bias_peak_na"] == pytest.approx(2e-6, rel=1e-3)
+
+
+def test_cli_startup_fails_without_the_start_up_currents(tmp_path, capsys):
+    write_startup(tmp_path, 440e-9, (440e-9, 10e-6, 4e-6), (440e-9, 1010e-6, 8e-6))
+    t, y = wrdata.read(tmp_path / "startup_slow.dat", ["iout", "vs", "pb", "subias", "sugm1", "sugm2"])
+    write_cols(tmp_path / "startup_slow.dat", t, y["iout"], y["vs"], y["pb"])
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "startup_slow.dat" in capsys.readouterr().err
+    y["sugm1"][len(t) // 2] = np.nan
+    write_cols(tmp_path / "startup_slow.dat", t, *y.values())
+    assert cli.main(["startup", "--dir", str(tmp_path)]) == 1
+    assert "not finite" in capsys.readouterr().err
 
 
 # ---- nonlinearity post script -------------------------------------------------------------------

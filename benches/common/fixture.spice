@@ -1,7 +1,8 @@
 * Common fixture of the macro's benches: the bench sources around the macro (dut.spice places the macro).
 * Each input pin is driven through 10 kohm from VCM_IN +- vid/2; IREF is a 2 uA source with 50 Mohm beside
-* it; VREF comes through 100 ohm; OUT is loaded with 1 pF; TCK through 1 kohm. Codes are parameters:
-* gcode (0..63, 32 nominal), oscode (-63..63: sign on OSS, magnitude on OS5..OS0), tm_en (TEST_EN level).
+* it; VREF comes through 100 ohm; OUT is loaded with 1 pF; TEST_EN and TCK through 1 kohm each (the benches
+* drive tens and tcks). Codes are parameters:
+* gcode (0..63, 32 nominal) and oscode (-63..63: sign on OSS, magnitude on OS5..OS0).
 * The differential inputs are the nodes d1 and d2 (volts of Vid1 and Vid2): dc_inputs.spice drives them for
 * the DC and AC benches, and the transient benches drive them with their own sources. VDD carries {vdd}, an AC
 * term for the supply-rejection bench, and a ramp from 0 in 10 us when ramp = 1 (start-up); with ramp = 0 it
@@ -37,6 +38,7 @@ VOS2 os2 0 {vdd*(floor(osm/4) - 2*floor(osm/8))}
 VOS3 os3 0 {vdd*(floor(osm/8) - 2*floor(osm/16))}
 VOS4 os4 0 {vdd*(floor(osm/16) - 2*floor(osm/32))}
 VOS5 os5 0 {vdd*(floor(osm/32) - 2*floor(osm/64))}
+RTEN tens ten 1k
 RTCK tcks tck 1k
 * the run's temperature and supply as node voltages, so a deck can trim at 27 C and 1.2 V and come back
 BTEMP tnode 0 V=temper

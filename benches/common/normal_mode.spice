@@ -1,3 +1,3 @@
-* Normal mode: TEST_EN low (the sequencer held in reset), TCK low through its 1 kohm.
-VTEN ten 0 0
+* Normal mode: TEST_EN low (the sequencer held in reset) and TCK low, each through its 1 kohm.
+VTEN tens 0 0
 VTCK tcks 0 0
