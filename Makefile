@@ -149,3 +149,12 @@ crossings: all
 	      signoff sim crossings/crossings.toml $$0 --corner $$1 $$s --out $(BUILD)/crossings/$$0.$$1 \
 	      > $(BUILD)/crossings/$$0.$$1.txt 2>&1; echo "$$0 $$1 exit $$?"'
 	cat $(BUILD)/crossings/*.txt > $(BUILD)/crossings/summary.txt
+
+# ---- The sequencer's logic bench (Icarus, on the RTL and the gate netlist) and its run through the stock
+# OpenROAD flow. Both work in $SIGNOFF_DIR under signoff, else in build/verif and build/flow.
+.PHONY: seq-bench seq-flow
+seq-bench: seq
+	$(PYTHON) verif/run_seq.py
+
+seq-flow: seq
+	$(PYTHON) flow/run_flow.py
