@@ -83,10 +83,11 @@ $(LOOPDIR)/hb_gm_cut_LB2.spice: $(NETDIR)/hb_gm.spice tools/loopcut.py | $(LOOPD
 $(LOOPDIR):
 	mkdir -p $@
 
-# ---- The main job at tt: the transient and the DC family, with their datasheet plots.
+# ---- The main job at tt: the transient, the DC family, the bandwidth, the nonlinearity and the model, with
+# their datasheet plots.
 .PHONY: main-tt
 main-tt: all
-	signoff sim signoff/hornbeam.toml tran dcfamily --corner tt --out $(BUILD)/signoff/main-tt
+	signoff sim signoff/hornbeam.toml tran dcfamily bw nonlin model --corner tt --out $(BUILD)/signoff/main-tt
 	$(PYTHON) tools/plots.py
 
 # ---- Layouts: each drawn block's Magic script writes build/layout/CELL.mag and CELL.gds (never committed).
@@ -158,3 +159,15 @@ seq-bench: seq
 
 seq-flow: seq
 	$(PYTHON) flow/run_flow.py
+
+# ---- Records of the model too long for CI (outside CI): the model fitted at each corner, then the 41 x 41
+# surface, the main transient's spectrum, 1000 dice and the noise, in build/records/records.json; the
+# results are recorded in doc/model_records.md.
+MODEL_CORNERS := tt ss_cold ff_hot
+.PHONY: model-records
+model-records: all
+	for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/hornbeam.toml model --corner $$c --out $(BUILD)/records/$$c > $(BUILD)/records.$$c.txt 2>&1 \
+	    || { echo "model bench failed at $$c; see $(BUILD)/records.$$c.txt"; exit 1; }; done
+	$(PYTHON) model/records.py $(foreach c,$(MODEL_CORNERS),$(c)=$(BUILD)/records/$(c)/spec/model/$(c)/model.json) \
+	  --out $(BUILD)/records/records.json

@@ -21,9 +21,13 @@ def fit(x: np.ndarray, y: np.ndarray, z: np.ndarray) -> np.ndarray:
         raise MeasurementError("x, y and z differ in length")
     if len(np.unique(x)) < 3 or len(np.unique(y)) < 3:
         raise MeasurementError("the sweep needs at least three values of each input")
-    basis = np.column_stack([np.ones_like(x), x, y, x * y])
+    # scale the inputs to order one: in amperes the x*y column is 1e-12 of the others, and lstsq's cut-off
+    # drops it on a large grid
+    sx, sy = float(np.max(np.abs(x))), float(np.max(np.abs(y)))
+    u, v = x / sx, y / sy
+    basis = np.column_stack([np.ones_like(u), u, v, u * v])
     coef, *_ = np.linalg.lstsq(basis, z, rcond=None)
-    return coef
+    return coef / np.array([1.0, sx, sy, sx * sy])
 
 
 def deviation_pct(x, y, z, xfs: float, yfs: float, nominal_fs: float = NOMINAL_FS) -> tuple[float, float, np.ndarray]:

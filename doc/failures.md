@@ -128,6 +128,20 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - Yosys's write_spice orders pins by Liberty and leaves VDD and VSS open: the netlist is written from
   Yosys's JSON with each cell's pins in the order of the kit's own subckt lines.
 - Transistor-level bench stopped with "timestep too small" at TCK edges: tight abstol and chgtol.
+- The RTL read unknown outputs until the first TCK edge when TEST_EN was held low from time zero, because an
+  asynchronous reset that never falls gives Icarus no edge. The benches start TEST_EN unknown and then low,
+  as a real power-up does.
+
+## Model
+- **The product term vanished from the bilinear fit on a 41 x 41 grid.** In amperes the x*y column is
+  1e-12 of the others, and lstsq's cut-off, which grows with the number of rows, dropped it (a fitted
+  product of 1.6e-19). Fix: meas/bilinear.py scales both inputs to one before the fit. The nonlinearity
+  bench's 9 x 9 grid was not affected.
+- **The core's input path had no response at zero input.** The product is zero while the other input is
+  zero, so the AC run showed no corner frequency. Fix: the model's core deck holds the other input at +FS.
+- **The fitted core device is not unique.** In weak inversion only the combination of vt0 and i_spec
+  is fixed by the data (1.3 to 2.2 mA of i_spec at each corner), so neither is a device figure on its own.
+  The agreement and the slope factor n (1.24 to 1.27) are what the fit stands for.
 
 ## Layout (hb_core, hb_sub)
 - **Gate via bar against the source and drain Metal2.** With the generator's gates joined and via1 on them,
@@ -156,8 +170,13 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   that extraction with each device's parallel fingers merged (18 devices), areas, perimeters and
   capacitances kept: 147 CPU-minutes, and every point converges.
 - **A device with source and drain on one net.** The gate-load dummy mpd has both on VDD, and the extraction
-  then gives one of its fingers the block's whole VDD diffusion (1743 um²). Not fixed: no drawing avoids it
-  (listed as a tool item).
+  then gives one of its fingers the block's whole VDD diffusion (1743 um²). No drawing avoids it, and it was
+  first listed as a tool item, but the macro simulates the project's own merge of that extraction, so the
+  fault was the merge's to mend. Also, fingers written with as = 0 were summed as zero, where the kit computes
+  a finger's own areas. Fix: the merge (tools/mergefingers.py) gives every finger whose source and drain
+  share a net the kit's one-finger areas on both sides, and fills the kit's own areas into every zero-area
+  finger before summing: mpd 272p / 272p in place of 152p / 1743.6p, each end-dummy group 54.4p / 54.4p in
+  place of 36.4p / 0p. Bandwidth at tt moved from 296.4 to 294.3 kHz.
 - **The wide-metal space between two wide lines.** On test layouts the kit's KLayout deck passed two 0.5 um
   Metal1 lines 0.2 um apart, two 12 um lines 0.5 um apart on Metal1 and Metal3, and two 6 um TopMetal2
   lines 4 um apart over 60 um, because its shielded space check from a layer to its own wide part lets two
