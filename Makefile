@@ -87,7 +87,8 @@ $(LOOPDIR):
 # their datasheet plots.
 .PHONY: main-tt
 main-tt: all
-	signoff sim signoff/hornbeam.toml tran dcfamily bw nonlin model --corner tt --out $(BUILD)/signoff/main-tt
+	signoff sim signoff/hornbeam.toml tran dcfamily bw nonlin model --corner tt --out $(BUILD)/signoff/main-tt \
+	  || echo "main-tt: a row misses at tt or a run failed (above); the plots refuse any run without its data"
 	$(PYTHON) tools/plots.py
 
 # ---- Layouts: each drawn block's Magic script writes build/layout/CELL.mag and CELL.gds (never committed).

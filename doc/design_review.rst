@@ -6,8 +6,10 @@ on its netlists, benches and runs (findings L1 to L14), and the plan's own open 
 C1 to C4. A proposed change to the core, described with its review in "Plan change: regulated diodes in the
 core", was reviewed before any design work by two reviews that had no part in it (findings D1 to D7), and its
 revised form by two more (findings E1 to E7); neither form is built. Drawing the core and the subtractor
-raised findings P1 to P7. Each row below gives the failing case,
-its severity, the fix or the reason for none, and the test or run that covers it with what that run showed.
+raised findings P1 to P7. A review of the drawn stage (findings M1 to M11) and a review of the third form of
+the core's change, "regulated diodes with feed-forward followers" (findings F1 to F4), followed; the F-rows
+are open until that change is built. Each row below gives the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it with what that run showed.
 Figures name their bench, corner and commit; up to commit f5a7949 every block is schematic, and from commit
 c7addce hb_core and hb_sub are simulated from their extracted layouts. A run named "whole run" is ``signoff run
 signoff/hornbeam.toml`` on the commit given; the others are ``signoff sim signoff/hornbeam.toml BENCH --corner
@@ -55,9 +57,9 @@ Findings
      - high
      - k = 1: mp1 to mp7 and mpd are one size; wells of mp1, mp2, mp6, mp7 on BY.
      - tb_core with ideal input sinks (tt): feedthrough 0.15 nA at (0, ±FS) and 0.03 nA at (±FS, 0).
-       feedthru without mismatch: 3.34 nA at tt (input 2 at -FS), 2.68 nA at ss_cold, 44.1 nA at ff_hot (input
-       2 at +FS, the core's divisor out of saturation, see the D-rows); feedthru --samples 0 at each corner,
-       commit 38afd57. Over the 3 nA wanted at tt and ff_hot: listed as systematic-feedthrough.
+       feedthru without mismatch, the project's row systematic_feedthrough: 2.92 nA at tt and 4.35 nA at
+       ss_cold (input 2 at +FS), 39.8 nA at ff_hot (input 2 at -FS, the core's divisor out of saturation, see
+       M11), the whole run of b7c4cdc. Over the 3 nA wanted at ss_cold and ff_hot (listed).
    * - R2
      - The kit's PMOS slope factor is about 1.13, so BX swings further and the wells may conduct at 70 °C.
      - high
@@ -70,52 +72,58 @@ Findings
      - Every core drain held at one VSD by its own cascode from VCP; hb_sub's wide-swing mirror.
      - quadrants prints OUT's extremes and both cascodes' headroom at every corner: OUT reaches 0.359 to 0.643
        V at tt, 0.345 to 0.658 V at ss_cold and 0.381 to 0.619 V at ff_hot; hb_sub's output cascode keeps 85,
-       50 and 130 mV (the whole run of 38afd57). The low end at ss_cold is L14.
+       50 and 130 mV (the whole run of 38afd57, before hb_sub's amplifier). With the amplifier (the whole run
+       of b7c4cdc): OUT 0.358 to 0.645, 0.342 to 0.660 and 0.381 to 0.621 V, the output cascode left 28, 18
+       and 53 mV, where the amplifier holds the copy (L14).
    * - R4
      - No transconductor input window at a 0.30 V common mode.
      - high
      - VCM_IN = 0.60 V; the shunt current copied by an NMOS mirror that sinks from X.
      - tb_gm_window at every corner, rows case1_window_low and case1_window_high: tb_gm_window (mirror-fed
        tails, sweeps to 0.85 V): 0.315 to at least 0.85 V at tt, from 0.375 V at ss_cold and from 0.355 V at
-       ff_hot, and from 0.355 to 0.375 V at the four crossings (commit 38afd57). Met at every corner.
+       ff_hot (the whole run of b7c4cdc), and from 0.355 to 0.375 V at the four crossings (commit 38afd57; the
+       transconductor has not changed since). Met at every corner.
    * - R5
      - The gain DAC's middle code is 12.7% off nominal and its step at G = 0 is 1.72%.
      - high
      - r(G) = 0.65·2.37^(G/63) with r(32) = 1, a segmented DAC.
      - tb_bias sweeps all 64 codes: r(32) = 0.998, range 0.649 to 1.518, largest step 1.41% (tt). gain
-       prints the trimmed code and its step: trimmed code 28, 13 and 43 at tt, ss_cold and ff_hot, with steps
-       of 1.40/1.29%, 1.30/1.34% and 1.26/1.43% to the codes above and below (the whole run of 38afd57).
+       prints the trimmed code and its step: trimmed code 29, 15 and 44 at tt, ss_cold and ff_hot, with steps
+       of 1.36/1.42%, 1.32/1.37% and 1.40/1.24% to the codes above and below (the whole run of b7c4cdc).
        tb_bias with the outputs at the macro's voltages: largest step 1.41, 1.39 and 1.70% (over budget at
        ff_hot, listed).
    * - R6
      - Only Io2 passes the mirror, so the two paths' delays differ and leave single-input error at 100 kHz.
      - high
-     - A strong-inversion mirror of 24 ns delay (see the plan changes).
-     - tran's single-input cases, row case2_single_input_100k: 14.8 nA peak at tt against 21 nA (the whole run
-       of 38afd57); tb_sub's delay 24 ns at tt and 25 to 28 ns at the crossings.
+     - A strong-inversion mirror whose gates a small amplifier drives (P7).
+     - tran's single-input cases, row case2_single_input_100k: 6.62 nA peak at tt against 21 nA (the whole run
+       of b7c4cdc; 14.8 nA before the amplifier); hb_sub's row sub_delay_100k on the extracted subtractor:
+       8.8 / 10.8 / 7.3 ns at tt / ss_cold / ff_hot against 20 ns (same run).
    * - R7
      - The bandwidth budget was optimistic, and only input 1 was measured.
      - high
      - Budget of 363 kHz for the load pole at ss_cold; bw drives each input in turn with the other at ±FS.
-     - bw at every corner prints all four cases: tt 289.8 / 375.5 / 366.7 / 476.4 kHz, ss_cold 252.9 / 293.5 /
-       309.8 / 358.5 kHz, ff_hot 331.9 / 541.6 / 426.1 / 664.3 kHz for the four cases, the first (AC on input
-       1, input 2 at +FS) the worst everywhere (the whole run of 38afd57). See L2.
+     - bw at every corner prints all four cases: tt 294.3 / 373.2 / 349.7 / 513.0 kHz, ss_cold 252.8 / 303.8 /
+       292.6 / 412.8 kHz, ff_hot 349.8 / 477.7 / 401.9 / 661.5 kHz for the four cases, the first (AC on input
+       1, input 2 at +FS) the worst everywhere (the whole run of b7c4cdc). See L2.
    * - R8
      - The feedthrough margin over 30 fixed samples was thin (about 28% chance to fail at σ = 9 nA).
      - medium
      - Core pairs matched to about 0.35% (W·L = 640 um²).
-     - feedthru and offset with 30 samples: offset at most 8.2 nA over 60 runs (30 samples at 0 and 70 °C),
-       feedthrough at most 20.2 nA over 30 samples at 27 °C (the whole run of 38afd57). Met, with 4.8 nA of
-       margin on feedthrough.
+     - feedthru and offset with 30 samples: offset at most 9.47 nA over 60 runs (30 samples at 0 and 70 °C),
+       feedthrough at most 23.1 nA over 30 samples at 27 °C (the whole run of b7c4cdc). Met, with 1.9 nA of
+       margin on feedthrough; the model's population of 1000 dice puts 2.3% of dice over 25 nA at tt (the
+       records in doc/model_records.md).
    * - L1
      - The macro stays dead after power-up at ss_cold, and the start-up figure called it met.
      - high
      - A start-up path for the PB master in hb_bias and one keyed on TAIL in hb_gm; the other loops start once
        PB runs. The figure fails on a dead macro: the output must settle within 2% of full scale of a final
        value that lies within 10% of the product from the DC operating point at that corner.
-     - startup runs a 1 us and a 1 ms supply ramp and reports the worse: 24.3, 25.7 and 23.9 us after the fast
-       ramp at tt, ss_cold and ff_hot, each settling to the operating point's product (449.8, 386.0 and 459.2
-       nA); the slow ramp settles before the ramp ends (the whole run of 38afd57). Start-up paths: MSUS, MSUK,
+     - startup runs a 1 us and a 1 ms supply ramp and reports the worse: 23.6, 25.7 and 22.9 us after the fast
+       ramp at tt, ss_cold and ff_hot, each settling to the operating point's product (466.7, 395.2 and 499.9
+       nA); the slow ramp settles before the ramp ends (the whole run of b7c4cdc). Each start-up device's
+       current is printed (M3). Start-up paths: MSUS, MSUK,
        MSU in hb_bias and MSUS, MSUD, MSU in hb_gm; the other loops start once PB runs. tests/test_meas.py: a
        flat zero fails.
    * - L2
@@ -123,10 +131,11 @@ Findings
      - high
      - C_X1 0.9 pF with an 80 kohm zero in place of 2.4 pF, so the bias loop crosses 2 to 3 times higher.
        The coupling into IB2 that now sets input 1's path is not fixed.
-     - bw at every corner: 289.8 kHz at tt, 252.9 kHz at ss_cold, 331.9 kHz at ff_hot (the whole run of
-       38afd57), after C_X1 went from 2.4 pF to 0.9 pF with an 80 kohm zero (272 kHz at tt before). The load
-       alone reaches 442, 336 and 654 kHz. Input 1's path stops near 570 kHz because of the coupling into IB2;
-       its fix, a low-impedance divisor gate, is not built (the D-rows and E-rows). Listed.
+     - bw at every corner: 294.3 kHz at tt, 252.8 kHz at ss_cold, 349.8 kHz at ff_hot (the whole run of
+       b7c4cdc); C_X1 going from 2.4 pF to 0.9 pF with an 80 kohm zero took tt from 272 to 289.8 kHz (the whole
+       run of 38afd57). The load alone reaches 450.8, 342.8 and 660.0 kHz (b7c4cdc). Input 1's path stops
+       near 570 kHz because of the coupling into IB2; its fix, a low-impedance divisor gate, is not built
+       (the D-rows and E-rows). Listed.
    * - L3
      - Test mode misses at ff_hot (21.4%) and ss_cold (8.2%).
      - high
@@ -134,35 +143,40 @@ Findings
        switch for -It; hb_bias's gated copies lost their leaking pull-downs. The core's error remains (see the
        D-rows).
      - tb_inj with TM and the step lines forced prints each X node's sink per step; testmode at every
-       corner: tb_inj: every X-node sink within 0.83% at every corner and crossing. testmode: 8.60% at tt,
-       6.73% at ss_cold, 22.5% at ff_hot (the whole run of 38afd57); the (+,+) step is the worst, the core's
+       corner: tb_inj: every X-node sink within 0.83% at every corner and crossing (commit 38afd57; the
+       injector has not changed since). testmode: 5.94% at tt, 5.17% at ss_cold, 17.0% at ff_hot (the whole
+       run of b7c4cdc); the (+,+) and (+,-) steps are the worst at ff_hot (17.0 and 15.5%), the core's
        (listed).
    * - L4
      - The gain drifts -4.6% from 27 to 70 °C after trim (tt).
      - high
      - Not fixed yet. R_deg's +170 ppm/K explains -1.5% of it; the rest grows faster than linearly.
-     - gain at every supply and temperature: after trim -4.62% at tt and -6.49% at ff_hot at 70 °C, -2.90% at
-       ss_cold; within ±1.4% at 0 and 27 °C everywhere (the whole run of 38afd57). tb_core: the core's own
-       share from 27 to 70 °C is -1.5% at tt, from its diodes' saturation. Listed.
+     - gain at every supply and temperature: after trim -3.97% at tt and -5.28% at ff_hot at 70 °C, -3.13% at
+       ss_cold; within ±1.9% at 0 and 27 °C everywhere (the whole run of b7c4cdc; -4.62 / -6.49 / -2.90% on
+       38afd57, before hb_sub's amplifier). tb_core with ideal sinks (signoff sim --schematic on b7c4cdc):
+       the core's own K drifts -1.53 / -0.59 / -6.71% from 27 to 70 °C at tt / ss_cold / ff_hot, from its
+       diodes' saturation. Listed.
    * - L5
      - The feedthrough budget does not close, and a systematic single-input term appears at ff_hot.
      - high
      - hb_bias's X-node copies track IB2 within 0.3% at every corner (the leaking pull-downs removed). The
        core's systematic term at ff_hot is not fixed (see the D-rows).
-     - feedthru and offset with 30 samples, each case printed: feedthrough 20.2 nA worst of 30 at tt, each
-       case printed (in1_pos_na, in1_neg_na, in2_pos_na, in2_neg_na); tb_bias at the macro's voltages: TAIL
-       -0.06% and ITB -0.20% against IB2 at ff_hot, within 0.3% at every corner (the whole run of 38afd57).
+     - feedthru and offset with 30 samples, each case printed: feedthrough 23.1 nA worst of 30 at tt, each
+       case printed (in1_pos_na, in1_neg_na, in2_pos_na, in2_neg_na), the whole run of b7c4cdc; tb_bias at the
+       macro's voltages: TAIL -0.06% and ITB -0.20% against IB2 at ff_hot, within 0.3% at every corner (the
+       whole run of 38afd57; hb_bias has not changed since).
        From commit 532f290 the feedthru deck prints each input's signed odd term, whose spread over the 30
        samples is a stretch row (7.95 nA for input 1 and 6.49 nA for input 2 at tt, against the plan's 7
        nA), the offset trim prints the untrimmed offset (spread 28.2 nA, against 20 nA), and the project's
        row systematic_feedthrough holds the single-input terms with no mismatch at every corner: 3.01 / 2.36 /
-       42.7 nA at tt / ss_cold / ff_hot against 3 nA (whole run of 532f290; listed).
+       42.7 nA at tt / ss_cold / ff_hot against 3 nA (whole run of 532f290; listed). On b7c4cdc: spreads 7.58
+       and 9.03 nA, untrimmed offset 29.4 nA, systematic 2.92 / 4.35 / 39.8 nA.
    * - L6
      - One wildcard in the pending list covered every row, so a met row could fail unseen.
      - high
      - signoff/pending holds one row per failing item (row and corner) from a finished whole run, and one
        row per part not built.
-     - The whole run of 38afd57 ends SIGNOFF OPEN with only the listed items failing.
+     - The whole run of b7c4cdc ends SIGNOFF OPEN with only the listed items failing.
    * - L7
      - Figures that cannot fail: start-up, the nonlinearity reach, the untrimmed gain, the function fit, the
        loop states.
@@ -184,7 +198,9 @@ Findings
        ff_hot, the bias loop at Iin1 = +FS; BY's follower, 41.9 and 30.8 degrees at tt and ss_cold when first
        probed, now 74 / 60 / 89 degrees (the whole run of 38afd57). With hb_sub's loop and the product
        states (the whole run of ee06db2): the worst 50.6 / 50.9 / 48.8 degrees, the bias loop with both
-       inputs at +FS; 50.2 / 50.8 / 48.1 degrees with hb_sub's tail halved (the whole run of 2699100).
+       inputs at +FS; 50.2 / 50.8 / 48.1 degrees with hb_sub's tail halved (the whole run of 2699100). Now 28
+       loops and 48 margins; the worst 49.3 / 49.0 / 48.5 degrees, the bias loop with both inputs at +FS (the
+       whole run of b7c4cdc, after the merge of M1).
    * - L9
      - Operating points fail or need gmin stepping; the nonlinearity sweep stops at ss_cold.
      - high
@@ -193,8 +209,8 @@ Findings
        converge directly from zero: nodesets on every node converge directly, but no subset short of
        nearly all of them does, and the sequencer's latches are a third of those nodes (runs of the
        macro's operating point at tt with gmin and source stepping off).
-     - nonlin at ss_cold: 1.92% over the full 9 x 9 grid, reach 1 uA on both inputs (the whole run of
-       38afd57). Every remaining fresh operating point still needs gmin stepping (listed as op-direct).
+     - nonlin at ss_cold: 1.77% over the full 9 x 9 grid, reach 1 uA on both inputs (the whole run of
+       b7c4cdc). Every remaining fresh operating point still needs gmin stepping (listed as op-direct).
    * - L10
      - Runs named after who ran them, a review document the project did not have, figures from superseded
        runs.
@@ -207,17 +223,18 @@ Findings
      - DC input cases walked by one sweep, the offset and feedthrough benches split so that each runs only
        its own cases, trims that predict and verify once, KLU in the DC decks. .ci/run prints its wall and
        CPU time.
-     - The whole run of 38afd57: the README gives the run's wall and CPU time as .ci/run printed them. The
+     - The README gives each whole run's wall and CPU time as .ci/run printed them. The
        drawn blocks and hb_sub's amplifier brought it to 1798 s and 188 CPU-minutes (7f8600d); the offset
        trim that reads the run's conditions without an analysis and measures two or three codes brought it
        to 1321 s and 146 CPU-minutes (6c36519) and, with hb_sub's loop probed, 1325 s and 149
-       CPU-minutes (ee06db2); 1387 s and 157 CPU-minutes on 2699100.
+       CPU-minutes (ee06db2); 1387 s and 157 CPU-minutes on 2699100; 1302 s and 143 CPU-minutes on b7c4cdc,
+       with the model, the sequencer's bench and flow and two more fault checks.
    * - L12
      - The top had no wire loads on the nets between blocks.
      - medium
      - cparasitic on X1, X2, IB2, TAIL1, TAIL2, IX, BY, VCP, VCN, IO2, OUT and the test-mode nets, from a
        floorplan estimate (top/hornbeam.spice).
-     - Included in every bench of the whole run of 38afd57. From commit c7addce hb_core and hb_sub lose
+     - Included in every bench of the whole run of b7c4cdc. From commit c7addce hb_core and hb_sub lose
        their estimated loads and are simulated from their extractions; the core's two wells keep an
        estimate in the top (P1).
    * - L13
@@ -225,9 +242,9 @@ Findings
      - high
      - The gain bench prints the steps on both sides of the trimmed code, and tb_bias holds its outputs at the
        macro's voltages. The largest step at ff_hot (1.70%, 2.51% at a crossing) is listed.
-     - gain prints the step beside the trimmed code at every corner: steps of 1.30/1.34% beside code 13 at
-       ss_cold, 1.40/1.29% beside code 28 at tt and 1.26/1.43% beside code 43 at ff_hot (the whole run of
-       38afd57). The 6.5% step of the first landing no longer appears.
+     - gain prints the step beside the trimmed code at every corner: steps of 1.32/1.37% beside code 15 at
+       ss_cold, 1.36/1.42% beside code 29 at tt and 1.40/1.24% beside code 44 at ff_hot (the whole run of
+       b7c4cdc). The 6.5% step of the first landing no longer appears.
    * - L14
      - The output cannot swing low enough at ss_cold (OUT no lower than 0.345 V).
      - high
@@ -235,8 +252,9 @@ Findings
        at the output device's (B), so the copy holds when the output cascode leaves saturation.
      - tb_sub on the extracted subtractor: the copy falls 1% below 1:1 only at OUT = 0.159 / 0.151 / 0.178 V
        at tt / ss_cold / ff_hot, and at OUT = 0.28 V it is within 0.064% of its value at 0.5 V; the delay at
-       100 kHz is 7.9 / 9.5 / 6.4 ns. Before: quadrants at ss_cold prints OUT's lowest value and hb_sub's output cascode headroom: OUT no lower than
-       0.345 V, with 50 mV across hb_sub's output cascode (the whole run of 38afd57); tb_sub's copy is 1.1%
+       100 kHz is 7.9 / 9.5 / 6.4 ns. Before: quadrants at ss_cold prints OUT's lowest value and hb_sub's
+       output cascode headroom: OUT no lower than 0.345 V, with 50 mV across hb_sub's output cascode (the
+       whole run of 38afd57); tb_sub's copy is 1.1%
        low at OUT = 0.3 V at the slow crossings. On the extracted subtractor tb_sub's output floor is 0.269 /
        0.317 / 0.296 V at tt / ss_cold / ff_hot (commit c7addce), then listed as output-swing. At the four
        crossings the floor is 0.148 to 0.206 V (make crossings on the cells of 9eb656c). The crossings
@@ -257,15 +275,17 @@ Findings
      - medium
      - nonlin sweeps to the larger of ±Vfs and ±1 uA·R_deg read in the run; the reach is read from the data.
      - rows case3_nonlin_reach1 and case3_nonlin_reach2: 1 uA at tt and ss_cold, 1.10 uA at ff_hot, read from
-       the swept currents (the whole run of 38afd57).
+       the swept currents (the whole run of b7c4cdc).
    * - C4
      - Which TCK edge starts which step.
      - medium
      - TM rises with ZERO on the second rising TCK edge counted from TEST_EN rising; TEST_EN changes only
        while
        TCK is low.
-     - tb_seq at every corner, row case4_tm_edge: TM on edge 2 at every corner and crossing, 0 wrong pin
-       samples of 145 (the whole run of 38afd57 and the crossings).
+     - tb_seq at every corner, row case4_tm_edge: TM on edge 2 at every corner, 0 wrong pin samples of 145
+       (the whole run of b7c4cdc), and at every crossing (make crossings on the cells of 9eb656c). The RTL
+       and the gate netlist against the reference model: 0 failures in 3853 checks, 0 unknown outputs after
+       reset (rows logic_bench, logic_checks, logic_reset, the whole run of b7c4cdc).
    * - D1
      - Regulated diodes (proposed change to the core): both follower loops, G2 on IB2 and G6 on X2, cross at
        gm/C of a node that carries one drain while the follower's pole sits below it on four gates: 15.0° at
@@ -383,9 +403,10 @@ Findings
        from VDD into BX.
      - medium
      - None in the drawing: Magic merges a device's two terminals on one net and then gives the missing one
-       the node's area, and signoff extracts flat. Listed as a tool item (extraction-shared-terminal).
+       the node's area. First listed as a tool item; since the macro simulates the project's own merge of
+       the extraction, the merge gives each such finger its own share (M1).
      - bw at tt with that finger's area set to a finger's own share: 293.2 kHz against 296.1 kHz (commit
-       c7addce; the same run at ss_cold did not converge).
+       c7addce; the same run at ss_cold did not converge). With the merge mended: see M1.
    * - P3
      - The kit's KLayout deck does not flag the space between two wide lines (0.2 um between two 0.5 um
        Metal1 lines, 0.5 um between two 12 um lines, 4 um between two 6 um TopMetal2 lines).
@@ -433,3 +454,128 @@ Findings
        from all its loads on the extracted subtractor: 79.3 to 90.6 / 88.8 to 100.4 / 67.4 to 75.5 degrees at
        tt / ss_cold / ff_hot over the product's -FS, zero and +FS (the whole run of ee06db2); 80.7 to 94.5 /
        92.8 to 107.4 / 67.3 to 76.0 degrees with the tail halved (the whole run of 2699100).
+   * - M1
+     - The merge of the core's extraction gave one finger of mpd, whose source and drain share a net, the
+       node's whole diffusion (as = 1743.6p), and summed zero-area fingers as zero: one finger passed 67.5
+       nA into BX at ff_hot.
+     - medium
+     - The merge (tools/mergefingers.py) gives every finger whose source and drain share a net the kit's
+       one-finger areas on both sides, and fills the kit's own areas into every finger written with as = 0
+       before summing. The 'tool:' row extraction-shared-terminal is gone: the extraction is the project's.
+     - tests/test_mergefingers.py (9 cases: the kit's formula checked against its model file, a shared-net
+       finger, a zero-area finger, garbled input). make pex: mpd 272p / 272p in place of 152p / 1743.6p, each
+       end-dummy group 54.4p / 54.4p in place of 36.4p / 0p. bw: 294.3 / 252.8 / 349.8 kHz at tt / ss_cold /
+       ff_hot (the whole run of b7c4cdc) against 296.4 / 254.2 / 353.4 kHz before (2699100); the loop row's
+       worst 49.3 / 49.0 / 48.5 degrees against 50.2 / 50.8 / 48.1.
+   * - M2
+     - The worst-picking in bw, feedthru, power, noise, testmode and quadrants, and the code searches of the
+       gain and offset trims, had no known-answer tests.
+     - medium
+     - The decks write each case to its own file and the post scripts (meas/picks.py) pick the worst and
+       refuse a missing, extra or garbled case; the trims keep their ngspice code.
+     - tests/test_picks.py (58 cases, the worst in every position and both orders) and tests/test_trims.py
+       (13 cases that run the real gain, offset and feedthru decks through ngspice around a stand-in macro
+       with the kit's R_L, whose codes are known: the prediction right, its neighbour kept, both ends of each
+       code range, a run away from 27 °C and 1.2 V). Each changed bench was run at tt on 13f32fe with and
+       without the change: every figure equal, or within 2e-4 relative where the 1 kohm on TEST_EN (M10)
+       moved it.
+   * - M3
+     - The start-up row catches the planted start-up fault only at ss_cold: at tt and ff_hot the macro
+       starts by leakage in 55.7 and 23.9 us.
+     - high
+     - The start-up bench prints each start-up device's current (hb_bias's MSU and each hb_gm's) at its peak
+       and over the record's last 50 us, and the project's row startup_kick asks at least 40 nA of hb_bias's
+       start-up device during power-up, so the PB master never waits for leakage. The planted fault is
+       entered once for each row.
+     - The whole run of b7c4cdc: hb_bias's kick 332.5 / 631.2 / 144.0 nA at tt / ss_cold / ff_hot (the 1 us
+       ramp), each hb_gm's 1337 / 2227 / 1259 nA (the 1 ms ramp), idle at most 0.012 nA. With the fault (signoff
+       sim startup at each corner on a patched copy of b7c4cdc) the kick reads 10.6 / 3.7 / 5.7 nA and the
+       macro settles in 55.7 / 150 / 23.9 us, 150 us meaning never; the whole run's fault check passed both
+       entries, startup catching it at ss_cold and startup_kick at every corner.
+   * - M4
+     - The review table cited superseded runs for rows whose circuits had changed.
+     - low
+     - Every row that quotes a whole run now names the whole run of b7c4cdc, or says which earlier run it
+       quotes and why.
+     - This table; README and datasheet from the same run.
+   * - M5
+     - hb_sub's mirror pair is not matched at its ends (Cc's plate over Mn1's gate only, end dummies on their
+       own diffusions).
+     - medium
+     - Not changed yet: hb_sub is redrawn with the core's change, which redraws both blocks (listed as
+       sub-pair-ends).
+     - The spread of each input's feedthrough term over 30 samples, which hb_sub's pair leads: 7.58 and 9.03
+       nA at tt against the plan's 7 nA (stretch rows, the whole run of b7c4cdc); the model puts hb_sub's
+       pair at 6.9 nA of the 9.7 nA it predicts for input 1's term (the model of tt from make model-records
+       on b7c4cdc).
+   * - M6
+     - The core's row ends are not shared evenly by each mirror pair and loop partner.
+     - medium
+     - Not changed yet: the core is redrawn with its change (listed as core-row-ends).
+     - No run can show it: the extraction carries no well-proximity or diffusion-length terms.
+   * - M7
+     - The rule script judged the wide-metal run per edge piece, so a notched line passed; no test had two
+       wide lines facing each other or a tie without a contact.
+     - medium
+     - Each wide line's facing edges are merged into runs (gaps narrower than the space bridged) before the
+       run is judged; a p+ area counts as a tie only with a contact on it.
+     - tests/test_rulecheck.py (20 cases: the notched 0.5 um line, two wide Metal2 lines, a tie without a
+       contact, the smallest space in both orders). make rules in the whole run of b7c4cdc: no violation on
+       either layout.
+   * - M8
+     - hb_core's own row is measured with ideal sinks and held outputs, and was quoted as met while the
+       macro's bandwidth misses.
+     - low
+     - Its conditions are stated wherever it is quoted: input 1's path through the core alone, driven by
+       ideal sinks, with IO1 and IO2 held by sources. The macro's bw stays the binding figure.
+     - signoff run signoff/hb_core.toml (in the whole run of b7c4cdc): 595.5 / 628.4 / 597.5 kHz against
+       512 kHz; the macro's bw 294.3 / 252.8 / 349.8 kHz.
+   * - M9
+     - hb_sub's amplifier tail and output cascode are biased from the supply.
+     - medium
+     - Not changed yet: built with the core's change, with the output's DC shift over the supply printed
+       (listed as sub-bias-supply).
+     - psrr at 100 kHz: 16.5 / 15.1 / 13.2 dB at tt / ss_cold / ff_hot (stretch row, the whole run of
+       b7c4cdc).
+   * - M10
+     - TEST_EN had no source impedance; the README counted 44 loops; the layout scripts' comments were full
+       sentences; the plots' titles said "schematic".
+     - low
+     - TEST_EN through 1 kohm in the fixture; the README counts the loop bench's 28 loops and 48 margins;
+       the layout comments are labels (the GDS are unchanged, compared by strmcmp); the plots name the
+       extracted blocks.
+     - testmode 5.94 / 5.17 / 17.0% at tt / ss_cold / ff_hot (the whole run of b7c4cdc), as before the
+       resistor.
+   * - M11
+     - The four missed rows (gain error at 70 °C, bandwidth, test mode at ff_hot, systematic feedthrough) are
+       not out of reach.
+     - high
+     - The plan change "regulated diodes with feed-forward followers" is the way; it is built with its own
+       review, and the rows stay pending until then.
+     - The whole run of b7c4cdc: gain error -3.97 / -3.13 / -5.28% at 70 °C, bandwidth 294.3 / 252.8 kHz at
+       tt / ss_cold, test mode 17.0% at ff_hot, systematic feedthrough 4.35 / 39.8 nA at ss_cold / ff_hot.
+   * - F1
+     - The load alone is 342.8 kHz at ss_cold, since OUT carries about 0.18 pF of its own; one-pole paths of
+       500 kHz then give 260 kHz.
+     - high
+     - Open with the plan change: OUT's own capacitance to 0.07 pF, each input's path to 700 kHz.
+     - bw's load case: 450.8 / 342.8 / 660.0 kHz at tt / ss_cold / ff_hot (the whole run of b7c4cdc). The
+       model's output-node block (R_L, 1 pF, the extracted core's IO1 and hb_sub's OUT, no offset DAC) gives
+       1.06 pF, so hb_bias's offset DAC and the wiring carry the rest.
+   * - F2
+     - The follower loops of the plan change lose margin at low master current.
+     - high
+     - Open with the plan change: each follower biased from a current that scales with its master, sized at
+       the lowest master current.
+     - No run yet: the change is not built.
+   * - F3
+     - Input 2's gain at 100 kHz follows its level below the follower's compensation zero.
+     - high
+     - Open with the plan change: each path's gain at 100 kHz budgeted against its DC value over ±FS.
+     - tran's fits: gain 12.04 / 11.88 uA/V² with the sine on input 2 / input 1 and error 1.61 / 1.42% at tt
+       (the whole run of b7c4cdc), the plain diode's level that the budget keeps.
+   * - F4
+     - At ff_hot, code 0 and Iin2 = -FS a follower on G6 cannot regulate.
+     - high
+     - Open with the plan change: a form whose headroom does not depend on VSG(mp6).
+     - No run yet: the change is not built.

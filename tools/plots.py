@@ -14,6 +14,7 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -129,6 +130,9 @@ def noise(model_json: Path, out: Path) -> None:
     for vid, label in ((0.0, "(0, 0)"), (macro.full_scale_vid(1), "(+FS, +FS)")):
         density = macro.noise_density(vid, vid if vid else 0.0)
         ax.loglog(f, np.sqrt(density * shape) * 1e12, label=f"inputs at {label}")
+    ax.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    ax.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    ax.set_yticks([1, 1.5, 2, 3, 4])
     ax.set_xlabel("frequency (Hz)")
     ax.set_ylabel("output current noise (pA/rtHz)")
     ax.set_title(f"Output noise density, tt, model (white terms, no flicker)\nbench model, commit {commit()}",

@@ -24,7 +24,7 @@ steps a test mode through zero and the four quadrants.
 | hb_sub | cascoded NMOS mirror whose gates are driven by a small amplifier that holds its input drain at the output device's drain: OUT receives Io1 − Io2, down to OUT = 0.16 V | `cells/hb_sub.sch` |
 | hb_bias | IREF copies, 6-bit gain DAC (equal relative steps, r(32) = 1), signed offset DAC (4 nA LSB), Ix, It, BY, VCP, VCN, a start-up path for the PB master | `cells/hb_bias.sch` |
 | hb_inj | test-current injector, biased only in test mode: hb_bias's It sink switched onto X for +It, a PMOS copy of It sourced below the base switch for −It | `cells/hb_inj.sch` |
-| hb_seq | test sequencer, SystemVerilog synthesised on sg13g2_stdcell | `rtl/hb_seq.sv`, `syn/` |
+| hb_seq | test sequencer, SystemVerilog synthesised on sg13g2_stdcell, checked in Icarus and taken through the stock OpenROAD flow | `rtl/hb_seq.sv`, `syn/`, `verif/`, `flow/` |
 | hornbeam | the hand-written top: the blocks, R_L and the wire loads between blocks | `top/hornbeam.spice` |
 
 Pins: VDD, VSS; INP1, INN1, INP2, INN2 (input common mode VCM_IN = 0.60 V at every corner); IREF (2 µA sunk);
@@ -34,12 +34,14 @@ ZERO on the second rising TCK edge, then (+,+), (+,−), (−,+), (−,−), ZER
 
 ## Results
 
-The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 2699100, run
+The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit b7c4cdc, run
 in a clean clone by `bash .ci/run`. hb_core and hb_sub are simulated from their extracted layouts (C only,
-the core's parallel fingers merged), every other block from its schematic with estimated wire loads.
-Offset and feedthrough are the worst of 30 fixed-seed mismatch samples at the typical corner, and rows that
-the specification states at one corner leave the other columns empty. What misses is listed, with its reason,
-in `signoff/pending`.
+the core's parallel fingers merged), every other block from its schematic with estimated wire loads; the
+model rows compare the error-and-noise model with those transistors. Offset and feedthrough are the worst of
+30 fixed-seed mismatch samples at the typical corner, and rows that the specification states at one corner
+leave the other columns empty. What misses is listed, with its reason, in `signoff/pending`. The datasheet
+(`doc/datasheet.md`) gives the same figures for a user, each marked model or extracted, with the trim
+procedure and the curves.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
@@ -50,24 +52,30 @@ in `signoff/pending`.
 | gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −4.3% | −20.9% | +18.1% | printed |
 | offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 9.47 nA (70 °C) | | | met |
 | feedthrough, feedthru.max_na, 30 samples | at most 25 nA | 23.1 nA | | | met |
-| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 296.4 kHz | 254.2 kHz | 353.4 kHz | misses at tt and ss_cold |
+| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 294.3 kHz | 252.8 kHz | 349.8 kHz | misses at tt and ss_cold |
 | test_mode, testmode.err_pct | at most 8% | 5.94% | 5.17% | 17.0% | misses at ff_hot |
 | power, power.uw | at most 70 µW | 58.1 µW | | | met |
-| loop_stability, loop.pm_deg, 44 loops | at least 45° | 50.2° | 50.8° | 48.1° | met |
+| loop_stability, loop.pm_deg, 28 loops and 48 margins | at least 45° | 49.3° | 49.0° | 48.5° | met |
 | startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 23.6 µs | 25.7 µs | 22.9 µs | met |
-| noise (stretch), noise.irms_na | at most 5 nA | 3.47 nA | 3.19 nA | 3.90 nA | printed |
+| noise (stretch), noise.irms_na | at most 5 nA | 3.46 nA | 3.18 nA | 3.89 nA | printed |
 | supply_rejection (stretch), psrr.db | at least 30 dB | 16.5 dB | 15.1 dB | 13.2 dB | printed, missed |
 | single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 6.62 nA | | | met |
 | input window, tb_gm_window low / high edge (own rows) | 0.475 / 0.725 V | 0.315 / ≥ 0.85 V | 0.375 / ≥ 0.85 V | 0.355 / ≥ 0.85 V | met |
 | systematic feedthrough, feedthru.max_na with no mismatch (own row) | at most 3 nA | 2.92 nA | 4.35 nA | 39.8 nA | misses at ss_cold and ff_hot |
 | spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 7.58 / 9.03 nA | | | printed, missed |
 | spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 29.4 nA | | | printed, missed |
-| model, logic and flow rows | | not built | | | pending |
+| model_agreement, model.nl_agree_pct (model against transistors) | at most 1% | 0.18% | 0.36% | 0.47% | met |
+| logic_bench, logic_checks, logic_reset (RTL and gate netlist in Icarus) | 0, ≥ 200, 0 | 0, 3853, 0 | | | met |
+| flow_routing, flow_slack_slow, flow_slack_fast (stock OpenROAD flow, 5% derate) | 0, ≥ 0, ≥ 0 ns | 0, 0.653 ns, 0.157 ns | | | met |
+| start-up kick, startup.su_bias_peak_na (own row) | at least 40 nA | 332.5 nA | 631.2 nA | 144.0 nA | met |
+| transconductor copy, model.gm_gain (own row) | 0.997 to 1.003 | 0.9991 | 0.9994 | 0.9998 | met |
 
-The whole run, with the measurement code's 87 tests and the layout rule check before it, took 1387 s of wall
-time and 9390 s of CPU time (157 CPU-minutes) on 8 cores, as `.ci/run` printed them, within the budget of 30
-minutes and 180 CPU-minutes. The block benches at the crossings beyond the three corners (on the cells of 9eb656c, hb_core and hb_sub
-from their extractions) are in `doc/crossings.md`, and the plots of the DC family and the transient in `doc/plots/`.
+The whole run, with the measurement code's 232 tests and the layout rule check before it, took 1302 s of wall
+time and 8603 s of CPU time (143 CPU-minutes) on 8 cores, as `.ci/run` printed them, within the budget of 30
+minutes and 180 CPU-minutes. It ends SIGNOFF PASS for hb_core and hb_sub and SIGNOFF OPEN for the macro, with
+every failing item on the pending list. The block benches at the crossings beyond the three corners (on the
+cells of 9eb656c, hb_core and hb_sub from their extractions) are in `doc/crossings.md`, the datasheet's curves
+in `doc/plots/`, and the model's records too long for CI in `doc/model_records.md`.
 
 ## Layout
 
@@ -78,8 +86,8 @@ block alone. The macro's configuration simulates both blocks from their extracti
 
 | block | size | drawn | row on the block alone (commits named) |
 |---|---|---|---|
-| hb_core | 143.7 × 107.6 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes, a substrate ring | input 1's path 595 / 628 / 597 kHz at tt / ss_cold / ff_hot (532f290; the same on 2699100, with IO2 held at 0.37 V), at least 512 kHz: met |
-| hb_sub | 65.8 × 44.5 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the output cascode, the amplifier, its compensation (MIM and rppd) and bias, a substrate ring | the Io2 path's delay at 100 kHz, at most 20 ns: 24.3 / 28.1 / 25.6 ns at tt / ss_cold / ff_hot before the amplifier (532f290), 7.9 / 9.5 / 6.4 ns with it (d47065a), 8.8 / 10.8 / 7.3 ns with its tail halved (2699100): met |
+| hb_core | 143.7 × 107.6 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes, a substrate ring | input 1's path through the core alone, driven by ideal sinks with IO1 and IO2 held by sources: 595.5 / 628.4 / 597.5 kHz at tt / ss_cold / ff_hot (b7c4cdc), at least 512 kHz: met. The macro's own bandwidth, which misses, is the binding figure |
+| hb_sub | 65.8 × 44.5 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the output cascode, the amplifier, its compensation (MIM and rppd) and bias, a substrate ring | the Io2 path's delay at 100 kHz, at most 20 ns: 24.3 / 28.1 / 25.6 ns at tt / ss_cold / ff_hot before the amplifier (532f290), 7.9 / 9.5 / 6.4 ns with it (d47065a), 8.8 / 10.8 / 7.3 ns with its tail halved (2699100, the same on b7c4cdc): met |
 
 ![hb_core](doc/hb_core_layout.png)
 ![hb_sub](doc/hb_sub_layout.png)
@@ -91,9 +99,21 @@ two wide lines.
 
 ## Commands
 
-The main job at the typical corner, the transient and the DC family with their plots (doc/plots/):
+The main job at the typical corner, the transient, the DC family, the bandwidth, the nonlinearity sweep and
+the model, with the datasheet's curves (doc/plots/):
 
     make main-tt
+
+The model's records too long for CI (the 41 x 41 surface, the main transient's spectrum, 1000 dice and the
+noise), from the model fitted at each corner, recorded in `doc/model_records.md`:
+
+    make model-records
+
+The sequencer's self-checking bench and reset test (Icarus, on the RTL and the gate netlist) and its run
+through the kit's stock OpenROAD flow, each also a command bench of the sign-off:
+
+    make seq-bench
+    make seq-flow
 
 The test command that CI (`.ci/run`) calls: the measurement code's tests, the layout rule check, then the
 whole sign-off on every configuration in signoff/:
@@ -107,7 +127,8 @@ and slow transistors with fast passives and the reverse), outside CI, with the r
     make crossings
 
 The project needs `signoff`, the sign-off command installed on these machines (`signoff help`), with ngspice,
-xschem, Yosys, Magic and the klayout Python module, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and
+xschem, Yosys, Magic, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout and its
+Python module, numpy and scipy, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict, and
 only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list
 (`signoff/pending`), which CI prints. Everything under build/ is generated by `make` (xschem netlists, the
 sequencer's gate netlist, the loop benches' probe copies, the layouts and the core's merged extraction); no
@@ -122,14 +143,22 @@ netlist or layout is edited by hand.
 - `tools/`: the loop bench (`loopbench.py`, a command bench that opens every feedback loop in bench-only
   copies made by `loopcut.py`), the layout rule script (`rulecheck.py`), the finger merge of the core's
   extraction (`mergefingers.py`), the layout pictures (`layout_png.py`) and the datasheet plots (`plots.py`).
-- `meas/`: the measurement code (bilinear fit, gain-and-delay fit, settling time, phase margin) run as the
-  benches' post scripts; `tests/`: its known-answer tests.
+- `meas/`: the measurement code (bilinear fit, gain-and-delay fit, settling time, phase margin, each bench's
+  worst case in `picks.py`) run as the benches' post scripts; `tests/`: the known-answer tests of it, of the
+  trims, the model, the tools and the sequencer's scripts.
+- `model/`: the error-and-noise model (`hornbeam.py`), its fit and comparison (`fit.py`), the model bench
+  (`bench.py`, a command bench that runs the block decks of `benches/model/`) and the records (`records.py`).
+- `verif/`: the sequencer's self-checking bench and reset test; `flow/`: its stock OpenROAD flow.
 - `crossings/`: the configuration of the crossing corners, run by `make crossings` outside CI.
 - `signoff/hornbeam.toml`: benches and cells; `signoff/hornbeam.limits.toml`: the specification's limits
   (an equal copy of the locked file); `signoff/hb_core.toml`, `signoff/hb_sub.toml`: the drawn blocks;
   `signoff/pending`: what is open.
-- `tests/faults/`: the planted faults (a start-up label typo in hb_bias, caught by the startup row; an
-  n-well bridge in hb_core's layout, caught by LVS).
+- `tests/faults/`: the planted faults: a start-up label typo in hb_bias (caught by the startup row at
+  ss_cold and by the startup_kick row at every corner), an n-well bridge in hb_core's layout (caught by
+  LVS), hb_gm's output mirror drawn 18 um long on one side (caught by the model's row model_gm_copy), and two
+  steps of the sequencer swapped (caught by logic_bench).
+- `doc/datasheet.md`: the user's guide with the results marked model or extracted; `doc/model_records.md`:
+  the model's records.
 - `doc/design_review.rst`: the review table (findings, their fixes and the runs that cover them);
   `doc/failures.md`: design failures with cause and fix; `doc/crossings.md`: the crossing runs;
   `doc/plan_regulated_diodes.md`: a change to the core that its review turned back, with the direction

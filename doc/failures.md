@@ -176,7 +176,7 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   a finger's own areas. Fix: the merge (tools/mergefingers.py) gives every finger whose source and drain
   share a net the kit's one-finger areas on both sides, and fills the kit's own areas into every zero-area
   finger before summing: mpd 272p / 272p in place of 152p / 1743.6p, each end-dummy group 54.4p / 54.4p in
-  place of 36.4p / 0p. Bandwidth at tt moved from 296.4 to 294.3 kHz.
+  place of 36.4p / 0p. Bandwidth at tt moved from 296.4 kHz (whole run of 2699100) to 294.3 kHz (b7c4cdc).
 - **The wide-metal space between two wide lines.** On test layouts the kit's KLayout deck passed two 0.5 um
   Metal1 lines 0.2 um apart, two 12 um lines 0.5 um apart on Metal1 and Metal3, and two 6 um TopMetal2
   lines 4 um apart over 60 um, because its shielded space check from a layer to its own wide part lets two
