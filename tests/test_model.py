@@ -51,6 +51,25 @@ def test_ideal_core_multiplies_with_the_right_sign():
     assert product(core, 2e-6, 0.0, 1e-6) == pytest.approx(0.0, abs=1e-10)
 
 
+@pytest.mark.parametrize("slope", [1.0, 1.25])
+def test_weak_inversion_current_follows_the_letters_eq1(slope):
+    # I = I0 exp((VSG + (n - 1) VSB) / (n UT)): 100 mV more VSG, or 100 mV of source-to-well bias
+    device = hb.CoreDevice(vt0=1.1, gamma=0.3, phi=0.8, i_spec=100.0, sigma=0.0, slope=slope)
+    base = float(device.current(0.4, 0.2, 0.6, UT))
+    gate = float(device.current(0.5, 0.2, 0.6, UT))
+    well = float(device.current(0.4, 0.3, 0.6, UT))
+    assert gate / base == pytest.approx(np.exp(0.1 / (slope * UT)), rel=2e-3)
+    assert well / base == pytest.approx(np.exp((slope - 1) * 0.1 / (slope * UT)), rel=2e-3)
+
+
+def test_ideal_core_surface_is_the_letters_product():
+    core = ideal_core()
+    grid = np.linspace(-1e-6, 1e-6, 9)
+    iin1, iin2 = (v.ravel() for v in np.meshgrid(grid, grid))
+    state = core.solve(np.full_like(iin1, 2e-6), 2e-6 + iin1, 2e-6 + iin2, BIAS)
+    assert np.max(np.abs((state["io1"] - state["io2"]) - iin1 * iin2 / 2e-6)) < 0.01 * 500e-9
+
+
 def test_ideal_core_divides_by_the_divisor():
     core = ideal_core()
     assert product(core, 4e-6, 1e-6, 1e-6) == pytest.approx(0.25e-6, rel=0.01)
