@@ -2,20 +2,18 @@
 from __future__ import annotations
 
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 
+import spicerun  # noqa: E402
 from meas import MeasurementError  # noqa: E402
 from meas.wrdata import emit  # noqa: E402
 from model import fit  # noqa: E402
-
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # decks run in this order: the blocks for the fit, then the macro's nonlinearity sweep
 DECKS = (
@@ -28,9 +26,6 @@ DECKS = (
      "let bxv = v(xdut.bx)\nwrdata model_macro_bias.dat byv vcpv g2v x2v bxv\n"),
 )
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|no such vector|"
-                   r"is not a valid|unable to find|timestep too small|operating point failed", re.I | re.M)
-
 
 def fail(message: str) -> None:
     print(f"model: {message}", file=sys.stderr)
@@ -38,9 +33,8 @@ def fail(message: str) -> None:
 
 
 def body(path: str, extra: str) -> str:
-    """The deck without its title and .end, $ROOT filled in, extra lines placed before its last .endc."""
-    text = (ROOT / path).read_text().replace("$ROOT", str(ROOT))
-    lines = [l for l in text.splitlines()[1:] if l.strip().lower() != ".end"]
+    """The deck's body with extra lines placed before its last .endc."""
+    lines = spicerun.deck_body(path).splitlines()
     if extra:
         ends = [k for k, l in enumerate(lines) if l.strip().lower() == ".endc"]
         if not ends:
@@ -50,18 +44,13 @@ def body(path: str, extra: str) -> str:
 
 
 def run(folder: Path, name: str, path: str, extra: str) -> None:
-    head = [f"* {name}: {path} for the model", f".include {os.environ['SIGNOFF_HEADER']}",
-            f".include {os.environ['SIGNOFF_NETLIST']}", f".include {Path(os.environ['PDK_ROOT']) / STDCELLS}"]
     deck = folder / f"{name}.sp"
-    deck.write_text("\n".join(head) + "\n" + body(path, extra) + ".end\n")
+    deck.write_text(spicerun.header(f"{name}: {path} for the model") + body(path, extra) + ".end\n")
     t0 = time.time()
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          env={**os.environ, "ROOT": str(ROOT)})
-    log = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(log)
-    bad = ERROR.search(log)
-    if done.returncode or bad:
-        fail(f"{deck.name}: {bad[0].strip() if bad else f'exit {done.returncode}'}; see {deck.with_suffix('.log')}")
+    try:
+        spicerun.run(deck)
+    except spicerun.RunError as e:
+        fail(str(e))
     print(f"model: {name} ran in {time.time() - t0:.1f} s", flush=True)
 
 

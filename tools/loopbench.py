@@ -4,18 +4,17 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import loopcut  # noqa: E402
+import spicerun  # noqa: E402
 
 ROOT = Path.cwd()
 FS = 0.2
 AC = "ac dec 20 10 1g"
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COPIES = {"hb_gm": "build/loop/hb_gm_loop.spice", "hb_core": "build/loop/hb_core_loop.spice",
           "hb_bias": "build/loop/hb_bias_loop.spice", "hb_sub": "build/loop/hb_sub_loop.spice"}
 INSTANCES = {"xdut.xgm1": "hb_gm", "xdut.xgm2": "hb_gm", "xdut.xcore": "hb_core", "xdut.xbias": "hb_bias",
@@ -57,10 +56,6 @@ LOOPS = [
         ("ita", "lita"), ("itb", "litb"), ("tiba", "ltiba"), ("tibb", "ltibb"))),
 ]
 
-ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|no such vector|"
-                   r"is not a valid|unable to find|timestep too small|operating point failed", re.I | re.M)
-
-
 def fail(message: str) -> None:
     print(f"loop: {message}", file=sys.stderr)
     sys.exit(1)
@@ -74,13 +69,10 @@ def sources(net: str) -> tuple[str, str]:
 def body(deck: str, copies: dict[str, Path]) -> str:
     """The bench deck without its title and .end, with $ROOT filled in and each cell's cut copy taken from
     this run's folder."""
-    text = (ROOT / deck).read_text().replace("$ROOT", str(ROOT))
-    for cell, path in copies.items():
-        if str(ROOT / COPIES[cell]) not in text:
-            fail(f"{deck} does not include {COPIES[cell]}")
-        text = text.replace(str(ROOT / COPIES[cell]), str(path))
-    lines = text.splitlines()
-    return "\n".join(l for l in lines[1:] if l.strip().lower() != ".end") + "\n"
+    try:
+        return spicerun.deck_body(deck, {str(ROOT / COPIES[cell]): str(path) for cell, path in copies.items()})
+    except spicerun.RunError as e:
+        fail(str(e))
 
 
 def write_copies(netlist: Path, folder: Path) -> dict[str, Path]:
@@ -112,13 +104,10 @@ def write_copies(netlist: Path, folder: Path) -> dict[str, Path]:
 
 
 def run(deck: Path) -> str:
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    deck.with_suffix(".log").write_text(log)
-    bad = ERROR.search(log)
-    if done.returncode or bad:
-        fail(f"{deck.name}: {bad[0].strip() if bad else f'exit {done.returncode}'}; see {deck.with_suffix('.log')}")
-    return log
+    try:
+        return spicerun.run(deck)
+    except spicerun.RunError as e:
+        fail(str(e))
 
 
 def node_voltages(path: Path) -> dict[str, float]:
@@ -134,10 +123,8 @@ def node_voltages(path: Path) -> dict[str, float]:
 
 def deck(title: str, state: str, extra: str, control: list[str], copies: dict[str, Path]) -> str:
     bench, vid1, vid2 = STATES[state]
-    head = [f"* {title}", f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {Path(os.environ['PDK_ROOT']) / STDCELLS}"]
     steps = [".control", "set num_threads=1", f"alter Vd1 dc={vid1}", f"alter Vd2 dc={vid2}", *control, ".endc", ".end"]
-    return "\n".join(head) + "\n" + body(bench, copies) + extra + "\n".join(steps) + "\n"
+    return spicerun.header(title) + body(bench, copies) + extra + "\n".join(steps) + "\n"
 
 
 def main() -> int:
