@@ -47,8 +47,9 @@ $(BUILD)/syn:
 # tools/loopcut.py writes them from the schematic netlists and the top; the product never uses them.
 # The *_loop copies hold a Tian pair (0 V in series, 0 A shunt) at every cut of the loop bench (benches/loop.sp).
 LOOPDIR := $(BUILD)/loop
-# mp8's gate, by model and net, so that the cut finds its fingers in the drawn core's extracted netlist too
-LOOPCUTS_hb_core := sg13_lv_pmos@X1:1:LBX
+# mp8's gate and the two followers' gates (Mf2 on IB2, Mf6 on X2), by model and net, so that the cuts find
+# their fingers in the drawn core's extracted netlist too
+LOOPCUTS_hb_core := sg13_lv_pmos@X1:1:LBX sg13_lv_pmos@IB2:1:LG2 sg13_lv_pmos@X2:1:LG6
 LOOPCUTS_hb_gm := XM3:1:LBP XM4:1:LBN XMC5X:1:LEQ XMC5D:1:LDUMP
 LOOPCUTS_hb_bias := XMCPM:1:LPB XMCIX:1:LIX XMCIB2:1:LIB XMCN:1:LCN XMCP:1:LCP XMCB:1:LCB XMCA:1:LCA \
   XMCVCP:1:LVCP XMCTAIL1:1:LTAILA XMCTAIL2:1:LTAILB XMCBYR:1:LBYR XMCBYI2:1:LBYI XMCOSR:1:LOSR \
@@ -108,7 +109,7 @@ $(LAYDIR):
 	mkdir -p $@
 
 # The core's extraction for the macro's benches: signoff's own extraction, with the parallel fingers of each
-# device merged into one (18 devices in place of 366 fingers, which made every macro bench twice as slow).
+# device merged into one (24 devices in place of 501 fingers, which made every macro bench twice as slow).
 PEXDIR := $(BUILD)/pex
 pex: $(PEXDIR)/hb_core.spice
 
@@ -141,9 +142,9 @@ test: all
 # The figures are collected in build/crossings/summary.txt and recorded in doc/crossings.md.
 # hb_core and hb_sub run from their drawn blocks' extractions, as in the sign-off; tb_core reads device probes
 # that only the schematic has, so it runs on the schematics (--schematic) and tb_core_ac on the drawn core.
-CROSS_BENCHES := tb_gm_window tb_gm tb_core tb_core_ac tb_sub tb_bias tb_inj tb_seq
+CROSS_BENCHES := tb_gm_window tb_gm tb_core tb_core_loops tb_core_ac tb_sub tb_bias tb_inj tb_seq
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
-CROSS_SCHEMATIC := tb_core
+CROSS_SCHEMATIC := tb_core tb_core_loops
 crossings: all
 	mkdir -p $(BUILD)/crossings
 	for b in $(CROSS_BENCHES); do for c in $(CROSS_CORNERS); do echo "$$b $$c"; done; done \

@@ -40,8 +40,10 @@ let sugm2 = @n.xdut.xgm2.xmsu.nsg13_lv_nmos[ids]
 wrdata startup_fast.dat iout vs pb subias sugm1 sugm2
 
 * slow ramp: 1 ms
+* Steps of up to 1 us here (VDD moves 1.3 mV a step), where the fast ramp keeps 100 ns: the slow record is
+* 1.15 ms long, and 100 ns steps took two thirds of the bench's time for the same figures.
 alter @vdd[pwl] = [ 0 0 1e-3 $vrun ]
-tran 20n 1.15m 0 100n uic
+tran 100n 1.15m 0 1u uic
 let iout = (v(out)-v(vref))/$rlv
 let vs = v(vdd)
 let pb = v(xdut.xbias.pb)

@@ -65,6 +65,10 @@ array set bus_d {A 1.5 B 8.5 C 15.5 D 18.5}
 array set link_x {D 105.42 C 106.42 B 107.42 A 108.42}
 
 set x0 5.0
+
+# Set the block's right edge
+# It leaves room for a fifth column of capacitors in the top band.
+set right_x 158.0
 set row_end [expr {$x0 + 2 * $dummy_dx + 8 * $unit_dx + 0.3}]
 
 # Draw one common-centroid well
@@ -209,7 +213,9 @@ proc matched_well {tag y2 dev} {
     }
 
     set exits {}
-    foreach letter {A B C D} {lappend exits $letter $bus(upper,$letter)}
+    foreach row {lower upper} {
+        foreach letter {A B C D} {lappend exits $row,$letter $bus($row,$letter)}
+    }
     return $exits
 }
 
@@ -217,14 +223,16 @@ proc matched_well {tag y2 dev} {
 # BX moves with input 1 and BY is fixed, so each group gets a well of its own.
 set bx_y2 5.4
 set by_y2 58.2
-set bx [matched_well bx $bx_y2 [dict create A {D3 IB2} B {D4 IB2} C {D5 X2} D {VDD X2}]]
-set by [matched_well by $by_y2 [dict create A {D1 IB2} B {D7 X2} C {IB2 IB2} D {X2 X2}]]
+set bx [matched_well bx $bx_y2 [dict create A {D3 G2} B {D4 G2} C {D5 G6} D {VDD G6}]]
+set by [matched_well by $by_y2 [dict create A {D1 G2} B {D7 G6} C {D2 G2} D {D6 G6}]]
 array set bx_exit $bx
 array set by_exit $by
 
-# Run the IB2 and X2 trunks
-rect m3 111.0 [expr {$bx_y2 + 22.3}] 111.6 [expr {$by_y2 + 23.1}]
-rect m3 112.2 [expr {$bx_y2 + 20.9}] 112.8 [expr {$by_y2 + 21.7}]
+# Run the G2 and G6 trunks up to the pull-ups
+set g2_x 111.3
+set g6_x 112.5
+rect m3 [expr {$g2_x - 0.3}] [expr {$bx_y2 + 22.3}] [expr {$g2_x + 0.3}] 156.37
+rect m3 [expr {$g6_x - 0.3}] [expr {$bx_y2 + 20.9}] [expr {$g6_x + 0.3}] 113.2
 
 # Tie the substrate between the wells
 rect psd 1.0 53.3 110.4 54.3
@@ -266,16 +274,27 @@ set vcp_x 123.3
 set io1_x 124.5
 set io2_x 125.7
 set x1_x 129.6
-cascode mc3 $bx_exit(A) $io2_x
-cascode mc4 $bx_exit(B) $x1_x
-cascode mc5 $bx_exit(C) $io1_x
-cascode mc1 $by_exit(A) $io1_x
-set vcp_top [cascode mc7 $by_exit(B) $io2_x]
+set ib2_x 127.75
+set x2_x 132.2
+cascode mc3 $bx_exit(upper,A) $io2_x
+cascode mc4 $bx_exit(upper,B) $x1_x
+cascode mc5 $bx_exit(upper,C) $io1_x
+cascode mc1 $by_exit(upper,A) $io1_x
+cascode mc7 $by_exit(upper,B) $io2_x
+
+# Take mc6 from the lower D bus
+# The upper D bus sits only 3 um above C, too close for a second cascode.
+cascode mc6 $by_exit(lower,D) $x2_x
+set vcp_top [cascode mc2 $by_exit(upper,C) $ib2_x]
 
 # Run the VCP, IO1 and IO2 trunks
-rect m3 [expr {$vcp_x - 0.3}] [expr {$bx_exit(A) + 3.5}] [expr {$vcp_x + 0.3}] $vcp_top
-rect m3 [expr {$io1_x - 0.3}] [expr {$bx_exit(C) + 1.6}] [expr {$io1_x + 0.3}] [expr {$by_exit(A) + 2.4}]
-rect m3 [expr {$io2_x - 0.3}] [expr {$bx_exit(A) + 1.6}] [expr {$io2_x + 0.3}] [expr {$by_exit(B) + 2.4}]
+rect m3 [expr {$vcp_x - 0.3}] [expr {$bx_exit(upper,A) + 3.5}] [expr {$vcp_x + 0.3}] $vcp_top
+rect m3 [expr {$io1_x - 0.3}] [expr {$bx_exit(upper,C) + 1.6}] [expr {$io1_x + 0.3}] [expr {$by_exit(upper,A) + 2.4}]
+rect m3 [expr {$io2_x - 0.3}] [expr {$bx_exit(upper,A) + 1.6}] [expr {$io2_x + 0.3}] [expr {$by_exit(upper,B) + 2.4}]
+
+# Run the IB2 and X2 trunks up to the followers
+rect m3 [expr {$ib2_x - 0.3}] [expr {$by_exit(upper,C) + 1.6}] [expr {$ib2_x + 0.3}] 110.4
+rect m3 [expr {$x2_x - 0.3}] [expr {$by_exit(lower,D) + 1.6}] [expr {$x2_x + 0.3}] 134.4
 
 # Place the Ix mirror
 set mpitch 2.38
@@ -317,8 +336,8 @@ foreach j {0 2} {
 }
 set sx [expr {$m8x + 0.15 + $cpitch}]
 via_at via1 $sx 20.0 20.8
-rect m2 [expr {$sx - 0.3}] 20.0 143.7 20.8
-via_at via1 143.2 20.0 20.8
+rect m2 [expr {$sx - 0.3}] 20.0 $right_x 20.8
+via_at via1 [expr {$right_x - 0.5}] 20.0 20.8
 set gt [expr {$m8y + 10}]
 rect m1 [expr {$m8x + 0.36}] [expr {$gt + 0.14}] [expr {$m8x + 2.70}] [expr {$gt + 0.40}]
 rect via1 [expr {$m8x + 0.5}] [expr {$gt + 0.17}] [expr {$m8x + 2.5}] [expr {$gt + 0.37}]
@@ -344,19 +363,24 @@ rect m2 [pad_x 2 l] $pt_lo [pad_x 3 r] $pt_hi
 # Run the X1 trunk
 rect m2 [expr {$x1_x - 0.3}] $pb_lo [pad_x 0 r] $pb_hi
 rect via2 [expr {$x1_x - 0.2}] [expr {$pb_lo + 0.085}] [expr {$x1_x + 0.2}] [expr {$pb_hi - 0.085}]
-rect m3 [expr {$x1_x - 0.3}] [expr {$gt + 0.07}] [expr {$x1_x + 0.3}] [expr {$bx_exit(B) + 2.4}]
+rect m3 [expr {$x1_x - 0.3}] [expr {$gt + 0.07}] [expr {$x1_x + 0.3}] [expr {$bx_exit(upper,B) + 2.4}]
+
+# Climb from a Metal3 end at (x, y) to a TopMetal1 pad reaching up to top
+proc rise {x y top} {
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {$x - 0.5}] [expr {$y - 0.4}] [expr {$x + 0.5}] [expr {$y + 2.2}]
+    rect via4 [expr {$x - 0.2}] [expr {$y + 1.6}] [expr {$x + 0.2}] [expr {$y + 2.0}]
+    rect m5 [expr {$x - 0.5}] [expr {$y + 1.4}] [expr {$x + 2.4}] [expr {$y + 4.0}]
+    rect via5 [expr {$x + 1.1}] [expr {$y + 2.5}] [expr {$x + 1.72}] [expr {$y + 3.12}]
+    rect m6 [expr {$x + 0.7}] [expr {$y + 2.0}] [expr {$x + 2.4}] $top
+}
 
 # Run XC up to Cx1
 set xc_x 136.8
 rect m2 [pad_x 3 l] $pb_lo [expr {$xc_x + 0.3}] $pb_hi
 rect via2 [expr {$xc_x - 0.2}] [expr {$pb_lo + 0.085}] [expr {$xc_x + 0.2}] [expr {$pb_hi - 0.085}]
 rect m3 [expr {$xc_x - 0.3}] $pb_lo [expr {$xc_x + 0.3}] 74.8
-rect via3 [expr {$xc_x - 0.2}] 74.2 [expr {$xc_x + 0.2}] 74.6
-rect m4 [expr {$xc_x - 0.5}] 74.0 [expr {$xc_x + 0.5}] 76.6
-rect via4 [expr {$xc_x - 0.2}] 76.0 [expr {$xc_x + 0.2}] 76.4
-rect m5 136.3 75.8 139.2 78.4
-rect via5 137.9 76.9 138.52 77.52
-rect m6 137.5 76.4 139.2 81.0
+rise $xc_x 74.4 81.0
 
 # Place Cx1 over the cascodes
 set cx 116.0
@@ -373,8 +397,199 @@ rect via2 115.9 104.4 116.3 104.8
 rect m2 115.7 104.25 117.3 104.95
 rect via1 116.7 104.4 117.1 104.8
 
+# Place Cx2a and Cx2b under Cx1
+# 29 um a side, just inside the cmim generator's 30 um limit; the schematic has the same pieces.
+foreach name {cx2a cx2b} cy0 {3.0 34.2} {
+    device $name cap_cmim 113.4 $cy0 w 29 l 29 doports 0
+}
+rect m5 113.4 33.2 143.6 34.2
+rect m6 141.1 31.0 142.8 36.0
+
+# Drop their bottom plates to the Ix mirror's VDD line
+rect via4 114.3 6.2 114.7 6.6
+rect m4 114.1 6.05 115.7 6.75
+rect via3 115.1 6.2 115.5 6.6
+rect m3 114.9 6.05 116.5 6.75
+rect via2 115.9 6.2 116.3 6.6
+
+puts "hb_core: placing the pull-ups, followers, Cb2 and Cx2c"
+
+# Tie the substrate below the band
+rect psd 0.0 106.6 $right_x 107.6
+rect m1 0.0 106.6 $right_x 107.6
+rect psc 0.35 106.95 [expr {$right_x - 0.35}] 107.25
+
+# Place a row of pull-up units
+# Gates and drains share one net, so one Metal2 band carries both and runs on to x_end.
+proc pullup_row {name ay units topc x_end} {
+    global pitch unit_dx x0
+    set row_end [expr {$x0 + $units * $unit_dx + 0.3}]
+    for {set k 0} {$k < $units} {incr k} {
+        pmos ${name}_u$k [expr {$x0 + $k * $unit_dx}] $ay 20 0.8 10 $topc
+    }
+    if {$topc} {
+        set vb_lo [expr {$ay - 1.4}]; set vb_hi [expr {$ay - 0.4}]
+        set s_lo $vb_lo; set s_hi [expr {$ay + 0.07}]
+        set gy [expr {$ay + 20.14}]; set band_lo [expr {$ay + 17.9}]; set tap [expr {$ay + 17.95}]
+    } else {
+        set vb_lo [expr {$ay + 20.4}]; set vb_hi [expr {$ay + 21.4}]
+        set s_lo [expr {$ay + 19.93}]; set s_hi $vb_hi
+        set gy [expr {$ay - 0.40}]; set band_lo [expr {$ay - 0.47}]; set tap [expr {$ay + 1.15}]
+    }
+
+    # Draw the VDD bus and tap the drains
+    rect m1 $x0 $vb_lo $row_end $vb_hi
+    for {set j 0} {$j <= $units * 10} {incr j} {
+        set sx [expr {$x0 + 0.15 + $j * $pitch}]
+        if {$j % 2 == 0} {
+            rect m1 [expr {$sx - 0.13}] $s_lo [expr {$sx + 0.13}] $s_hi
+        } else {
+            via_at via1 $sx $tap [expr {$tap + 0.9}]
+        }
+    }
+
+    # Join the gates to the band
+    set gx1 [expr {$x0 + 0.36}]
+    set gx2 [expr {$x0 + $units * $unit_dx - 0.06}]
+    rect m1 $gx1 $gy $gx2 [expr {$gy + 0.26}]
+    rect via1 [expr {$gx1 + 0.14}] [expr {$gy + 0.03}] [expr {$gx2 - 0.14}] [expr {$gy + 0.23}]
+    rect m2 $x0 $band_lo $x_end [expr {$band_lo + 2.57}]
+}
+
+# Draw the pull-up well
+# Mu6 fills the lower row and Mu2 the left half of the upper one; the two rings share an edge, so the
+# well is one L on BY.
+nwell_ring 2.5 108.6 102.2 134.0
+nwell_ring 2.5 133.0 55.0 158.4
+
+# Place Mu6 and Mu2
+# 20 um fingers at L = 0.8 um like the core, ten to a unit: Mu6 is 8 units, Mu2 is 4. Mu6 has its gates
+# below and Mu2 above, so both VDD buses face the shared tap edge.
+pullup_row mu6 111.1 8 0 115.7
+pullup_row mu2 135.9 4 1 [expr {$g2_x + 0.3}]
+rect via2 [expr {$g2_x - 0.2}] 154.9 [expr {$g2_x + 0.2}] 155.3
+
+# Feed VDD up from the BY well's outer bus
+# Each Metal3 spine also drops the Cb2 bottom plates; the two under Mu2 reach its bus as well.
+foreach sx {20.0 50.0 80.0} top {135.5 135.5 132.5} {
+    rect m2 [expr {$sx - 0.3}] 102.6 [expr {$sx + 0.3}] 104.2
+    rect via1 [expr {$sx - 0.1}] 102.7 [expr {$sx + 0.1}] 103.5
+    rect via2 [expr {$sx - 0.2}] 103.6 [expr {$sx + 0.2}] 104.0
+    rect m3 [expr {$sx - 0.3}] 103.5 [expr {$sx + 0.3}] 131.5
+    rect via2 [expr {$sx - 0.2}] 131.0 [expr {$sx + 0.2}] 131.4
+    rect m2 [expr {$sx - 0.3}] 130.9 [expr {$sx + 0.3}] $top
+    via_at via1 $sx 131.5 132.5
+    if {$top > 134.5} {via_at via1 $sx 134.5 135.5}
+    rect via3 [expr {$sx - 0.2}] 124.8 [expr {$sx + 0.2}] 125.2
+    rect m4 [expr {$sx - 0.5}] 124.6 [expr {$sx + 0.5}] 126.2
+    rect via4 [expr {$sx - 0.2}] 125.6 [expr {$sx + 0.2}] 126.0
+}
+
+# Tie the pull-up well to BY
+foreach tx {35.0 65.0} {
+    rect m2 [expr {$tx - 0.3}] 104.1 [expr {$tx + 0.3}] 109.6
+    via_at via1 $tx 104.1 105.1
+    via_at via1 $tx 108.6 109.6
+}
+
+# Place a follower and join its gates on Metal2
+proc follower {name ax ay nf topc} {
+    global cpitch
+    pmos $name $ax $ay 20 1 $nf $topc
+    set gy [expr {$topc ? $ay + 20.14 : $ay - 0.40}]
+    set gx2 [expr {$ax + $nf * $cpitch - 0.06}]
+    rect m1 [expr {$ax + 0.36}] $gy $gx2 [expr {$gy + 0.26}]
+    rect via1 [expr {$ax + 0.5}] [expr {$gy + 0.03}] [expr {$gx2 - 0.14}] [expr {$gy + 0.23}]
+    rect m2 [expr {$ax + 0.36}] [expr {$gy - 0.07}] $gx2 [expr {$gy + 0.33}]
+}
+
+# Find a follower strip's centre
+proc strip_x {ax j} {
+    global cpitch
+    expr {$ax + 0.15 + $j * $cpitch}
+}
+
+# Place Mf6 in its own G6 well
+# 100 um as five 20 um fingers. Its sources and ring sit on the Mu6 band, which is G6 already.
+nwell_ring 104.5 108.6 115.7 133.6
+follower mf6 106.5 111.1 5 1
+foreach j {0 2 4} {via_at via1 [strip_x 106.5 $j] 111.15 112.05}
+foreach rx {105.0 115.2} {via_at via1 $rx 111.0 112.9}
+rect via2 [expr {$g6_x - 0.2}] 112.5 [expr {$g6_x + 0.2}] 112.9
+
+# Run Mf6's gate to X2
+rect m2 106.9 131.17 107.5 134.5
+rect m2 106.9 133.9 [expr {$x2_x + 0.3}] 134.5
+rect via2 [expr {$x2_x - 0.2}] 134.0 [expr {$x2_x + 0.2}] 134.4
+
+# Place Mf2 in its own G2 well
+# 40 um as two 20 um fingers
+nwell_ring 118.0 108.6 125.06 133.6
+follower mf2 120.0 111.1 2 0
+rect m2 [expr {$g2_x - 0.3}] 125.0 125.06 125.8
+foreach j {0 2} {via_at via1 [strip_x 120.0 $j] 125.0 125.8}
+foreach rx {118.5 124.56} {via_at via1 $rx 125.0 125.8}
+rect via2 [expr {$g2_x - 0.2}] 125.2 [expr {$g2_x + 0.2}] 125.6
+
+# Run both drains to VSS
+rect m2 106.5 120.6 121.9 121.4
+foreach j {1 3 5} {via_at via1 [strip_x 106.5 $j] 120.6 121.4}
+via_at via1 [strip_x 120.0 1] 120.6 121.4
+rect via2 109.3 120.8 109.7 121.2
+rect m3 109.2 106.8 109.8 121.4
+rect via2 109.3 106.9 109.7 107.3
+rect m2 108.4 106.6 109.8 107.6
+rect via1 108.6 106.65 108.8 107.55
+
+# Run Mf2's gate to the IB2 trunk
+rect m2 122.7 110.63 126.4 111.03
+rect m2 126.0 107.4 126.4 111.03
+rect m2 126.0 107.4 128.05 108.0
+rect via2 127.55 107.5 127.95 107.9
+
+# Place Cb2a to Cb2h and Cx2c in two rows over the band, clear of the matched rows
+# Five columns: IB2's eight squares fill the first four, and Cx2c, with no room left under Cx1, the fifth of
+# the upper row. The lower row's fifth slot stays empty for the IB2 riser and X2's strap.
+set cap_y 105.8
+set cap_dx 31.2
+set row2_y [expr {$cap_y + $cap_dx}]
+foreach name {cb2a cb2b cb2c cb2d cb2e cb2f cb2g cb2h cx2c} k {0 1 2 3 0 1 2 3 4} row {0 0 0 0 1 1 1 1 1} {
+    device $name cap_cmim [expr {3.0 + $cap_dx * $k}] [expr {$cap_y + $cap_dx * $row}] w 29 l 29 doports 0
+}
+
+# Join the bottom plates into one VDD sheet
+foreach k {0 1 2 3} {
+    set gx [expr {33.2 + $cap_dx * $k}]
+    set bottom [expr {$k < 3 ? $cap_y : $row2_y}]
+    rect m5 $gx $bottom [expr {$gx + 1.0}] [expr {$row2_y + 30.2}]
+}
+rect m5 3.0 [expr {$cap_y + 30.2}] 126.8 $row2_y
+
+# Join IB2's top plates
+foreach k {0 1 2} {
+    set gx [expr {33.2 + $cap_dx * $k}]
+    foreach y [list $cap_y $row2_y] {
+        rect m6 [expr {$gx - 1.2}] [expr {$y + 14.0}] [expr {$gx + 2.2}] [expr {$y + 16.0}]
+    }
+}
+foreach k {0 1 2 3} {
+    set bar_x [expr {17.0 + $cap_dx * $k}]
+    rect m6 $bar_x [expr {$cap_y + 29.0}] [expr {$bar_x + 2.0}] [expr {$row2_y + 1.2}]
+}
+
+# Climb IB2 onto Cb2d
+rise $ib2_x 110.0 114.0
+rect m6 125.0 112.0 [expr {$ib2_x + 2.4}] 114.0
+
+# Run X2 past Cx1 and climb onto a strap from Cx2b to Cx2c
+# TopMetal1 beside a MIM plate needs 1.64 um (TM1.b); the strap keeps 11 um from Cx1's.
+rect m3 [expr {$x2_x - 0.3}] 87.7 151.3 88.3
+rise 151.0 88.0 92.0
+rect m6 151.7 60.0 153.4 [expr {$row2_y + 2.0}]
+rect m6 141.5 60.0 153.4 62.0
+
 # Draw the substrate guard ring
-ring psd psc 0.0 0.0 143.7 107.6
+ring psd psc 0.0 0.0 $right_x [expr {$row2_y + 30.2}]
 
 puts "hb_core: flattening and labelling"
 select top cell
@@ -390,8 +605,8 @@ proc port_label {name layer x y} {
 }
 port_label VDD m1 114.1 60.0
 port_label VSS m1 0.1 60.0
-port_label IB2 m3 111.3 60.0
-port_label X2 m3 112.5 60.0
+port_label IB2 m3 $ib2_x 104.0
+port_label X2 m3 $x2_x 104.0
 port_label BX m1 2.6 12.9
 port_label BY m1 2.6 65.7
 port_label X1 m3 $x1_x 33.0

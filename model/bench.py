@@ -22,7 +22,7 @@ DECKS = (
     ("model_sub", "benches/model/sub_dc.sp", ""),
     ("model_out", "benches/model/out_ac.sp", ""),
     ("model_nonlin", "benches/nonlin.sp",
-     "let byv = v(xdut.by)\nlet vcpv = v(xdut.vcp)\nlet g2v = v(xdut.ib2)\nlet x2v = v(xdut.x2)\n"
+     "let byv = v(xdut.by)\nlet vcpv = v(xdut.vcp)\nlet g2v = v(xdut.xcore.g2)\nlet x2v = v(xdut.x2)\n"
      "let bxv = v(xdut.bx)\nwrdata model_macro_bias.dat byv vcpv g2v x2v bxv\n"),
 )
 

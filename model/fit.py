@@ -20,7 +20,7 @@ PHI = 0.8  # 2 phi_F of the EKV pinch-off (V), held: gamma and vt0 absorb its sp
 
 def read_core(folder: Path) -> dict[str, np.ndarray]:
     """The core deck's two sweeps as one data set: divisor, both input sinks, and what was measured."""
-    names = ["io1", "io2", "g2", "g6", "bxv", "x1v", "d1", "d3", "d4", "d5", "d7"]
+    names = ["io1", "io2", "g2", "g6", "bxv", "x1v", "x2v", "d1", "d2", "d3", "d4", "d5", "d6", "d7"]
     scale, grid = wrdata.read(folder / "model_core_grid.dat", names)
     if len(scale) != GRID_STEPS**2:
         raise MeasurementError(f"model_core_grid.dat: {len(scale)} points, planned {GRID_STEPS ** 2}")
@@ -72,8 +72,9 @@ def corner_frequency(freq: np.ndarray, magnitude: np.ndarray) -> float:
 
 def fit_cascode(data: dict[str, np.ndarray], vcp: float, ut: float) -> hb.Cascode:
     """Each copy's drain against its current: VCP + vc0 + nc*UT*ln(I/2 uA), by linear least squares."""
-    currents = np.concatenate([data["i4"], data["i4"], data["i2"], data["i6"], data["i4"] * data["i6"] / data["i2"]])
-    drains = np.concatenate([data["d4"], data["d3"], data["d1"], data["d7"], data["d5"]])
+    currents = np.concatenate([data["i4"], data["i4"], data["i2"], data["i2"], data["i6"], data["i6"],
+                               data["i4"] * data["i6"] / data["i2"]])
+    drains = np.concatenate([data["d4"], data["d3"], data["d1"], data["d2"], data["d7"], data["d6"], data["d5"]])
     basis = np.column_stack([np.ones_like(currents), ut * np.log(currents / 2e-6)])
     (vc0, nc), *_ = np.linalg.lstsq(basis, drains - vcp, rcond=None)
     return hb.Cascode(float(vc0), float(nc))
@@ -83,12 +84,13 @@ def fit_core(data: dict[str, np.ndarray], bias: hb.CoreBias) -> tuple[hb.Core, d
     """EKV parameters of the core device from the core's own run: the gate lines, BX and both outputs."""
     cascode = fit_cascode(data, bias.vcp, bias.ut)
     follower = float(np.mean(data["x1v"] - data["bxv"]))
+    shift = float(np.mean(data["g6"] - data["x2v"]))
     measured_v = np.concatenate([bias.vdd - data["g2"], bias.vdd - data["g6"], bias.vdd - data["bxv"]])
     product = data["io1"] - data["io2"]
 
     def build(p):
         device = hb.CoreDevice(vt0=p[0], gamma=p[1], phi=PHI, i_spec=np.exp(p[2]), sigma=p[3])
-        return hb.Core(device, cascode, follower)
+        return hb.Core(device, cascode, follower, shift)
 
     def residual(p):
         state = build(p).solve(data["i2"], data["i4"], data["i6"], bias)

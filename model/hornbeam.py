@@ -52,8 +52,8 @@ class CoreDevice:
         Vp = Vg' - vt0 - gamma * (sqrt(Vg' - vt0 + (sqrt(phi) + gamma/2)^2) - (sqrt(phi) + gamma/2))
     and the slope factor n = 1 + gamma / (2 sqrt(Vp + phi)) follows the gate voltage, so the back gate's
     leverage (1 - 1/n) differs between the divisor's gate line and input 2's. A drain term sigma * vsd moves
-    Vp (drain-induced barrier lowering), and the reverse current keeps a diode at VSD = VSG of a few kT/q
-    below its saturated copies:
+    Vp (drain-induced barrier lowering), and the reverse current keeps a device at a VSD of a few kT/q
+    below a saturated one:
         I = i_spec * (F((Vp - Vs')/UT) - F((Vp - Vd')/UT)),  F = ekv_interpolation.
     In weak inversion this is the letter's eq. 1 with the well as a second gate. With slope set, the
     simplified form Vp = (Vg' - vt0) / slope holds n constant, and the core's loop is then the letter's ideal
@@ -91,6 +91,10 @@ class CoreDevice:
         """VSG of a diode-connected device (VSD = VSG) carrying the given current."""
         return bisect(lambda v: self.current(v, vsw, v, ut), 0.0, 1.0, np.asarray(current, dtype=float))
 
+    def gate_for(self, current, vsw, vsd, ut: float) -> np.ndarray:
+        """VSG at which the device carries the given current at the given VSD (a regulated master)."""
+        return bisect(lambda v: self.current(v, vsw, vsd, ut), -0.3, 1.0, np.asarray(current, dtype=float))
+
     def well_for(self, current, vsg, vsd, ut: float) -> np.ndarray:
         """Source-to-well forward bias at which the device carries the given current (the bias loop's job)."""
         return bisect(lambda w: self.current(vsg, w, vsd, ut), -0.6, 0.7, np.asarray(current, dtype=float))
@@ -124,16 +128,19 @@ class CoreBias:
 
 @dataclass(frozen=True)
 class Core:
-    """hb_core: mp2 (divisor diode, well BY) and mp4 (well BX) share gate G2, mp6 (input 2's diode, well BY)
-    and mp5 (well BX) share gate G6; the bias loop sets BX so that mp4 carries I4. Then
+    """hb_core: mp2 (divisor master, well BY) and mp4 (well BX) share gate G2, mp6 (input 2's master, well BY)
+    and mp5 (well BX) share gate G6; each master's follower loop sets its gate line so that the master,
+    cascoded like every copy, carries its sink, and the bias loop sets BX so that mp4 carries I4. Then
         I5 = I6 * I4 / I2  (the letter's eqs. 3 and 4, exact only for equal slope factors),
         Io1 = I1 + I5,  Io2 = I3 + I7,  Io1 - Io2 = Iin1 * Iin2 / Ib  (eq. 5),
-    with mp1, mp3 and mp7 copying mp2, mp4 and mp6 at their cascoded drain voltages.
+    with mp1, mp3 and mp7 copying mp2, mp4 and mp6 at their cascoded drain voltages, and X2 one follower VSG
+    (level_shift) below G6.
     `extra` adds a current to any device's drain (mismatch and noise sensitivities)."""
 
     device: CoreDevice
     cascode: Cascode
     follower_vsg: float  # mp8's VSG at Ix: X1 = BX + follower_vsg
+    level_shift: float  # Mf6's VSG: X2 = G6 - level_shift
 
     def solve(self, i2, i4, i6, bias: CoreBias, extra: dict[str, float] | None = None) -> dict[str, np.ndarray]:
         extra = extra or {}
@@ -142,9 +149,9 @@ class Core:
         vsw_y = bias.vdd - bias.by
         vsd = lambda current: bias.vdd - self.cascode.drain(bias.vcp, current, ut)
 
-        # diodes set the gate lines
-        vsg2 = dev.diode_vsg(i2 - extra.get("mp2", 0.0), vsw_y, ut)
-        vsg6 = dev.diode_vsg(i6 - extra.get("mp6", 0.0), vsw_y, ut)
+        # the masters' loops set the gate lines
+        vsg2 = dev.gate_for(i2 - extra.get("mp2", 0.0), vsw_y, vsd(i2), ut)
+        vsg6 = dev.gate_for(i6 - extra.get("mp6", 0.0), vsw_y, vsd(i6), ut)
 
         # bias loop: BX carries mp4 to I4
         vsw_x = dev.well_for(i4 - extra.get("mp4", 0.0), vsg2, vsd(i4), ut)
@@ -162,7 +169,7 @@ class Core:
         i7 = copy(vsg6, vsw_y, i6, "mp7")
         return {"vsg2": vsg2, "vsg6": vsg6, "vsw_x": vsw_x, "i1": i1, "i3": i3, "i5": i5, "i7": i7,
                 "io1": i1 + i5, "io2": i3 + i7, "x1": bias.vdd - vsw_x + self.follower_vsg,
-                "x2": bias.vdd - vsg6}
+                "x2": bias.vdd - vsg6 - self.level_shift}
 
 
 # ---- transconductor ----------------------------------------------------------------------------------
@@ -401,6 +408,7 @@ def from_dict(data: dict) -> Macro:
     core = data["core"]
     return Macro(
         gm1=Transconductor(**data["gm1"]), gm2=Transconductor(**data["gm2"]),
-        core=Core(CoreDevice(**core["device"]), Cascode(**core["cascode"]), core["follower_vsg"]),
+        core=Core(CoreDevice(**core["device"]), Cascode(**core["cascode"]), core["follower_vsg"],
+                  core["level_shift"]),
         sub=Subtractor(**data["sub"]), load=Load(**data["load"]), bias=CoreBias(**data["bias"]),
         i_b=data["i_b"], v_ref=data["v_ref"], c_out=data["c_out"], f_in1=data["f_in1"], f_in2=data["f_in2"])

@@ -22,7 +22,7 @@ def ideal_core(gamma=None):
         device = hb.CoreDevice(vt0=1.1, gamma=0.3, phi=0.8, i_spec=100.0, sigma=0.0, slope=1.25)
     else:
         device = hb.CoreDevice(vt0=0.4, gamma=gamma, phi=0.8, i_spec=1e-3, sigma=0.0)
-    return hb.Core(device, hb.Cascode(vc0=-0.3, nc=0.0), follower_vsg=0.3)
+    return hb.Core(device, hb.Cascode(vc0=-0.3, nc=0.0), follower_vsg=0.3, level_shift=0.35)
 
 
 def product(core, i2, iin1, iin2):
@@ -85,6 +85,30 @@ def test_diode_out_of_saturation_carries_less_than_its_copy():
     vsg = float(device.diode_vsg(2e-6, 0.25, UT))
     assert device.current(vsg, 0.25, vsg, UT) == pytest.approx(2e-6, rel=1e-6)
     assert device.current(vsg, 0.25, 0.5, UT) > 2e-6 * (1 + np.exp(-vsg / UT) * 0.9)
+
+
+def test_regulated_master_sets_its_gate_at_the_copies_drain():
+    device = hb.CoreDevice(vt0=0.4, gamma=0.3, phi=0.8, i_spec=1e-3, sigma=0.0)
+    vsd = 3 * UT
+    vsg = float(device.gate_for(2e-6, 0.25, vsd, UT))
+    assert device.current(vsg, 0.25, vsd, UT) == pytest.approx(2e-6, rel=1e-6)
+    # out of saturation the master needs more gate than at 10 kT/q
+    assert vsg > float(device.gate_for(2e-6, 0.25, 10 * UT, UT)) + 0.5 * UT * np.exp(-3)
+
+
+def test_masters_at_the_copies_drain_leave_no_feedthrough():
+    device = hb.CoreDevice(vt0=0.4, gamma=0.3, phi=0.8, i_spec=1e-3, sigma=0.0)
+    # every drain, master and copy, 3 kT/q below VDD: far from saturation, yet shared
+    core = hb.Core(device, hb.Cascode(vc0=1.2 - 0.6 - 3 * UT, nc=0.0), follower_vsg=0.3, level_shift=0.35)
+    assert abs(product(core, 2e-6, 1e-6, 0.0)) < 0.05e-9
+    assert abs(product(core, 2e-6, 0.0, -1e-6)) < 0.05e-9
+    assert product(core, 2e-6, 1e-6, 1e-6) > 0.4e-6
+
+
+def test_x2_sits_one_level_shift_below_g6():
+    core = ideal_core()
+    state = core.solve(2e-6, 2e-6, 3e-6, BIAS)
+    assert float(state["x2"]) == pytest.approx(1.2 - float(state["vsg6"]) - 0.35, abs=1e-9)
 
 
 def test_transconductor_follows_its_degeneration_and_boost():

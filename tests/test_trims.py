@@ -231,3 +231,22 @@ def test_feedthru_bench_end_to_end(tmp_path, capsys):
     assert got["in2_term_na"] == pytest.approx(-8, abs=1e-3)
     assert got["zero_spread_na"] == pytest.approx(0, abs=1e-3)
     assert math.isfinite(got["max_na"])
+
+
+def test_feedthru_bench_trims_at_27c_and_walks_at_the_run_conditions(tmp_path, capsys):
+    # the feedthru bench skips the trim's own reading at the run conditions: its walk starts there, so the
+    # zero output and each case carry the offset and the step at 77 C and 1.32 V with the code kept at 27 C
+    law = {"i0": -40e-9, "lsb": 3e-9, "tk": 0.02, "vk": 0.1, "f1": 5e-9 / 0.2, "f2": -8e-9 / 0.2}
+    code, got, log = run_bench(tmp_path, "feedthru", law, temp=77, vdd=1.32, post="feedthru")
+    assert code == 0, log[-2000:]
+    assert got["os_code"] == 13
+    assert got["os_codes_measured"] == 3
+    assert log.count("No. of Data Rows : 1") == 3
+    zero = i_of(13, law, temp=77, vdd=1.32) * 1e9
+    assert zero == pytest.approx(-40.54, abs=0.01)
+    out = {k: float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)}
+    assert out["in1_pos_na"] == pytest.approx(abs(zero + 5), abs=1e-3)
+    assert out["in1_neg_na"] == pytest.approx(abs(zero - 5), abs=1e-3)
+    assert out["in2_pos_na"] == pytest.approx(abs(zero - 8), abs=1e-3)
+    assert out["in2_neg_na"] == pytest.approx(abs(zero + 8), abs=1e-3)
+    assert out["max_na"] == pytest.approx(abs(zero - 8), abs=1e-3)

@@ -39,6 +39,8 @@ BIAS = "xdut.xbias"
 # loops: name, opened net (instance path and cut net), states in the order of their index k
 LOOPS = [
     ("bx", "xdut.xcore.lbx", ("in1neg", "zero", "in1pos", "in2neg", "in2pos", "prodneg", "prodpos")),
+    ("divisor", "xdut.xcore.lg2", ("in1neg", "zero", "in1pos", "in2neg", "in2pos", "prodneg", "prodpos", "test")),
+    ("inputdiode", "xdut.xcore.lg6", ("in1neg", "zero", "in1pos", "in2neg", "in2pos", "prodneg", "prodpos", "test")),
     ("sub", "xdut.xsub.lg", ("prodneg", "zero", "prodpos")),
     ("boostpa", "xdut.xgm1.lbp", IN1),
     ("boostna", "xdut.xgm1.lbn", IN1),

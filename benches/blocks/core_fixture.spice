@@ -20,4 +20,4 @@ xdut vdd vss ib2 x1 x2 ix by io1 io2 vcp bx hb_core
 
 * the drawn n-wells to the substrate, which the extraction leaves out (as in the top)
 XwBX bx vss cparasitic c=740f
-XwBY by vss cparasitic c=700f
+XwBY by vss cparasitic c=1243f

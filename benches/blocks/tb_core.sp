@@ -12,7 +12,11 @@ let ut = 8.617e-5*(tr + 273.15)
 set utv = $&ut
 let bx = v(bx)
 let by = v(by)
-let vsg2 = v(vdd)-v(ib2)
+let vsg2 = v(vdd)-v(xdut.g2)
+let vsg6 = v(vdd)-v(xdut.g6)
+let vsd2 = v(vdd)-v(xdut.d2)
+let vsd6 = v(vdd)-v(xdut.d6)
+let ib2 = v(ib2)
 let vsd1 = v(vdd)-v(xdut.d1)
 let vsd3 = v(vdd)-v(xdut.d3)
 let vsd4 = v(vdd)-v(xdut.d4)
@@ -28,6 +32,10 @@ let io2 = -i(VO2)
 echo "bx_v = $&bx"
 echo "by_v = $&by"
 echo "vsg2_v = $&vsg2"
+echo "vsg6_v = $&vsg6"
+echo "vsd2_v = $&vsd2"
+echo "vsd6_v = $&vsd6"
+echo "ib2_v = $&ib2"
 echo "vsd1_v = $&vsd1"
 echo "vsd3_v = $&vsd3"
 echo "vsd4_v = $&vsd4"
@@ -39,8 +47,8 @@ echo "gmb_gm = $&gmbr"
 echo "io1 = $&io1"
 echo "io2 = $&io2"
 
-* Walk the input square. The diodes mp2 and mp6 run at VSD = VSG, so their VSD is also printed in units of
-* kT/q: below about 4.5 the diode carries visibly less than its saturated copies.
+* Walk the input square. The masters' VSD is also printed in units of kT/q: below about 4.5 a device carries
+* visibly less than a saturated one.
 echo "corner of the square: product error, BX, diode VSD, junction current into the BX and BY wells"
 set labels = ( mm mp pm pp )
 set k = 0
@@ -58,8 +66,10 @@ foreach a -1u 1u
     let err = (p/($a*$b/2e-6) - 1)*100
     let bxq = v(bx)
     let hx = v(vdd) - v(bx)
-    let d2 = (v(vdd) - v(ib2))/$utv
-    let d6 = (v(vdd) - v(x2))/$utv
+    let d2 = (v(vdd) - v(xdut.d2))/$utv
+    let d6 = (v(vdd) - v(xdut.d6))/$utv
+    let x2q = v(x2)
+    let if6 = @n.xdut.xmf6.nsg13_lv_pmos[ids]*1e6
     let c1 = v(vdd) - v(xdut.d1)
     let c3 = v(vdd) - v(xdut.d3)
     let c4 = v(vdd) - v(xdut.d4)
@@ -68,7 +78,7 @@ foreach a -1u 1u
     compose vsds values $&c1 $&c3 $&c4 $&c5 $&c7
     let vmin = vecmin(vsds)
     let jbx = @n.xdut.xmp3.nsg13_lv_pmos[ijs] + @n.xdut.xmp3.nsg13_lv_pmos[ijd] + @n.xdut.xmp4.nsg13_lv_pmos[ijs] + @n.xdut.xmp4.nsg13_lv_pmos[ijd] + @n.xdut.xmp5.nsg13_lv_pmos[ijs] + @n.xdut.xmp5.nsg13_lv_pmos[ijd] + @n.xdut.xmpd.nsg13_lv_pmos[ijs] + @n.xdut.xmpd.nsg13_lv_pmos[ijd]
-    let jby = @n.xdut.xmp1.nsg13_lv_pmos[ijs] + @n.xdut.xmp1.nsg13_lv_pmos[ijd] + @n.xdut.xmp2.nsg13_lv_pmos[ijs] + @n.xdut.xmp2.nsg13_lv_pmos[ijd] + @n.xdut.xmp6.nsg13_lv_pmos[ijs] + @n.xdut.xmp6.nsg13_lv_pmos[ijd] + @n.xdut.xmp7.nsg13_lv_pmos[ijs] + @n.xdut.xmp7.nsg13_lv_pmos[ijd]
+    let jby = @n.xdut.xmp1.nsg13_lv_pmos[ijs] + @n.xdut.xmp1.nsg13_lv_pmos[ijd] + @n.xdut.xmp2.nsg13_lv_pmos[ijs] + @n.xdut.xmp2.nsg13_lv_pmos[ijd] + @n.xdut.xmp6.nsg13_lv_pmos[ijs] + @n.xdut.xmp6.nsg13_lv_pmos[ijd] + @n.xdut.xmp7.nsg13_lv_pmos[ijs] + @n.xdut.xmp7.nsg13_lv_pmos[ijd] + @n.xdut.xmu2.nsg13_lv_pmos[ijs] + @n.xdut.xmu2.nsg13_lv_pmos[ijd] + @n.xdut.xmu6.nsg13_lv_pmos[ijs] + @n.xdut.xmu6.nsg13_lv_pmos[ijd]
     let jbxn = jbx*1e9
     let jbyn = jby*1e9
     echo "err_pct_$q = $&err"
@@ -76,6 +86,8 @@ foreach a -1u 1u
     echo "ix_headroom_v_$q = $&hx"
     echo "vsd2_ut_$q = $&d2"
     echo "vsd6_ut_$q = $&d6"
+    echo "x2_v_$q = $&x2q"
+    echo "follower6_ua_$q = $&if6"
     echo "vsd_copies_min_v_$q = $&vmin"
     echo "junction_bx_na_$q = $&jbxn"
     echo "junction_by_na_$q = $&jbyn"

@@ -5,7 +5,10 @@
 * Each fresh operating point of the macro costs 10 to 14 s of gmin stepping, so the trim measures as few
 * codes as it can: code 0, the code that the DAC's nominal step (4 nA, the plan's LSB) predicts, and, where
 * the step measured between those two predicts another code, that one; the best of the measured codes is
-* kept. The run's temperature and supply are read from the deck before any analysis.
+* kept. The run's temperature and supply are read from the deck before any analysis. With `set trim_only = 1`
+* before this file, a run away from 27 C and 1.2 V is left at its own conditions with the kept code's pins set
+* but not measured there, for a deck whose own sweep starts at zero input (its first point is that
+* measurement, and a fresh operating point costs 10 to 15 s).
 .control
 set num_threads=1
 set lsbnom = 4e-9
@@ -111,6 +114,9 @@ while $pass lt 9
         alter VDD dc=$vrun
         set lvl = $vrun
         set next = 6
+        if $?trim_only
+          set next = 7
+        end
       else
         if $cc ne $pins
           set next = 7

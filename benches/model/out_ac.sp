@@ -16,7 +16,7 @@ VREF vref 0 0.5
 COUT out 0 1p
 Xw11 out vss cparasitic c=8f
 XwBX bx vss cparasitic c=740f
-XwBY by vss cparasitic c=700f
+XwBY by vss cparasitic c=1243f
 IPROBE 0 out dc 0 ac 1
 .control
 set num_threads=1

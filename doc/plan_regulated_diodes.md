@@ -1,111 +1,95 @@
 # Plan change: regulated diodes in the core
 
-This change to the plan's hb_core is proposed and not built. Its first form and its revised form each went
-through the design review before any design work (rows D1 to D7 and E1 to E7 of the review table), and each
-was turned back.
+This change to hb_core keeps both core diodes, mp2 (the divisor) and mp6 (input 2's diode), in saturation at
+every corner. It is reviewed before it is built.
 
 ## Why
 
-The core's two diodes, mp2 (the divisor, sunk by Ib_m on IB2) and mp6 (input 2's diode, sunk by Ib + Iin2 on
-X2), have their drains on their gates. Their VSD is therefore their VSG. With the BY wells forward biased by
-about 0.25 V and the threshold low, VSG falls to 63 to 103 mV at ff_hot (2 to 3.5 kT/q at 70 °C). Below
-about 4.5 kT/q a diode carries less than a saturated copy at the same VSG, so the copies mp1, mp3, mp4 (of
-mp2) and mp5, mp7 (of mp6) run 5 to 12% high against their masters. Measured on the schematic with ideal input
-sinks:
+mp2 and mp6 have their drains on their gates, so their VSD is their VSG. With the BY wells forward biased and
+the threshold low, VSG falls to 63 to 103 mV at ff_hot (2 to 3.5 kT/q at 70 °C). A diode below about
+4.5 kT/q carries less than a saturated copy at the same VSG, so the copies mp1, mp3, mp4 (of mp2) and mp5,
+mp7 (of mp6) run 5 to 12% high against their masters. With errors ε2 and ε6 in the two diodes, the output is
+
+    Io1 − Io2 = Iin1·Iin2/Ib − ε2·Iin2 + (ε6 − ε2)·Iin1 + ...
+
+so input 2 reaches the output through the divisor's error, and regulating one diode alone moves the error to
+input 1. tb_core at ff_hot (the core with ideal sinks) reads −49.2 nA for input 2 alone and (+,+) 21.9% low.
+In the macro the nominal die's feedthrough is 33 nA at ff_hot after the offset trim, against 25 nA.
+
+## The form
+
+Each diode becomes a master whose drain is held by a cascode, and a loop sets its gate line so that it
+carries the current sunk from its node.
+
+| item | before | after |
+|---|---|---|
+| mp2 | gate and drain on IB2 | gate on G2 (the gates of mp1 to mp4); drain through its own cascode Mc2 (20u/1u, gate on VCP) to IB2 |
+| mp6 | gate and drain on X2 | gate on G6 (the gates of mp5, mp6, mp7, mpd); drain through its own cascode Mc6 (20u/1u, gate on VCP) to X2 |
+| Mf2, Mf6 | none | PMOS source followers, 20u/1u, gate on IB2 (X2), source on G2 (G6), drain to VSS, each in its own n-well tied to its source |
+| Mu2, Mu6 | none | the followers' pull-ups: diode-connected copies of the master on its own gate line, source VDD, well BY, L = 0.8u like the core; Mu2 1600u (two master widths), Mu6 800u (one) |
+| IB2 | no capacitor | 5 pF MIM from IB2 to VDD (the G2 loop's dominant pole) |
+| X2 | no capacitor | 5 pF MIM from X2 to VDD (the G6 loop's dominant pole) |
+| mpd | gate on X2 | gate on G6, so G6 carries the same two BX-well gates as G2 (mp3, mp4) |
+
+Every core device, master and copy, now sits at the VSD that VCP gives through a cascode (VCP = VDD − 0.21 V
+− VSG of a cascode replica, from hb_bias, unchanged). The cascodes' VSG differ only by n·UT·ln of their
+currents' ratio, so masters and copies share one VSD within about 14 mV at 6 to 10 kT/q, where the core
+device moves by under 0.01% per mV.
+
+### The loops
+
+IB2 falls when mp2 carries less than the sink, the follower pulls G2 down, mp2 conducts more: negative
+feedback. IB2 is a high-impedance node (the cascode and the sink's regulated cascode), so it is the
+integrator, and G2 (1/(gm_f + gm_u) against about 8 pF of gates, 13 pF counting the BX loop's Miller effect
+through mp3 and mp4) is the second pole. G6 is the same with X2.
+
+Because the pull-up is a copy of the master on its own gate line, its current, and so gm_f and gm_u, follow
+the master's current: the crossover (gm_master/C_node) and the second pole ((gm_f + gm_u)/C_gate) scale
+together, so the margin does not depend on the gain code or on Iin2. The pull-up needs no headroom of its
+own. Where the master's VSG falls towards zero (ff_hot, gain code 0, Iin2 = −FS, I6 = 0.3 µA, outside the
+operating range), the pull-up's current falls with it, the loop gives up regulation gradually, and mp6 still
+keeps 6 kT/q.
+
+### Block runs (the core with ideal sinks, prototype of this form)
+
+tb_core's fixture (ideal sinks for IB2, X1 and X2, BY at VDD − 0.25 V, VCP at VDD − 0.6 V, outputs held),
+at Ib = 2 µA unless named.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| diode VSD, mp2 / mp6 (kT/q) | 7.4 / 6.5 to 7.9 | 11.4 / 10.6 to 12.0 | 2.97 / 2.15 to 3.48 |
-| product error (−,−) / (−,+) / (+,−) / (+,+) | −1.3 / −2.9 / −3.2 / −6.4% | −3.0 / −4.8 / −1.4 / −5.4% | +0.9 / +1.1 / −20.7 / −21.9% |
-| core's share of the gain drift, 27 to 70 °C | −1.5% | −0.6% | −6.7% |
+| VSD of mp2 and mp6 at zero input (kT/q), before → after | 7.4 / 6.5 → 8.0 / 8.0 | 11.4 / 10.6 → 6.5 / 6.5 | 2.97 / 2.15 → 9.2 / 9.2 |
+| quadrant errors, four corners of the square | −5.66 to −1.24% | −6.13 to −1.11% | −6.68 to −1.70% (before: −21.9 to +1.1%) |
+| odd term of input 2 alone / input 1 alone | −0.05 / −0.03 nA | −0.08 / −0.09 nA | −0.08 / +0.03 nA (before: −49.2 nA for input 2) |
+| K's drift from 27 to 70 °C | −0.61% | −0.46% | −0.74% (before: −6.71%) |
+| input 1's path, −3 dB (peak) with input 2 at +FS | 1.53 MHz (1.12) | 1.56 MHz (1.09) | 1.51 MHz (1.15) |
+| input 2's path, −3 dB (peak) with input 1 at +FS | 1.21 MHz (1.04) | 1.22 MHz (1.01) | 1.12 MHz (1.07) |
+| G2 loop, worst margin over five input states, Ib = 1.3 / 2 / 3.08 µA | 59.6 / 60.0 / 60.5° | 62.2 / 62.7 / 63.3° | 58.4 / 57.7 / 57.8° |
+| G6 loop, the same | 58.6 / 58.6 / 58.6° | 61.5 / 61.5 / 61.6° | 55.8 / 55.6 / 55.5° |
+| BX loop with G2 and G6 closed, worst over codes and states | | | 64.8° (the lowest corner) |
+| X2 over the input square | 0.60 to 0.68 V | 0.34 to 0.42 V | 0.90 to 1.00 V |
+| IB2 | 0.62 V | 0.36 V | 0.93 V |
 
-It also sets two binding rows. Test mode misses at ff_hot (27.5%) because the core's (+,+) and (+,−) products
-are 21% low there. The bandwidth misses at tt (284 kHz) and ss_cold (251 kHz) because BX's swing couples
-through the gate-to-well capacitance of mp3 and mp4 (about 3.3 pF) into IB2, whose impedance is only 1/gm2,
-which moves the divisor. With IB2 and X2 held still (a bench-only check) input 1's path reaches 2.7 to 7 MHz
-instead of 520 to 600 kHz.
+The (+,+) error that remains (−5.7 to −6.7%) is the core's own: the back gate's leverage depends on the gate
+voltage, which the letter's circuit shows as well.
 
-## What changes
+### Costs
 
-* mp2's gate line G2 (the gates of mp1, mp2, mp3, mp4) is driven by a PMOS source follower Mf2 whose gate is
-  on mp2's drain (IB2). G2 = IB2 + VSG(Mf2), so mp2's drain sits VSG(Mf2) (0.2 to 0.35 V) below its gate and
-  mp2 is saturated at every corner. The loop (IB2 falls, G2 falls, mp2 conducts more, IB2 rises) is negative
-  feedback. Its gain is that of the high-impedance node IB2, so G2's impedance at 100 kHz falls well below
-  1/gm2.
-* mp6's gate line G6 (the gates of mp5, mp6, mp7, mpd) gets the same follower, Mf6, with its gate on X2.
-* Each follower's source is pulled up by a PMOS current source of If, mirrored from Ix inside the core. The
-  drain of each follower goes to VSS. Proposed If = 2 µA each (gm about 59 µS in weak inversion against about
-  7 pF of gates, a pole near 1.3 MHz before the loop's gain).
-* IB2 and X2 move down by VSG(Mf), about 0.3 V: IB2 from about VDD − 0.2 V to VDD − 0.5 V, and X2 likewise.
-  hb_bias's IB2 sink, hb_gm2's output mirror into X2 and hb_inj's switches into X2 then see a lower drain
-  voltage. X1 (mp4's cascoded drain) is unchanged.
-* The cascodes from VCP keep every copy at the VSD they have now.
-* The supply current grows by 2·If = 4 µA (5 µW at 1.2 V). The measured power is 56 µW at tt against 70 µW.
-* Two new loops (G2 and G6) join the loop bench, at input 2 = −FS, 0 and +FS for G6, and start-up from a
-  dead supply is shown for both.
+- Supply current: Mu2 and Mf2 carry about 2·Ib_m (4 µA at code 32), Mu6 and Mf6 about I6 (1 to 3 µA), so
+  7 µA (8.4 µW) more at (+FS, +FS) and code 32.
+- IB2 and X2 drop by the follower's VSG (0.3 to 0.46 V): the IB2 sink (hb_bias's regulated cascode), hb_gm2's
+  output mirror and the injector's X2 switches must hold their currents down to 0.32 V at ss_cold.
+- Two 5 pF MIMs, two 800u-wide and one 1600u-wide gate areas of new devices, two cascodes and two followers in
+  the drawn core.
+- Two new loops, to be probed in the macro's loop bench at gain codes 0, 32 and 63, both inputs at −FS, 0 and
+  +FS, normal and test mode, with the BX loop closed.
+
+### Start-up
+
+No state holds a gate line at VDD: while IB2 or X2 is low its follower is on and pulls the gate line down,
+and the master then conducts. While the sinks are dead the whole macro is dead, and hb_bias's own start-up
+path brings the sinks up first.
 
 ## What stays
 
-Everything else in the plan: the core's k = 1 sizes, the wells on BY and BX, the bias loop through mp8,
-the subtractor, the bias block, the injector and the pins.
-
-## Review
-
-Two reviews that had no part in the change, given only the specification, the plan and this page, worked
-cases through it with their own small device circuits. Their findings are rows D1 to D7 of the review table.
-The change is not built as proposed: both follower loops have 15 to 28° of margin at every corner,
-compensating the G6 loop on X2 costs input 2's bandwidth, and the masters' raised VSD against the copies'
-0.15 V gives 9 to 14 nA of systematic feedthrough from input 2.
-
-The direction the reviews leave for the next design, which gets the same review before any design work:
-
-* regulate G2 only, with its compensation on IB2 (10 to 15 pF, since IB2 carries no signal) and mp2's drain
-  through its own VCP cascode, the follower's gate below that cascode, so master and copies share one VSD;
-* keep mp6 a plain diode and hold the drains of its copies (mp5, mp7, mpd), through their cascodes, at mp6's
-  own gate voltage by a replica level shift, with no new pole in input 2's path;
-* take the followers' pull-up from hb_bias on a new port, deep in weak inversion, and cascode the X1, X2 and
-  IB2 sinks and the injector's outputs so that their drain voltages match within about 17 mV.
-
-## Revised change (second round)
-
-This form follows the first review and goes through the same review before any design work.
-
-* **Divisor, G2 regulated.** mp2's drain reaches IB2 through its own cascode from VCP, so mp2 sits at the
-  copies' VSD of about 0.15 V at every corner. A PMOS source follower Mf2, its gate on the cascode's drain
-  (IB2) and its source on G2 (the gates of mp1, mp2, mp3, mp4), closes the loop. Mf2's source is pulled up
-  by If = 2 µA from a new hb_bias port (IF2, a PMOS copy of IREF deep in weak inversion, W/L of 50 or more),
-  and its drain goes to VSS. IB2 carries no signal, so the loop is compensated there with 12 to 15 pF of MIM
-  from IB2 to VDD, sized at gain code 63 and ff_hot. IB2 then sits at G2 − VSG(Mf2), about 0.3 V lower than
-  now, and hb_bias's IB2 sink gets a cascode so that its VDS matches TAIL's within 17 mV.
-* **Input 2's diode stays plain.** mp6 keeps its gate on its drain (X2), and no loop is added on G6. Its
-  copies mp5, mp7 and mpd get their drain voltage from a replica level shift: their cascodes' gate line is
-  set so that each copy's drain sits at mp6's own VSD (equal to its VSG) at every corner and input, instead
-  of at the fixed 0.15 V from VCP. The candidate replica is a fourth copy of mp6 (gate on X2) in series
-  with a diode-connected copy of the cascode, the branch sunk by a second output of hb_gm2's X2 mirror, so
-  that the copy behaves as mp6 does; the diode's gate drives only the gates of the copies' cascodes, so
-  input 2's signal path gains no pole, but the branch costs one more Ib + Iin2.
-* The X1 and X2 sinks (hb_gm's output mirrors) and the injector's outputs keep their present drain voltages;
-  only IB2's moves, and its sink is cascoded as above.
-* The supply current grows by If = 2 µA plus the replica's branch (1 to 3 µA with input 2), 3.6 to 6 µW at
-  1.2 V, against 56.5 µW measured at tt and the 70 µW limit.
-* New loops: G2 (at gain codes 0, 32 and 63, and at Iin1 = −FS, 0, +FS because mp3 and mp4 hang on G2),
-  with the BX loop probed with G2 closed. Start-up: G2 has If and Mf2 in every state, so it has no dead
-  state while hb_bias runs.
-
-## Second review
-
-Two more reviews that had no part in the change worked the revised form the same way. Their findings are
-rows E1 to E7 of the review table. The revised form is not built either:
-
-* the shared cascode gate cannot put mp5 at mp6's VSD, because mp5's cascode carries I4·I6/Ib and the
-  replica's carries I6, so at ff_hot the test steps stay 16 to 26% out and input 1's feedthrough is about
-  100 nA;
-* nothing feeds the replica in test mode, where hb_gm2's output is steered away, so every step fails;
-* the G2 loop has 24 to 31° of margin at gain code 63, since gm2/gm_f grows with the code, and crosses at
-  0.3 to 0.9 MHz, so it does not show input 1's path reaching 1 MHz.
-
-The direction they leave: hold each copy's drain (mp5, mp7, mpd) at V(X2) by its own regulated cascode, or put
-the level-shift diode in series under mp6 in X2's own path, with no second sink; take the follower's current
-from the gain DAC (about 2·Ib_m) with an rppd in series with the IB2 capacitor, and probe G2 and the BX loop
-together; set the G2 family's cascodes at 8 kT/q or more at 70 °C; and show input 1's path with the real loops
-before building.
+The core's k = 1 sizes, the wells on BY and BX, the bias loop through mp8, hb_gm, hb_sub, hb_bias (VCP, BY,
+the DAC), the injector, the sequencer and the pins.
