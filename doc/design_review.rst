@@ -5,11 +5,13 @@ The macro's plan was reviewed before any design work (findings R1 to R8), the fi
 on its netlists, benches and runs (findings L1 to L14), and the plan's own open questions were worked as cases
 C1 to C4. A proposed change to the core, described with its review in "Plan change: regulated diodes in the
 core", was reviewed before any design work by two reviews that had no part in it (findings D1 to D7), and its
-revised form by two more (findings E1 to E7); neither form is built. Drawing the core and the subtractor
+revised form by two more (findings E1 to E7); neither form was built. Drawing the core and the subtractor
 raised findings P1 to P7. A review of the drawn stage (findings M1 to M11) and a review of the third form of
-the core's change, "regulated diodes with feed-forward followers" (findings F1 to F4), followed; the F-rows
-are open until that change is built. Each row below gives the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it with what that run showed.
+the core's change, "regulated diodes with feed-forward followers" (findings F1 to F4), followed. The form
+that was built, regulated masters with self-biased followers, went through two more reviews that had no part
+in it (findings H1 to H5), and the feedthrough miss that it mends is row X1. Each row below gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it with what that run
+showed.
 Figures name their bench, corner and commit; up to commit f5a7949 every block is schematic, and from commit
 c7addce hb_core and hb_sub are simulated from their extracted layouts. A run named "whole run" is ``signoff run
 signoff/hornbeam.toml`` on the commit given; the others are ``signoff sim signoff/hornbeam.toml BENCH --corner
@@ -23,10 +25,10 @@ Changes to the plan
 
 These depart from the plan, each for the reason given.
 
-* The core's diodes mp2 and mp6 are not cascoded. The core devices' VSG is only 0.19 to 0.21 V in weak
-  inversion, and a cascode inside a diode needs VSG above VSD + 0.1 V. Every copy's cascode holds its drain
-  at the diode's voltage instead (VCP = VDD - VSG(core) - VSG(cascode)), so masters and copies still sit at
-  one VSD.
+* The core's masters mp2 and mp6 are cascoded from VCP like their copies and are not diodes: a source
+  follower from each master's node (IB2, X2) drives its gate line, with a copy of the master as the
+  follower's pull-up ("Plan change: regulated diodes in the core"). A cascode inside a plain diode needs VSG
+  above VSD + 0.1 V, which the core devices' 0.06 to 0.27 V of VSG does not give.
 * hb_sub's lower pair is 4u/10u (W·L = 40 um²) in strong inversion. Its gates are regulated by a small
   amplifier, as the plan has it, and the loop needs the pair's transit frequency (16.5 MHz here, 4 to 8 MHz
   at the plan's 400 um²). The amplifier's tail and the output cascode's bias are made inside hb_sub from
@@ -57,9 +59,9 @@ Findings
      - high
      - k = 1: mp1 to mp7 and mpd are one size; wells of mp1, mp2, mp6, mp7 on BY.
      - tb_core with ideal input sinks (tt): feedthrough 0.15 nA at (0, ±FS) and 0.03 nA at (±FS, 0).
-       feedthru without mismatch, the project's row systematic_feedthrough: 2.92 nA at tt and 4.35 nA at
-       ss_cold (input 2 at +FS), 39.8 nA at ff_hot (input 2 at -FS, the core's divisor out of saturation, see
-       M11), the whole run of b7c4cdc. Over the 3 nA wanted at ss_cold and ff_hot (listed).
+       feedthru without mismatch, the project's row systematic_feedthrough: 2.37 / 2.81 / 1.75 nA at tt /
+       ss_cold / ff_hot against 3 nA (the whole run of 14acc2b), where it read 39.8 nA at ff_hot with the
+       diodes out of saturation (b7c4cdc, see X1).
    * - R2
      - The kit's PMOS slope factor is about 1.13, so BX swings further and the wells may conduct at 70 °C.
      - high
@@ -74,55 +76,56 @@ Findings
        V at tt, 0.345 to 0.658 V at ss_cold and 0.381 to 0.619 V at ff_hot; hb_sub's output cascode keeps 85,
        50 and 130 mV (the whole run of 38afd57, before hb_sub's amplifier). With the amplifier (the whole run
        of b7c4cdc): OUT 0.358 to 0.645, 0.342 to 0.660 and 0.381 to 0.621 V, the output cascode left 28, 18
-       and 53 mV, where the amplifier holds the copy (L14).
+       and 53 mV, where the amplifier holds the copy (L14); the same on 14acc2b (0.358 to 0.645, 0.342 to
+       0.661 and 0.382 to 0.620 V; 27, 18 and 54 mV).
    * - R4
      - No transconductor input window at a 0.30 V common mode.
      - high
      - VCM_IN = 0.60 V; the shunt current copied by an NMOS mirror that sinks from X.
      - tb_gm_window at every corner, rows case1_window_low and case1_window_high: tb_gm_window (mirror-fed
        tails, sweeps to 0.85 V): 0.315 to at least 0.85 V at tt, from 0.375 V at ss_cold and from 0.355 V at
-       ff_hot (the whole run of b7c4cdc), and from 0.355 to 0.375 V at the four crossings (commit 38afd57; the
+       ff_hot (the whole runs of b7c4cdc and 14acc2b), and from 0.355 to 0.375 V at the four crossings (commit 38afd57; the
        transconductor has not changed since). Met at every corner.
    * - R5
      - The gain DAC's middle code is 12.7% off nominal and its step at G = 0 is 1.72%.
      - high
      - r(G) = 0.65·2.37^(G/63) with r(32) = 1, a segmented DAC.
      - tb_bias sweeps all 64 codes: r(32) = 0.998, range 0.649 to 1.518, largest step 1.41% (tt). gain
-       prints the trimmed code and its step: trimmed code 29, 15 and 44 at tt, ss_cold and ff_hot, with steps
-       of 1.36/1.42%, 1.32/1.37% and 1.40/1.24% to the codes above and below (the whole run of b7c4cdc).
+       prints the trimmed code and its step: trimmed code 29, 15 and 45 at tt, ss_cold and ff_hot, with steps
+       of 1.36/1.42%, 1.32/1.37% and 1.35/1.42% to the codes above and below (the whole run of 14acc2b).
        tb_bias with the outputs at the macro's voltages: largest step 1.41, 1.39 and 1.70% (over budget at
        ff_hot, listed).
    * - R6
      - Only Io2 passes the mirror, so the two paths' delays differ and leave single-input error at 100 kHz.
      - high
      - A strong-inversion mirror whose gates a small amplifier drives (P7).
-     - tran's single-input cases, row case2_single_input_100k: 6.62 nA peak at tt against 21 nA (the whole run
-       of b7c4cdc; 14.8 nA before the amplifier); hb_sub's row sub_delay_100k on the extracted subtractor:
-       8.8 / 10.8 / 7.3 ns at tt / ss_cold / ff_hot against 20 ns (same run).
+     - tran's single-input cases, row case2_single_input_100k: 9.89 nA peak at tt against 21 nA (the whole run
+       of 14acc2b; 6.62 nA on b7c4cdc, 14.8 nA before the amplifier); hb_sub's row sub_delay_100k on the
+       extracted subtractor: 8.8 / 10.8 / 7.3 ns at tt / ss_cold / ff_hot against 20 ns (same run).
    * - R7
      - The bandwidth budget was optimistic, and only input 1 was measured.
      - high
      - Budget of 363 kHz for the load pole at ss_cold; bw drives each input in turn with the other at ±FS.
-     - bw at every corner prints all four cases: tt 294.3 / 373.2 / 349.7 / 513.0 kHz, ss_cold 252.8 / 303.8 /
-       292.6 / 412.8 kHz, ff_hot 349.8 / 477.7 / 401.9 / 661.5 kHz for the four cases, the first (AC on input
-       1, input 2 at +FS) the worst everywhere (the whole run of b7c4cdc). See L2.
+     - bw at every corner prints all four cases: tt 496.9 / 602.8 / 455.2 / 601.8 kHz, ss_cold 388.3 / 463.8 /
+       355.7 / 539.1 kHz, ff_hot 579.7 / 732.2 / 538.5 / 600.9 kHz, the third (AC on input 2, input 1 at +FS)
+       the worst everywhere (the whole run of 14acc2b). See L2.
    * - R8
      - The feedthrough margin over 30 fixed samples was thin (about 28% chance to fail at σ = 9 nA).
      - medium
      - Core pairs matched to about 0.35% (W·L = 640 um²).
-     - feedthru and offset with 30 samples: offset at most 9.47 nA over 60 runs (30 samples at 0 and 70 °C),
-       feedthrough at most 23.1 nA over 30 samples at 27 °C (the whole run of b7c4cdc). Met, with 1.9 nA of
-       margin on feedthrough; the model's population of 1000 dice puts 2.3% of dice over 25 nA at tt (the
-       records in doc/model_records.md).
+     - feedthru and offset with 30 samples: offset at most 11.9 nA over 60 runs (30 samples at 0 and 70 °C);
+       feedthrough, now at every corner, misses on sample 21 (33.8 / 40.8 / 44.8 nA) and at ss_cold and ff_hot
+       on sample 12 (28.1 / 31.9 nA), the other 28 at most 24.8 nA (the whole run of 14acc2b; 23.1 nA worst at
+       27 °C on b7c4cdc). Listed; see X1 and the model's population of dice in doc/model_records.md.
    * - L1
      - The macro stays dead after power-up at ss_cold, and the start-up figure called it met.
      - high
      - A start-up path for the PB master in hb_bias and one keyed on TAIL in hb_gm; the other loops start once
        PB runs. The figure fails on a dead macro: the output must settle within 2% of full scale of a final
        value that lies within 10% of the product from the DC operating point at that corner.
-     - startup runs a 1 us and a 1 ms supply ramp and reports the worse: 23.6, 25.7 and 22.9 us after the fast
-       ramp at tt, ss_cold and ff_hot, each settling to the operating point's product (466.7, 395.2 and 499.9
-       nA); the slow ramp settles before the ramp ends (the whole run of b7c4cdc). Each start-up device's
+     - startup runs a 1 us and a 1 ms supply ramp and reports the worse: 24.3, 26.4 and 25.9 us after the fast
+       ramp at tt, ss_cold and ff_hot, each settling to the operating point's product (470.5, 395.4 and 568.4
+       nA); the slow ramp settles before the ramp ends (the whole run of 14acc2b). Each start-up device's
        current is printed (M3). Start-up paths: MSUS, MSUK,
        MSU in hb_bias and MSUS, MSUD, MSU in hb_gm; the other loops start once PB runs. tests/test_meas.py: a
        flat zero fails.
@@ -130,53 +133,58 @@ Findings
      - Bandwidth 273.5 kHz at tt, set by the bias loop (X1 to mp8 to BX).
      - high
      - C_X1 0.9 pF with an 80 kohm zero in place of 2.4 pF, so the bias loop crosses 2 to 3 times higher.
-       The coupling into IB2 that now sets input 1's path is not fixed.
-     - bw at every corner: 294.3 kHz at tt, 252.8 kHz at ss_cold, 349.8 kHz at ff_hot (the whole run of
-       b7c4cdc); C_X1 going from 2.4 pF to 0.9 pF with an 80 kohm zero took tt from 272 to 289.8 kHz (the whole
-       run of 38afd57). The load alone reaches 450.8, 342.8 and 660.0 kHz (b7c4cdc). Input 1's path stops
-       near 570 kHz because of the coupling into IB2; its fix, a low-impedance divisor gate, is not built
-       (the D-rows and E-rows). Listed.
+       The coupling of BX into the divisor's gate line that then set input 1's path is held by the G2 loop of
+       the regulated masters.
+     - bw at every corner: 455.2 kHz at tt, 355.7 kHz at ss_cold, 538.5 kHz at ff_hot (the whole run of
+       14acc2b; 294.3 / 252.8 / 349.8 kHz with the plain divisor on b7c4cdc); C_X1 going from 2.4 pF to 0.9 pF
+       with an 80 kohm zero took tt from 272 to 289.8 kHz (the whole run of 38afd57). The load alone reaches
+       450.3, 342.4 and 659.2 kHz (14acc2b). Input 1's path through the core alone: 1033 / 1081 / 976 kHz
+       (tb_core --schematic on 14acc2b) against 570 / 605 / 565 kHz with the plain divisor (5b7c3d2).
    * - L3
      - Test mode misses at ff_hot (21.4%) and ss_cold (8.2%).
      - high
      - The injector switches hb_bias's own It sink onto X for +It and sources a PMOS copy of It below the base
-       switch for -It; hb_bias's gated copies lost their leaking pull-downs. The core's error remains (see the
-       D-rows).
+       switch for -It; hb_bias's gated copies lost their leaking pull-downs. The core's diodes are regulated
+       (H-rows).
      - tb_inj with TM and the step lines forced prints each X node's sink per step; testmode at every
        corner: tb_inj: every X-node sink within 0.83% at every corner and crossing (commit 38afd57; the
-       injector has not changed since). testmode: 5.94% at tt, 5.17% at ss_cold, 17.0% at ff_hot (the whole
-       run of b7c4cdc); the (+,+) and (+,-) steps are the worst at ff_hot (17.0 and 15.5%), the core's
-       (listed).
+       injector has not changed since). testmode: 5.13% at tt, 5.03% at ss_cold, 4.47% at ff_hot (the whole
+       run of 14acc2b), the (+,+) step the worst at every corner; 17.0% at ff_hot with the plain diodes
+       (b7c4cdc).
    * - L4
      - The gain drifts -4.6% from 27 to 70 °C after trim (tt).
      - high
-     - Not fixed yet. R_deg's +170 ppm/K explains -1.5% of it; the rest grows faster than linearly.
-     - gain at every supply and temperature: after trim -3.97% at tt and -5.28% at ff_hot at 70 °C, -3.13% at
-       ss_cold; within ±1.9% at 0 and 27 °C everywhere (the whole run of b7c4cdc; -4.62 / -6.49 / -2.90% on
-       38afd57, before hb_sub's amplifier). tb_core with ideal sinks (signoff sim --schematic on b7c4cdc):
-       the core's own K drifts -1.53 / -0.59 / -6.71% from 27 to 70 °C at tt / ss_cold / ff_hot, from its
-       diodes' saturation. Listed.
+     - The core's share, its diodes out of saturation, is removed by the regulated masters. R_deg's +170
+       ppm/K still gives about -1.5%.
+     - gain at every supply and temperature: after trim -2.46% at tt, -2.45% at ss_cold and -1.83% at ff_hot
+       at 70 °C and 1.32 V, the worst; within ±1.32% at 0 and 27 °C everywhere (the whole run of 14acc2b;
+       -3.97 / -3.13 / -5.28% on b7c4cdc). tb_core with ideal sinks: the core's own K drifts -0.61 / -0.46 /
+       -0.80% from 27 to 70 °C at tt / ss_cold / ff_hot (signoff sim --schematic on 14acc2b), against -1.53 /
+       -0.59 / -6.71% with the plain diodes (5b7c3d2). Met.
    * - L5
      - The feedthrough budget does not close, and a systematic single-input term appears at ff_hot.
      - high
      - hb_bias's X-node copies track IB2 within 0.3% at every corner (the leaking pull-downs removed). The
-       core's systematic term at ff_hot is not fixed (see the D-rows).
-     - feedthru and offset with 30 samples, each case printed: feedthrough 23.1 nA worst of 30 at tt, each
-       case printed (in1_pos_na, in1_neg_na, in2_pos_na, in2_neg_na), the whole run of b7c4cdc; tb_bias at the
+       core's systematic term at ff_hot is removed by the regulated masters (X1); the random terms remain.
+     - feedthru and offset with 30 samples, each case printed (in1_pos_na, in1_neg_na, in2_pos_na,
+       in2_neg_na): feedthrough 33.8 / 40.8 / 44.8 nA worst of 30 at tt / ss_cold / ff_hot, two dice over
+       25 nA (the whole run of 14acc2b, listed); tb_bias at the
        macro's voltages: TAIL -0.06% and ITB -0.20% against IB2 at ff_hot, within 0.3% at every corner (the
        whole run of 38afd57; hb_bias has not changed since).
        From commit 532f290 the feedthru deck prints each input's signed odd term, whose spread over the 30
        samples is a stretch row (7.95 nA for input 1 and 6.49 nA for input 2 at tt, against the plan's 7
        nA), the offset trim prints the untrimmed offset (spread 28.2 nA, against 20 nA), and the project's
        row systematic_feedthrough holds the single-input terms with no mismatch at every corner: 3.01 / 2.36 /
-       42.7 nA at tt / ss_cold / ff_hot against 3 nA (whole run of 532f290; listed). On b7c4cdc: spreads 7.58
-       and 9.03 nA, untrimmed offset 29.4 nA, systematic 2.92 / 4.35 / 39.8 nA.
+       42.7 nA at tt / ss_cold / ff_hot against 3 nA (whole run of 532f290). On b7c4cdc: spreads 7.58 and
+       9.03 nA, untrimmed offset 29.4 nA, systematic 2.92 / 4.35 / 39.8 nA. On 14acc2b: spreads 11.4 and 10.2
+       nA, untrimmed offset 38.0 nA (other draws, since the extracted core's devices changed; the model's
+       spreads are unchanged), systematic 2.37 / 2.81 / 1.75 nA.
    * - L6
      - One wildcard in the pending list covered every row, so a met row could fail unseen.
      - high
      - signoff/pending holds one row per failing item (row and corner) from a finished whole run, and one
        row per part not built.
-     - The whole run of b7c4cdc ends SIGNOFF OPEN with only the listed items failing.
+     - The whole run of 14acc2b ends SIGNOFF OPEN with only the listed items failing.
    * - L7
      - Figures that cannot fail: start-up, the nonlinearity reach, the untrimmed gain, the function fit, the
        loop states.
@@ -200,7 +208,9 @@ Findings
        states (the whole run of ee06db2): the worst 50.6 / 50.9 / 48.8 degrees, the bias loop with both
        inputs at +FS; 50.2 / 50.8 / 48.1 degrees with hb_sub's tail halved (the whole run of 2699100). Now 28
        loops and 48 margins; the worst 49.3 / 49.0 / 48.5 degrees, the bias loop with both inputs at +FS (the
-       whole run of b7c4cdc, after the merge of M1).
+       whole run of b7c4cdc, after the merge of M1). With the two follower loops of the regulated masters,
+       30 loops and 64 margins: the worst 57.2 / 57.0 / 55.4 degrees, the bias loop with both inputs at +FS
+       (the whole run of 14acc2b).
    * - L9
      - Operating points fail or need gmin stepping; the nonlinearity sweep stops at ss_cold.
      - high
@@ -209,8 +219,9 @@ Findings
        converge directly from zero: nodesets on every node converge directly, but no subset short of
        nearly all of them does, and the sequencer's latches are a third of those nodes (runs of the
        macro's operating point at tt with gmin and source stepping off).
-     - nonlin at ss_cold: 1.77% over the full 9 x 9 grid, reach 1 uA on both inputs (the whole run of
-       b7c4cdc). Every remaining fresh operating point still needs gmin stepping (listed as op-direct).
+     - nonlin at ss_cold: 1.71% over the full 9 x 9 grid, reach 1 uA on both inputs (the whole run of
+       14acc2b). Every remaining fresh operating point still needs gmin stepping (listed as op-direct), and
+       KLU needs rshunt = 1e12 to get past singular r3_cmc inner nodes.
    * - L10
      - Runs named after who ran them, a review document the project did not have, figures from superseded
        runs.
@@ -228,13 +239,14 @@ Findings
        trim that reads the run's conditions without an analysis and measures two or three codes brought it
        to 1321 s and 146 CPU-minutes (6c36519) and, with hb_sub's loop probed, 1325 s and 149
        CPU-minutes (ee06db2); 1387 s and 157 CPU-minutes on 2699100; 1302 s and 143 CPU-minutes on b7c4cdc,
-       with the model, the sequencer's bench and flow and two more fault checks.
+       with the model, the sequencer's bench and flow and two more fault checks; 1760 s and 210 CPU-minutes on
+       14acc2b, with the feedthrough row's samples at all three corners (listed as ci-time).
    * - L12
      - The top had no wire loads on the nets between blocks.
      - medium
      - cparasitic on X1, X2, IB2, TAIL1, TAIL2, IX, BY, VCP, VCN, IO2, OUT and the test-mode nets, from a
        floorplan estimate (top/hornbeam.spice).
-     - Included in every bench of the whole run of b7c4cdc. From commit c7addce hb_core and hb_sub lose
+     - Included in every bench of the whole run of 14acc2b. From commit c7addce hb_core and hb_sub lose
        their estimated loads and are simulated from their extractions; the core's two wells keep an
        estimate in the top (P1).
    * - L13
@@ -243,8 +255,8 @@ Findings
      - The gain bench prints the steps on both sides of the trimmed code, and tb_bias holds its outputs at the
        macro's voltages. The largest step at ff_hot (1.70%, 2.51% at a crossing) is listed.
      - gain prints the step beside the trimmed code at every corner: steps of 1.32/1.37% beside code 15 at
-       ss_cold, 1.36/1.42% beside code 29 at tt and 1.40/1.24% beside code 44 at ff_hot (the whole run of
-       b7c4cdc). The 6.5% step of the first landing no longer appears.
+       ss_cold, 1.36/1.42% beside code 29 at tt and 1.35/1.42% beside code 45 at ff_hot (the whole run of
+       14acc2b). The 6.5% step of the first landing no longer appears.
    * - L14
      - The output cannot swing low enough at ss_cold (OUT no lower than 0.345 V).
      - high
@@ -268,14 +280,15 @@ Findings
    * - C2
      - BX couples into the core's gate nodes through mp3 and mp4's gate-to-well capacitance.
      - high
-     - mpd balances the coupling into X2. The term that scales with Iin2 remains.
+     - mpd balances the coupling into the two gate lines (G6 against G2), which the regulated masters' loops
+       hold. The term that scales with Iin2 remains.
      - tran runs the sine on each input and reports the worse; case2_single_input_100k: see R6.
    * - C3
      - The nonlinearity sweep may not reach full scale at the slow corner.
      - medium
      - nonlin sweeps to the larger of ±Vfs and ±1 uA·R_deg read in the run; the reach is read from the data.
      - rows case3_nonlin_reach1 and case3_nonlin_reach2: 1 uA at tt and ss_cold, 1.10 uA at ff_hot, read from
-       the swept currents (the whole run of b7c4cdc).
+       the swept currents (the whole run of 14acc2b).
    * - C4
      - Which TCK edge starts which step.
      - medium
@@ -293,7 +306,7 @@ Findings
      - high
      - G2 compensated on IB2, which carries no signal (10 pF gives 44.7°, 15 pF 52.3°); no loop on G6.
      - Review of the proposed change (small device circuits of the reviewers' own, AC with the loop broken
-       at the follower's gate). The change is not built.
+       at the follower's gate). That form was not built.
    * - D2
      - Compensating the G6 loop on X2 costs input 2's path: 10 pF gives 44.7° but 671 kHz, 15 pF gives
        431 kHz, against 1 MHz for each input's path.
@@ -342,7 +355,7 @@ Findings
      - Hold each copy's drain at V(X2) by its own regulated cascode, or put the level-shift diode in series
        under mp6 in X2's own path.
      - Second review of the revised change (the reviewers' own device circuits at tt, ss_cold and ff_hot).
-       Not built.
+       That form was not built.
    * - E2
      - Nothing feeds the replica in test mode: hb_gm2's output is steered to VDD, so its second output either
        dies with it (the copies cut off, steps read ±1000 nA) or keeps sinking Ib (wrong sign at (±,+)).
@@ -474,9 +487,9 @@ Findings
      - The decks write each case to its own file and the post scripts (meas/picks.py) pick the worst and
        refuse a missing, extra or garbled case; the trims keep their ngspice code.
      - tests/test_picks.py (58 cases, the worst in every position and both orders) and tests/test_trims.py
-       (13 cases that run the real gain, offset and feedthru decks through ngspice around a stand-in macro
+       (14 cases that run the real gain, offset and feedthru decks through ngspice around a stand-in macro
        with the kit's R_L, whose codes are known: the prediction right, its neighbour kept, both ends of each
-       code range, a run away from 27 °C and 1.2 V). Each changed bench was run at tt on 13f32fe with and
+       code range, a run away from 27 °C and 1.2 V, the feedthru walk at 77 °C after a trim at 27 °C). Each changed bench was run at tt on 13f32fe with and
        without the change: every figure equal, or within 2e-4 relative where the 1 kohm on TEST_EN (M10)
        moved it.
    * - M3
@@ -491,27 +504,27 @@ Findings
        ramp), each hb_gm's 1337 / 2227 / 1259 nA (the 1 ms ramp), idle at most 0.012 nA. With the fault (signoff
        sim startup at each corner on a patched copy of b7c4cdc) the kick reads 10.6 / 3.7 / 5.7 nA and the
        macro settles in 55.7 / 150 / 23.9 us, 150 us meaning never; the whole run's fault check passed both
-       entries, startup catching it at ss_cold and startup_kick at every corner.
+       entries, startup catching it at ss_cold and startup_kick at every corner. The whole run of 14acc2b: the
+       same kicks (332.5 / 631.2 / 144.0 nA), and the fault check passed both entries again.
    * - M4
      - The review table cited superseded runs for rows whose circuits had changed.
      - low
-     - Every row that quotes a whole run now names the whole run of b7c4cdc, or says which earlier run it
-       quotes and why.
+     - Every row that quotes a whole run names the latest one whose circuit it describes, now the whole run of
+       14acc2b, or says which earlier run it quotes and why.
      - This table; README and datasheet from the same run.
    * - M5
      - hb_sub's mirror pair is not matched at its ends (Cc's plate over Mn1's gate only, end dummies on their
        own diffusions).
      - medium
-     - Not changed yet: hb_sub is redrawn with the core's change, which redraws both blocks (listed as
-       sub-pair-ends).
-     - The spread of each input's feedthrough term over 30 samples, which hb_sub's pair leads: 7.58 and 9.03
-       nA at tt against the plan's 7 nA (stretch rows, the whole run of b7c4cdc); the model puts hb_sub's
-       pair at 6.9 nA of the 9.7 nA it predicts for input 1's term (the model of tt from make model-records
-       on b7c4cdc).
+     - Not changed (listed as sub-pair-ends).
+     - The spread of each input's feedthrough term over 30 samples, which hb_sub's pair leads: 11.4 and 10.2
+       nA at tt against the plan's 7 nA (stretch rows, the whole run of 14acc2b; 7.58 and 9.03 nA on b7c4cdc
+       with other draws); the model puts hb_sub's pair at 6.9 nA of the 9.7 nA it predicts for input 1's
+       term (the model of tt from make model-records on b7c4cdc, the same 9.7 nA on 14acc2b).
    * - M6
      - The core's row ends are not shared evenly by each mirror pair and loop partner.
      - medium
-     - Not changed yet: the core is redrawn with its change (listed as core-row-ends).
+     - Not changed: the core's redraw for the regulated masters kept the letters (listed as core-row-ends).
      - No run can show it: the extraction carries no well-proximity or diffusion-length terms.
    * - M7
      - The rule script judged the wide-metal run per edge piece, so a notched line passed; no test had two
@@ -520,7 +533,7 @@ Findings
      - Each wide line's facing edges are merged into runs (gaps narrower than the space bridged) before the
        run is judged; a p+ area counts as a tie only with a contact on it.
      - tests/test_rulecheck.py (20 cases: the notched 0.5 um line, two wide Metal2 lines, a tie without a
-       contact, the smallest space in both orders). make rules in the whole run of b7c4cdc: no violation on
+       contact, the smallest space in both orders). make rules in the whole run of 14acc2b: no violation on
        either layout.
    * - M8
      - hb_core's own row is measured with ideal sinks and held outputs, and was quoted as met while the
@@ -528,15 +541,14 @@ Findings
      - low
      - Its conditions are stated wherever it is quoted: input 1's path through the core alone, driven by
        ideal sinks, with IO1 and IO2 held by sources. The macro's bw stays the binding figure.
-     - signoff run signoff/hb_core.toml (in the whole run of b7c4cdc): 595.5 / 628.4 / 597.5 kHz against
-       512 kHz; the macro's bw 294.3 / 252.8 / 349.8 kHz.
+     - signoff run signoff/hb_core.toml (in the whole run of 14acc2b): 1121.5 / 1143.6 / 1137.5 kHz against
+       512 kHz; the macro's bw 455.2 / 355.7 / 538.5 kHz.
    * - M9
      - hb_sub's amplifier tail and output cascode are biased from the supply.
      - medium
-     - Not changed yet: built with the core's change, with the output's DC shift over the supply printed
-       (listed as sub-bias-supply).
-     - psrr at 100 kHz: 16.5 / 15.1 / 13.2 dB at tt / ss_cold / ff_hot (stretch row, the whole run of
-       b7c4cdc).
+     - Not changed (listed as sub-bias-supply).
+     - psrr at 100 kHz: 16.0 / 14.6 / 13.0 dB at tt / ss_cold / ff_hot (stretch row, the whole run of
+       14acc2b).
    * - M10
      - TEST_EN had no source impedance; the README counted 44 loops; the layout scripts' comments were full
        sentences; the plots' titles said "schematic".
@@ -550,32 +562,86 @@ Findings
      - The four missed rows (gain error at 70 °C, bandwidth, test mode at ff_hot, systematic feedthrough) are
        not out of reach.
      - high
-     - The plan change "regulated diodes with feed-forward followers" is the way; it is built with its own
-       review, and the rows stay pending until then.
+     - The core's masters regulated ("Plan change: regulated diodes in the core", reviewed as H1 to H5).
      - The whole run of b7c4cdc: gain error -3.97 / -3.13 / -5.28% at 70 °C, bandwidth 294.3 / 252.8 kHz at
        tt / ss_cold, test mode 17.0% at ff_hot, systematic feedthrough 4.35 / 39.8 nA at ss_cold / ff_hot.
+       The whole run of 14acc2b: all four met (-2.46% worst, 355.7 kHz worst, 5.13% worst, 2.81 nA worst).
    * - F1
      - The load alone is 342.8 kHz at ss_cold, since OUT carries about 0.18 pF of its own; one-pole paths of
        500 kHz then give 260 kHz.
      - high
-     - Open with the plan change: OUT's own capacitance to 0.07 pF, each input's path to 700 kHz.
-     - bw's load case: 450.8 / 342.8 / 660.0 kHz at tt / ss_cold / ff_hot (the whole run of b7c4cdc). The
-       model's output-node block (R_L, 1 pF, the extracted core's IO1 and hb_sub's OUT, no offset DAC) gives
-       1.06 pF, so hb_bias's offset DAC and the wiring carry the rest.
+     - Each input's path through the core alone reaches 976 kHz or more with the regulated masters; OUT's own
+       capacitance is unchanged.
+     - bw's load case: 450.3 / 342.4 / 659.2 kHz at tt / ss_cold / ff_hot, and the product 455.2 / 355.7 /
+       538.5 kHz (the whole run of 14acc2b): the row is met with the load as it is. The model's output-node
+       block (R_L, 1 pF, the extracted core's IO1 and hb_sub's OUT, no offset DAC) gives 1.05 pF, so hb_bias's
+       offset DAC and the wiring carry the rest.
    * - F2
      - The follower loops of the plan change lose margin at low master current.
      - high
-     - Open with the plan change: each follower biased from a current that scales with its master, sized at
-       the lowest master current.
-     - No run yet: the change is not built.
+     - Each follower's pull-up is a copy of its master on the master's own gate line, so the follower's
+       current and both conductances on the line follow the master's current at every code and input.
+     - tb_core_loops (ideal sinks, --schematic on 14acc2b), worst over the square and zero: G2 62.2 / 62.2 /
+       62.1° at codes 0 / 32 / 63 at tt, 64.5 / 64.5 / 64.5° at ss_cold, 62.0 / 60.6 / 59.9° at ff_hot; G6
+       62.3 / 62.2 / 62.0°, 64.9 / 64.8 / 64.7°, 60.4 / 59.7 / 59.3°. The loop bench in the macro: the
+       divisor and inputdiode loops at eight input and mode states, every margin above the bias loop's 55.4°
+       (the whole run of 14acc2b).
    * - F3
      - Input 2's gain at 100 kHz follows its level below the follower's compensation zero.
      - high
-     - Open with the plan change: each path's gain at 100 kHz budgeted against its DC value over ±FS.
-     - tran's fits: gain 12.04 / 11.88 uA/V² with the sine on input 2 / input 1 and error 1.61 / 1.42% at tt
-       (the whole run of b7c4cdc), the plain diode's level that the budget keeps.
+     - The built form has no follower capacitor, so the G6 loop has one integrator; input 2's phase at 100
+       kHz over ±FS is budgeted against the plain diode's (H1).
+     - tb_core_loops: input 2's phase at 100 kHz with Iin1 at +FS, -8.1 / -4.2 / -2.9° at Iin2 = -FS / 0 /
+       +FS at tt, code 32. tran's fits: gain 12.20 / 12.36 uA/V² with the sine on input 2 / input 1 and error
+       1.64 / 1.47% at tt (the whole run of 14acc2b; 12.04 / 11.88 uA/V² and 1.61 / 1.42% with the plain
+       diode on b7c4cdc).
    * - F4
      - At ff_hot, code 0 and Iin2 = -FS a follower on G6 cannot regulate.
      - high
-     - Open with the plan change: a form whose headroom does not depend on VSG(mp6).
-     - No run yet: the change is not built.
+     - The pull-up is a diode on the gate line, so it needs no headroom of its own; as VSG(mp6) falls its
+       current falls and the loop gives up regulation gradually, with mp6 still near 6 kT/q.
+     - tb_core_loops at ff_hot, code 0: G6 60.4° worst over the square (Iin2 = -FS among the states), the
+       lowest X2 0.97 V; the second review found the same state at 76° with mp6 at 6.0 kT/q (H-rows).
+   * - H1
+     - Regulated masters, first form (5 pF on X2, one-width pull-up): input 2's phase at 100 kHz follows its
+       level, since the G6 loop's crossover follows I6 and sat below the plain diode's pole. ss_cold, code 13,
+       Iin1 at +FS: -18.9° at Iin2 = -FS against -5.5° at +FS, and a 100 kHz sine on input 2 left 2.17% rms
+       in the core alone against 1.57% with the plain diode (found by both reviews).
+     - high
+     - Mu6 at two master widths, so the follower carries 2·I6 and G6's pole moves up; Mf6 100u/1u; 3.8 pF on
+       X2. A budget on the phase over ±FS against the plain diode's.
+     - Both reviews of the form (the reviewers' own circuits of the plan, tt, ss_cold and ff_hot).
+       tb_core_loops on 14acc2b: -14.1 / -5.3 / -3.4° at ss_cold, code 13; -8.1 / -4.2 / -2.9° at tt, code
+       32. tran at tt: 1.64% (the whole run of 14acc2b).
+   * - H2
+     - Test mode at ff_hot with the macro's VCP (VSD 0.21 V) and BY: (+,+) -7.09% with an ideal injector,
+       0.9% left of the ±8% row.
+     - medium
+     - None in the core: shown on the whole circuit with the real injector.
+     - testmode: 5.13 / 5.03 / 4.47% at tt / ss_cold / ff_hot (the whole run of 14acc2b).
+   * - H3
+     - Headroom at ss_cold, 1.08 V, code 63 and Iin2 = +FS: IB2 0.305 V and X2 0.318 V, where a cascoded sink
+       runs 0.7 to 0.9% low.
+     - low
+     - Mf6 100u/1u in place of 20u/1u, which lowers its VSG at 6 uA.
+     - tb_core_loops on 14acc2b: the lowest X2 over the square 0.36 V and IB2 0.37 V at ss_cold, code 63;
+       0.38 and 0.40 V at code 32.
+   * - H4
+     - The pull-ups' wells on BY double BY's forward junction load at ff_hot (135 nA with BY at VDD - 0.3 V).
+     - low
+     - None: BY's replica drives it; the wells' capacitance is added to BY's estimate in the top (1243 fF).
+     - tb_core at ff_hot: 52 to 55 nA into the BY wells with BY at VDD - 0.25 V (--schematic on 14acc2b);
+       gain error and test mode met at ff_hot, BY's follower loops in the loop bench (the whole run of
+       14acc2b).
+   * - H5
+     - The plan's "masters and copies within about 14 mV of VSD" is wrong: mp5 sits 32 mV from mp2 at tt,
+       (+FS, +FS).
+     - low
+     - The plan's text corrected; the shifts of mp4 against mp2 and of mp5 against mp6 cancel in the loop.
+     - feedthru with no mismatch: 2.37 / 2.81 / 1.75 nA at tt / ss_cold / ff_hot (the whole run of 14acc2b).
+   * - X1
+     - Feedthrough 39.8 nA at ff_hot with no mismatch: diodes out of saturation; the sampled row ran at tt
+       only.
+     - high
+     - Regulated masters; both rows at every corner.
+     - feedthru, whole run of 14acc2b (R8, L5).

@@ -2,10 +2,11 @@
 
 The sign-off runs the macro at tt, ss_cold and ff_hot. The specification's ranges also allow the crossings
 below, where each block's own bench was run once, outside CI, by `make crossings` (configuration
-`crossings/crossings.toml`), on the cells of 9eb656c: hb_core and hb_sub from their drawn blocks'
-extractions as in the sign-off (tb_core_ac and tb_sub), tb_core on the schematic (its device probes exist
-only there), every other block from its schematic. Every bench but tb_sub ran on the cells of ee06db2,
-which differ from 9eb656c only in hb_sub.
+`crossings/crossings.toml`): hb_core and hb_sub from their drawn blocks' extractions as in the sign-off
+(tb_core_ac and tb_sub), tb_core and tb_core_loops on the schematic (device probes and the loop cuts exist
+only there), every other block from its schematic. The core's three benches ran on commit 14acc2b, with the
+regulated masters; tb_sub on the cells of 9eb656c and the others on those of ee06db2, whose blocks other
+than the core are unchanged since.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -22,9 +23,12 @@ which differ from 9eb656c only in hb_sub.
 | tb_gm, Gm against 1/R_deg | | −0.48% | −0.77% | −0.50% | −0.74% |
 | tb_gm, source tracking | | 0.9982 | 0.9964 | 0.9981 | 0.9967 |
 | tb_gm, boost loops' worst margin | 45° | 59.0° | 59.2° | 60.9° | 57.7° |
-| tb_core, product error (+,+) / (+,−) / (−,+) / (−,−), ideal sinks | | −5.4 / −1.4 / −4.8 / −3.0% | −21.9 / −20.8 / +1.0 / +0.9% | −5.4 / −1.4 / −4.8 / −3.0% | −21.9 / −20.7 / +1.1 / +0.9% |
-| tb_core, divisor diode's VSD | above 4.5 kT/q | 11.4 kT/q | 3.0 kT/q | 11.4 kT/q | 3.0 kT/q |
-| tb_core_ac, input 1's / input 2's path −3 dB, ideal sinks, drawn core | 512 kHz | 614 / 1247 kHz | 578 / 932 kHz | 659 / 1247 kHz | 541 / 932 kHz |
+| tb_core, product error (+,+) / (+,−) / (−,+) / (−,−), ideal sinks | | −6.0 / −2.5 / −2.3 / −1.1% | −6.8 / −3.8 / −3.0 / −1.8% | −6.1 / −2.5 / −2.4 / −1.1% | −6.7 / −3.8 / −3.0 / −1.8% |
+| tb_core, divisor master's VSD | above 4.5 kT/q | 6.5 kT/q | 9.1 kT/q | 6.5 kT/q | 9.1 kT/q |
+| tb_core, K's drift from 27 to 70 °C | 1.5% | −0.47% | −0.79% | −0.46% | −0.80% |
+| tb_core_loops, G2 / G6 / BX loop's worst margin over codes 0, 32, 63 and the input square | 55 / 55 / 45° | 64.5 / 64.6 / 50.6° | 59.9 / 59.3 / 52.1° | 60.5 / 60.6 / 53.1° | 63.9 / 63.5 / 55.6° |
+| tb_core_loops, lowest IB2 / X2 at code 63 | | 0.61 / 0.60 V | 0.69 / 0.68 V | 0.37 / 0.36 V | 0.93 / 0.92 V |
+| tb_core_ac, input 1's / input 2's path −3 dB, ideal sinks, drawn core | 512 kHz | 1092 / 1717 kHz | 983 / 1529 kHz | 1215 / 2101 kHz | 891 / 1262 kHz |
 | tb_sub, copy error at OUT = 0.3 / 0.7 V, drawn subtractor | | −0.012 / +0.0004% | −0.090 / +0.011% | −0.012 / +0.0006% | −0.050 / +0.002% |
 | tb_sub, lowest OUT with the copy within 1% | 0.28 V | 0.148 V | 0.206 V | 0.159 V | 0.193 V |
 | tb_sub, mirror delay at 100 kHz | 20 ns | 9.24 ns | 10.9 ns | 9.33 ns | 8.37 ns |
@@ -46,12 +50,12 @@ No block stops working at a crossing. One miss was mended:
   place of 1u/15u; the table gives the figures after it, and tb_sub at the three corners reads 74.7 / 86.4 /
   59.1° with delays of 8.8 / 10.8 / 7.3 ns.
 
-These miss:
+The core read 21% low at (+,+) and (+,−) at the two fast and hot crossings with its plain diodes (2 to 3.5
+kT/q of VSD, cells of ee06db2); with the regulated masters it reads −6.8% at worst there, its own (+,+)
+error at every corner.
 
-* The core at the two fast and hot crossings reads 21% low at (+,+) and (+,−), exactly as at ff_hot: the
-  divisor and X2 diodes run at 2 to 3.5 kT/q of VSD there. The supply and the passives do not move it. It is
-  listed with the gain and test-mode rows; its fix, a regulated divisor, is not built (two review rounds
-  turned back its first two forms).
+This misses:
+
 * The gain DAC's largest step is 2.51% at ff_hot_lv (1.70% at ff_hot), over the 1.45% budget. It is listed
   as dac-step-ff_hot.
 

@@ -1,6 +1,6 @@
 # hornbeam-mixer datasheet
 
-hornbeam-mixer is a four-quadrant analog multiplier macro for IHP SG13G2. It runs from 1.2 V, draws 58 µW and
+hornbeam-mixer is a four-quadrant analog multiplier macro for IHP SG13G2. It runs from 1.2 V, draws 68 µW and
 serves as the product detector and correlator of a wake-up receiver, where it multiplies low-IF signals near
 100 kHz. Two degenerated transconductors turn the differential input voltages into currents of ±1 µA on a
 bias of Ib = 2 µA. A weak-inversion translinear core (Chang and Liu, "Weak inversion four-quadrant
@@ -52,7 +52,7 @@ follows Iout = K·Vid1·Vid2, linear in each input, with its sign set by both. O
 
 The gain DAC sets the core's divisor and every Ib copy together as Ib_m = IREF·0.65·2.37^(G/63), so the gain
 K falls as the code rises, from +54% to −35% around code 32, in equal relative steps of 1.38% by design. The
-steps measured beside the trimmed codes are 1.24 to 1.42%; a step of 1.70% appears at ff_hot (listed). The
+steps measured beside the trimmed codes are 1.32 to 1.42%; a step of 1.70% appears at ff_hot (listed). The
 offset DAC adds a signed current of code × 4 nA at OUT.
 
 ## Trim procedure
@@ -67,7 +67,7 @@ temperature range.
 3. With both inputs at zero, read Iout at offset code 0. Predict the offset code as −Iout / 4 nA, rounded,
    measure there, correct once from the measured step, and keep the code with the smallest output.
 
-The trimmed gain codes of the typical, slow and fast dice are 29, 15 and 44.
+The trimmed gain codes of the typical, slow and fast dice are 29, 15 and 45.
 
 ## Test mode
 
@@ -95,56 +95,56 @@ A tester subtracts the ZERO reading from each step. Each step must have the expe
 Each figure names its source and run. **E**: the whole macro in ngspice with hb_core and hb_sub simulated from
 their extracted layouts and every other block from its schematic with estimated wire loads. **M**: the
 error-and-noise model (`model/hornbeam.py`), fitted at that corner from the blocks' own runs. Every E and M
-figure below comes from the whole sign-off run of commit b7c4cdc (`bash .ci/run` in a clean clone), and the
-M figures of the last table from `make model-records` on the same commit. Offset and feedthrough are the
-worst of 30 fixed-seed mismatch samples at the typical corner.
+figure below comes from the whole sign-off run of commit 14acc2b (`bash .ci/run` in a clean clone), and the
+M figures of the last table from `make model-records` on the same commit. Offset is the worst of 30
+fixed-seed mismatch samples at the typical corner, feedthrough the worst of 30 at each corner.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| gain error after trim, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −3.97% | −3.13% | −5.28% | E |
-| gain error after trim at 0 and 27 °C, worst | ±3% | 0.92% | 1.03% | 1.93% | E |
-| gain before trim, 27 °C and 1.2 V | | −4.3% | −20.9% | +18.1% | E |
-| output offset after trim, 0 and 70 °C, 30 samples | 15 nA | 9.47 nA | | | E |
-| feedthrough after offset trim, 30 samples | 25 nA | 23.1 nA | | | E |
-| feedthrough with no mismatch | 3 nA (own) | 2.92 nA | 4.35 nA | 39.8 nA | E |
-| product bandwidth, worst of four cases | ≥ 300 kHz | 294.3 kHz | 252.8 kHz | 349.8 kHz | E |
-| nonlinearity, peak residual from the bilinear fit | 4% | 1.73% | 1.77% | 2.18% | E |
-| test mode, worst step | 8% | 5.94% | 5.17% | 17.0% | E |
-| untrimmed quadrants, worst against 500 nA | 30% | 6.65% | 20.95% | 20.29% | E |
-| main transient, rms error against the ideal product | 3% | 1.61% | | | E |
-| supply power | 70 µW | 58.1 µW | | | E |
-| output noise, 1 kHz to 1 MHz (.noise) | 5 nA (stretch) | 3.46 nA | 3.18 nA | 3.89 nA | E |
-| supply rejection at 100 kHz | 30 dB (stretch) | 16.5 dB | 15.1 dB | 13.2 dB | E |
-| start-up from a dead supply | 100 µs | 23.6 µs | 25.7 µs | 22.9 µs | E |
-| worst loop phase margin, 28 loops, 48 margins | 45° | 49.3° | 49.0° | 48.5° | E |
-| model against transistors, nonlinearity surfaces | 1% | 0.18% | 0.36% | 0.47% | E and M |
+| gain error after trim, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −2.46% | −2.45% | −1.83% | E |
+| gain error after trim at 0 and 27 °C, worst | ±3% | 1.29% | 1.32% | 0.91% | E |
+| gain before trim, 27 °C and 1.2 V | | −3.9% | −20.6% | +19.0% | E |
+| output offset after trim, 0 and 70 °C, 30 samples | 15 nA | 11.9 nA | | | E |
+| feedthrough after offset trim, 30 samples | 25 nA | 33.8 nA | 40.8 nA | 44.8 nA | E |
+| feedthrough with no mismatch | 3 nA (own) | 2.37 nA | 2.81 nA | 1.75 nA | E |
+| product bandwidth, worst of four cases | ≥ 300 kHz | 455.2 kHz | 355.7 kHz | 538.5 kHz | E |
+| nonlinearity, peak residual from the bilinear fit | 4% | 1.66% | 1.71% | 2.72% | E |
+| test mode, worst step | 8% | 5.13% | 5.03% | 4.47% | E |
+| untrimmed quadrants, worst against 500 nA | 30% | 5.90% | 20.92% | 19.74% | E |
+| main transient, rms error against the ideal product | 3% | 1.64% | | | E |
+| supply power | 70 µW | 67.7 µW | | | E |
+| output noise, 1 kHz to 1 MHz (.noise) | 5 nA (stretch) | 3.38 nA | 3.14 nA | 4.04 nA | E |
+| supply rejection at 100 kHz | 30 dB (stretch) | 16.0 dB | 14.6 dB | 13.0 dB | E |
+| start-up from a dead supply | 100 µs | 24.3 µs | 26.4 µs | 25.9 µs | E |
+| worst loop phase margin, 30 loops, 64 margins | 45° | 57.2° | 57.0° | 55.4° | E |
+| model against transistors, nonlinearity surfaces | 1% | 0.23% | 0.37% | 0.17% | E and M |
 
-The gain error at 70 °C, the bandwidth at tt and ss_cold, the test mode at ff_hot and the feedthrough with no
-mismatch at ss_cold and ff_hot miss. Their common cause is the core's divisor and input-2 diodes, which run
-out of saturation at ff_hot and whose gate line BX moves. They are listed in `signoff/pending` until the
-core's planned change is built.
+The feedthrough over 30 samples misses at every corner on one die (sample 21) and at ss_cold and ff_hot on a
+second (sample 12, 28.1 and 31.9 nA); the other 28 dice read at most 24.8 nA, and the die with no mismatch at
+most 2.81 nA. The misses are random: sample 21 carries 109.6 nA of untrimmed offset with odd terms of 33 and
+26 nA, the pattern of a 2.7% error in the subtractor's copy of Io2. They are listed in `signoff/pending`.
 
 The model's own predictions at each corner, from the same runs:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| untrimmed offset σ | 29.8 nA | 32.1 nA | 27.0 nA | M |
-| feedthrough σ of input 1's / input 2's odd term | 9.7 / 9.7 nA | 10.5 / 10.5 nA | 9.2 / 9.0 nA | M |
-| dice within 25 nA of feedthrough, of 1000 | 97.7% | 95.8% | 98.6% | M |
-| gain σ before trim, of 1000 dice | 0.77% | 0.85% | 0.76% | M |
-| product bandwidth, single poles | 343.8 kHz | 296.8 kHz | 409.7 kHz | M |
-| output noise, white terms only | 2.36 nA | 2.14 nA | 2.67 nA | M |
-| slope factor n of the core at its gate line | 1.25 | 1.24 | 1.27 | M |
+| untrimmed offset σ | 29.8 nA | 32.1 nA | 26.4 nA | M |
+| feedthrough σ of input 1's / input 2's odd term | 9.7 / 9.7 nA | 10.5 / 10.5 nA | 9.3 / 9.3 nA | M |
+| dice within 25 nA of feedthrough, of 1000 | 97.7% | 95.8% | 98.2% | M |
+| gain σ before trim, of 1000 dice | 0.78% | 0.85% | 0.80% | M |
+| product bandwidth, single poles | 427.8 kHz | 344.7 kHz | 544.8 kHz | M |
+| output noise, white terms only | 2.36 nA | 2.14 nA | 2.72 nA | M |
+| slope factor n of the core at its gate line | 1.25 | 1.24 | 1.28 | M |
 
-For comparison, the transistors give an untrimmed offset σ of 29.4 nA and feedthrough-term σ of 7.6 and 9.0 nA
-at tt (E, 30 samples). The model's bandwidth takes one pole for each input's path through the core and one
-for the output node, whose block leaves out the offset DAC, and it reads 44 to 60 kHz above the transistors:
-use E for bandwidth. Its noise leaves out flicker noise and the bias block. The
+For comparison, the transistors give an untrimmed offset σ of 38.0 nA and feedthrough-term σ of 11.4 and 10.2
+nA at tt (E, 30 samples). The model's bandwidth takes one pole for each input's path through the core and one
+for the output node, whose block leaves out the offset DAC, and it reads 27 kHz below to 6 kHz above the
+transistors: use E for bandwidth. Its noise leaves out flicker noise, the bias block and the core's followers. The
 records too long for CI, with the model's population of dice and its spectrum, are in `doc/model_records.md`.
 
 ## Curves
 
-All curves are at tt, from `make main-tt` on commit b7c4cdc (`tools/plots.py`).
+All curves are at tt, from `make main-tt` on commit 14acc2b (`tools/plots.py`).
 
 ![DC family](plots/dcfamily.png)
 
@@ -174,7 +174,8 @@ hb_core and hb_sub are drawn; the other blocks are schematics with estimated wir
 
 ![hb_core](hb_core_layout.png)
 
-hb_core, 143.7 × 107.6 µm: the seven core devices and the dummy in common centroid, in two n-wells (BX and BY).
+hb_core, 158.0 × 167.2 µm: the seven core devices and the dummy in common centroid in two n-wells (BX and BY),
+and above them the masters' pull-ups and followers with the compensation capacitors.
 
 ![hb_sub](hb_sub_layout.png)
 

@@ -26,8 +26,25 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   threshold is low, so each carries 5 to 12% less than its saturated copies. The same saturation gives the
   core half of the gain drift from 27 to 70 C at tt (-1.5% of -4.0%). Shifting both diodes' drains 0.15 V
   below their gates (an ideal source, bench only) brings the quadrants at ff_hot to -1.5 to -7.5% and the
-  drift to -0.6%. Not fixed: a level-shifted divisor and X2 diode is a new loop and moves IB2 and X2 by
-  about 0.3 V (listed).
+  drift to -0.6%. Fix: the regulated masters below.
+- **Feedthrough of 39.8 nA at ff_hot on the die with no mismatch.** The same diodes: with errors eps2 and
+  eps6 in the two diodes the output carries -eps2*Iin2 + (eps6 - eps2)*Iin1, so input 2 reached the output
+  through the divisor, and regulating mp2 alone moves the term to input 1. The sampled feedthrough row ran at
+  tt only, so the binding row was judged there (23.1 nA). Fix: both masters cascoded from VCP like their
+  copies, each gate line driven by a source follower from the master's node, with a diode-connected copy of
+  the master as the follower's pull-up. With no mismatch the feedthrough reads 2.37 / 2.81 / 1.75 nA at tt /
+  ss_cold / ff_hot (whole run of 14acc2b), and the gain error, bandwidth and test mode rows are met too.
+- **The first regulated form slowed input 2 at low current.** The G6 loop's crossover, about gm6/2 over X2's
+  capacitance, follows I6; with 5 pF on X2 and a one-width pull-up it sat below the plain diode's pole, so
+  input 2's phase at 100 kHz ran from -18.9 degrees at -FS to -5.5 at +FS at ss_cold, code 13 (review H1).
+  Fix: Mu6 at two master widths, so the follower carries 2*I6 and G6's pole moves up, Mf6 100u/1u, and
+  3.8 pF on X2: -14.1 to -3.4 degrees there (tb_core_loops on 14acc2b).
+- **A pull-up with 40 um fingers carried 0.15 uA for 4 uA.** Mu2 written as 1600u with ng = 40 ran at a
+  tenth of the current density of the core's 20 um fingers at the same VSG. Fix: 20 um fingers (ng = 80).
+- **rppd zeros on IB2 and X2 left KLU operating points singular.** A 25 and a 35 kohm rppd in series with the
+  loops' MIMs gave 57 to 73 degrees with smaller caps, but they carry no DC current, and KLU stopped on a
+  singular matrix at their joints in 8 runs of a whole run (quadrants at ff_hot, nonlin at ss_cold among
+  them); with the resistors ideal the same decks converged. Fix: plain MIMs of 10 and 3.8 pF.
 
 ## hb_sub
 - **No headroom with a weak-inversion lower pair.** The kit's lv NMOS threshold is low (VGS 0.27 V at 4 uA
@@ -169,6 +186,9 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   the operating points of bw and the loop bench at ss_cold stopped converging. Fix: the macro's benches take
   that extraction with each device's parallel fingers merged (18 devices), areas, perimeters and
   capacitances kept: 147 CPU-minutes, and every point converges.
+- **A TopMetal1 strap beside Cx1 failed TM1.b and MIM.e.** Cx1's top plate reaches 1 um past its drawn
+  width: Magic's cap_cmim puts Metal5 from x to x + w + 1.2, the MIM from x + 0.6 to x + w + 0.6 and the
+  TopMetal1 plate from x + 0.8 to x + w + 0.4. Fix: the strap keeps 11 um from Cx1's plate.
 - **A device with source and drain on one net.** The gate-load dummy mpd has both on VDD, and the extraction
   then gives one of its fingers the block's whole VDD diffusion (1743 um²). No drawing avoids it, and it was
   first listed as a tool item, but the macro simulates the project's own merge of that extraction, so the
@@ -229,29 +249,50 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   stepping within the sweep (52 s for 13 points). (3) A TEMP outer loop or a second source as outer loop of a
   nested DC sweep: each outer step, and each inner jump, restarts from nothing. A single `dc TEMP` sweep does
   continue from point to point.
+- **KLU stopped on singular matrices at the r3_cmc resistors' inner nodes.** With the regulated masters, 3 of
+  the 90 feedthrough runs at ss_cold failed every continuation method ("check node ...xrd2.nr1#i1"); the same
+  decks converge without KLU (about 30% slower) or with rshunt = 1e12, a 1 Tohm leak on each node (1 pA at
+  1 V, against nA figures). Fix: rshunt in the sign-off's options. itl1 = 100 in place of 1000 was tried for
+  time and failed 10 runs of a whole run.
+- **feedthru read R_L at 27 C.** Once the deck left the trim's own reading at the run's conditions to its
+  walk, R_L's r_dc still held 27 C's value until the walk ran, and the output at 70 C read 10% low. The
+  known-answer test at 77 C caught it (31.6 nA for 35.5 nA). Fix: R_L is read after the walk.
+- **The whole run at 229 CPU-minutes with the feedthrough samples at every corner.** The locked row's 30
+  samples now run at ss_cold and ff_hot too, 60 runs more at 45 to 65 s each. Spared so far: the trim's own
+  reading at the run's conditions in feedthru (the walk starts there), 1 us steps for startup's slow ramp in
+  place of 100 ns (two thirds of the bench's time, the same figures). Listed (ci-time).
 - The main transient's fit failed its gain bound at tt (11.2 uA/V^2, 10.4% below nominal): the untrimmed
   gain (-5.6%) and the roll-off at 100 kHz add up. Fix: the deck trims the gain code at 27 C and 1.2 V
   first, as a user trims the die.
 
-## Rows still missed, and the attempts on each
+## Rows missed, and the attempts on each
 Figures of the whole runs named; "tb_core" runs are the core with ideal sinks.
+
+- **feedthrough** (at most 25 nA over 30 samples, at every corner since the limits name the three). 1: the
+  regulated masters removed the systematic term (39.8 nA at ff_hot with no mismatch, 1.75 nA now). The
+  samples still miss on two dice: sample 21 at every corner (33.8 / 40.8 / 44.8 nA at tt / ss_cold /
+  ff_hot) and sample 12 at ss_cold and ff_hot (28.1 / 31.9 nA), whole run of 14acc2b. They are random:
+  sample 21 carries 109.6 nA of untrimmed offset and odd terms of 33 and 26 nA, the pattern of a 2.7% error
+  in hb_sub's copy of Io2. The model's spread is unchanged (9.7 / 10.5 / 9.3 nA for each input's term); the
+  extracted core's new device list gave every sample other draws, which is why tt's worst moved from 23.1
+  to 33.8 nA. Listed, with random-feedthrough as its cause.
 
 - **bandwidth** (at least 300 kHz). 1: a faster bias loop (wider mp8, a local Ix ratio up to 4, a smaller
   C_X1) moved the loop's crossover to 4 to 6 MHz, but input 1's path in tb_core stayed at 520 to 600 kHz.
   2: a capacitor on IB2, which would need more than 100 pF against gm2 of 68 uS at 100 kHz, so it was not
   built. 3: C_X1 of 0.9 pF with an 80 kohm zero: 289.8 / 252.9 / 331.9 kHz at tt / ss_cold / ff_hot (whole
   run of 38afd57). With the drawn core and subtractor: 296.7 / 259.3 / 337.8 kHz (whole run of 532f290).
-  What remains is BX's coupling into IB2 through mp3 and mp4 (with IB2 and X2 held still, input 1's path
-  reaches 2.7 to 7 MHz).
+  What remained was BX's coupling into IB2 through mp3 and mp4. Met since the regulated masters hold G2:
+  455.2 / 355.7 / 538.5 kHz (whole run of 14acc2b).
 - **gain_error** (within 3% after trim). 1: the regulated divisor and a follower on X2 (the first form of
   "Plan change: regulated diodes in the core"), turned back by its review (D1 to D7). 2: the revised form,
   turned back too (E1 to E7). 3: both diodes' drains shifted 0.15 V below their gates by an ideal source in
   tb_core (a check, not a design): the core's share of the drift from 27 to 70 C fell from -1.5% to -0.6%
-  at tt. Now -4.50% at tt and -6.40% at ff_hot at 70 C (whole run of 532f290).
+  at tt. Met since the regulated masters: -2.46% worst, at tt, 70 C and 1.32 V (whole run of 14acc2b).
 - **test_mode** (at most 8%). 1: the +It copy of the injector's second cut read 9 to 11% high; hb_bias's
   own It sink is switched onto X. 2: the NMOS +It copy in weak inversion read 20% high from its drain
   voltage; a strong-inversion copy. 3: hb_bias's gated copies lost their leaking pull-downs (ITB -0.20% at
-  ff_hot). Now 8.48 / 6.69 / 22.1% at tt / ss_cold / ff_hot (whole run of 532f290), from the core's (+,+)
-  product with ideal sinks (6.4% low at tt, 21% low at ff_hot).
-- **systematic_feedthrough** (the project's row, 3 nA). Its ff_hot term (42.7 nA) is the divisor out of
-  saturation, the cause that the gain_error attempts aim at.
+  ff_hot). Then 8.48 / 6.69 / 22.1% at tt / ss_cold / ff_hot (whole run of 532f290), from the core's (+,+)
+  product. Met since the regulated masters: 5.13 / 5.03 / 4.47% (whole run of 14acc2b).
+- **systematic_feedthrough** (the project's row, 3 nA). Its ff_hot term (42.7 nA) was the divisor out of
+  saturation. Met since the regulated masters: 2.37 / 2.81 / 1.75 nA (whole run of 14acc2b).

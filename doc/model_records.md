@@ -3,9 +3,9 @@
 These records are too long for CI, so they come from the error-and-noise model (`model/hornbeam.py`) rather
 than from the transistors. You make them with `make model-records`, which runs the model bench at tt,
 ss_cold and ff_hot (`signoff sim signoff/hornbeam.toml model --corner CORNER`), saves each corner's fitted
-model and evaluates it with `model/records.py`. The figures below come from that target on commit b7c4cdc.
+model and evaluates it with `model/records.py`. The figures below come from that target on commit 14acc2b.
 The same commit's whole run compares each corner's model with the transistors' nonlinearity sweep
-(model_agreement: 0.18 / 0.36 / 0.47% of full scale at tt / ss_cold / ff_hot, against 1%).
+(model_agreement: 0.23 / 0.37 / 0.17% of full scale at tt / ss_cold / ff_hot, against 1%).
 
 ## How the model is made
 
@@ -13,7 +13,7 @@ Each block is fitted from its own simulation at the corner, in one command bench
 
 | block run | deck | what is fitted |
 |---|---|---|
-| hb_core with ideal sinks, both inputs 1 to 3 uA (9 x 9) and the divisor 1.2 to 3 uA | `benches/model/core_dc.sp` | the core device in the EKV form (vt0, gamma, i_spec, the drain term), the copies' cascode, mp8's VSG; each input's path (AC) |
+| hb_core with ideal sinks, both inputs 1 to 3 uA (9 x 9) and the divisor 1.2 to 3 uA | `benches/model/core_dc.sp` | the core device in the EKV form (vt0, gamma, i_spec, the drain term), the cascode that every core drain shares, mp8's VSG and Mf6's (X2 below G6); each input's path (AC) |
 | hb_gm alone, Vid over ±250 mV and X over 0.25 to 0.85 V | `benches/model/gm_dc.sp` | R_deg, the boosted devices' residual 2/gm_eff, the output copy and its output conductance |
 | hb_sub alone, Io2 2 to 6 uA with OUT 0.25 to 0.75 V, and the rhigh load | `benches/model/sub_dc.sp` | the copy's gain, curvature and output conductance; R_L and its voltage coefficient; gm/I of the mirrors for their mismatch |
 | the output node with its loads | `benches/model/out_ac.sp` | OUT's capacitance |
@@ -29,9 +29,9 @@ transistors' 9 x 9 sweep of the same commit is beside it.
 
 | corner | model, 41 x 41 | transistors, 9 x 9 (nonlin) |
 |---|---|---|
-| tt | 1.71% | 1.73% |
-| ss_cold | 1.57% | 1.77% |
-| ff_hot | 2.46% | 2.18% |
+| tt | 1.59% | 1.66% |
+| ss_cold | 1.49% | 1.71% |
+| ff_hot | 2.77% | 2.72% |
 
 ## Spectrum of the main transient
 
@@ -41,12 +41,12 @@ largest other component.
 
 | corner | largest wanted line | largest other line |
 |---|---|---|
-| tt | 189 nA | -48.2 dB of full scale at 100 kHz (1.9 nA) |
-| ss_cold | 187 nA | -53.6 dB of full scale at 90 kHz (1.0 nA) |
-| ff_hot | 216 nA | -21.6 dB of full scale at 100 kHz (42 nA) |
+| tt | 190 nA | -50.1 dB of full scale at 100 kHz (1.6 nA) |
+| ss_cold | 188 nA | -51.3 dB of full scale at 100 kHz (1.4 nA) |
+| ff_hot | 230 nA | -48.1 dB of full scale at 90 kHz (2.0 nA) |
 
-At ff_hot the 100 kHz line is input 2's single-input term, the same 39.8 nA that the systematic feedthrough row
-reads on the transistors at ff_hot (it is listed in `signoff/pending`).
+With the core's masters regulated, input 2's single-input term no longer shows at ff_hot, where it read
+42 nA with the plain diodes (commit b7c4cdc).
 
 ## Trim over 1000 dice
 
@@ -56,14 +56,14 @@ The offset is trimmed with the DAC's 4 nA step and the gain with its 1.45% step.
 
 | corner | untrimmed offset σ | offset left after trim, worst | feedthrough after trim, worst | dice within 25 nA | gain σ before trim | gain left after trim, worst |
 |---|---|---|---|---|---|---|
-| tt | 29.1 nA | 2.0 nA | 42.1 nA | 97.7% | 0.77% | 0.72% |
+| tt | 29.1 nA | 2.0 nA | 42.0 nA | 97.7% | 0.78% | 0.72% |
 | ss_cold | 31.4 nA | 2.0 nA | 45.8 nA | 95.8% | 0.85% | 0.72% |
-| ff_hot | 26.4 nA | 2.0 nA | 40.4 nA | 98.6% | 0.76% | 0.72% |
+| ff_hot | 25.9 nA | 2.0 nA | 40.1 nA | 98.2% | 0.80% | 0.72% |
 
-The 30 fixed samples of the sign-off read a worst feedthrough of 23.1 nA at tt and an untrimmed offset σ of
-29.4 nA, which fits this population. About 2% of dice exceed the 25 nA limit, mostly through hb_sub's lower
-pair, which carries 6.9 of the 9.7 nA σ of input 1's term at tt (listed as random-feedthrough and
-sub-pair-ends). The feedthrough here adds each die's trimmed offset to its larger single-input term, which
+The 30 fixed samples of the sign-off read a worst feedthrough of 33.8 / 40.8 / 44.8 nA at tt / ss_cold /
+ff_hot, over 25 nA on 2 of the 30 dice, and an untrimmed offset σ of 38.0 nA at tt, which fits this
+population: 2 to 4% of dice exceed the 25 nA limit, mostly through hb_sub's lower pair, which carries 6.9 of
+the 9.7 nA σ of input 1's term at tt (listed as random-feedthrough and sub-pair-ends). The feedthrough here adds each die's trimmed offset to its larger single-input term, which
 is an upper bound on the row's worst case.
 
 ## Noise, 1 kHz to 1 MHz
@@ -75,10 +75,10 @@ run, the worse of (0, 0) and (FS, FS)).
 
 | corner | model | density at (FS, FS) | .noise on the transistors |
 |---|---|---|---|
-| tt | 2.36 nA rms | 3.16 pA/√Hz | 3.46 nA rms |
-| ss_cold | 2.14 nA rms | 3.16 pA/√Hz | 3.18 nA rms |
-| ff_hot | 2.67 nA rms | 3.20 pA/√Hz | 3.89 nA rms |
+| tt | 2.36 nA rms | 3.16 pA/√Hz | 3.38 nA rms |
+| ss_cold | 2.14 nA rms | 3.16 pA/√Hz | 3.14 nA rms |
+| ff_hot | 2.72 nA rms | 3.27 pA/√Hz | 4.04 nA rms |
 
-The rest, 2.4 to 2.8 nA rms in quadrature, is not in the model's white terms. Flicker noise and hb_bias's
-own noise, which the model leaves out, are the likely share; the two were not separated (listed as
-model-flicker).
+The rest, 2.3 to 3.0 nA rms in quadrature, is not in the model's white terms. Flicker noise, hb_bias's own
+noise and the core's followers, which the model leaves out, are the likely share; they were not separated
+(listed as model-flicker).
