@@ -141,7 +141,8 @@ test: all
 # ---- Crossings, outside CI: each block bench at the corners beyond the sign-off's three (crossings/).
 # The figures are collected in build/crossings/summary.txt and recorded in doc/crossings.md.
 # hb_core and hb_sub run from their drawn blocks' extractions, as in the sign-off; tb_core reads device probes
-# that only the schematic has, so it runs on the schematics (--schematic) and tb_core_ac on the drawn core.
+# and tb_core_loops the loop cuts that only the schematic has, so they run on the schematics (--schematic) and
+# tb_core_ac on the drawn core.
 CROSS_BENCHES := tb_gm_window tb_gm tb_core tb_core_loops tb_core_ac tb_sub tb_bias tb_inj tb_seq
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
 CROSS_SCHEMATIC := tb_core tb_core_loops

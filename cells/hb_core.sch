@@ -160,8 +160,8 @@ C {lab_pin.sym} 580 140 0 0 {name=l232 lab=G2}
 C {lab_pin.sym} 620 170 0 0 {name=l233 lab=G2}
 C {lab_pin.sym} 620 140 0 0 {name=l234 lab=BY}
 T {Mf6, Mu6: G6's follower and its pull-up, as for G2. Mu6 is two master widths: the follower then carries
-2*I6 and G6's pole sits high enough for a fast loop, so input 2's delay at 100 kHz varies less over its
-range than the plain diode's (2 to 5 degrees at tt, code 32). Mf6 100u/1u keeps X2 above 0.37 V at ss_cold
+2*I6 and G6's pole sits high enough for a fast loop on X2: input 2's phase at 100 kHz runs from -8.1 to
+-2.9 degrees over its range at tt, code 32 (tb_core_loops). Mf6 100u/1u keeps X2 above 0.37 V at ss_cold
 with 6 uA in it.} 400 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 340 0 0 {name=Mf6 l=1u w=100u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 310 0 0 {name=l621 lab=G6}

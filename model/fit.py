@@ -71,7 +71,8 @@ def corner_frequency(freq: np.ndarray, magnitude: np.ndarray) -> float:
 
 
 def fit_cascode(data: dict[str, np.ndarray], vcp: float, ut: float) -> hb.Cascode:
-    """Each copy's drain against its current: VCP + vc0 + nc*UT*ln(I/2 uA), by linear least squares."""
+    """Each core drain, master and copy, against its current: VCP + vc0 + nc*UT*ln(I/2 uA), by linear least
+    squares."""
     currents = np.concatenate([data["i4"], data["i4"], data["i2"], data["i2"], data["i6"], data["i6"],
                                data["i4"] * data["i6"] / data["i2"]])
     drains = np.concatenate([data["d4"], data["d3"], data["d1"], data["d2"], data["d7"], data["d6"], data["d5"]])
