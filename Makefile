@@ -143,7 +143,7 @@ test: all
 # hb_core and hb_sub run from their drawn blocks' extractions, as in the sign-off; tb_core reads device probes
 # and tb_core_loops the loop cuts that only the schematic has, so they run on the schematics (--schematic) and
 # tb_core_ac on the drawn core.
-CROSS_BENCHES := tb_gm_window tb_gm tb_core tb_core_loops tb_core_ac tb_sub tb_bias tb_inj tb_seq
+CROSS_BENCHES := tb_gm_window tb_gm tb_core tb_core_loops tb_core_ac tb_sub tb_bias tb_dac tb_inj tb_seq
 CROSS_CORNERS := ss_cold_hv ff_hot_lv ss_cold_bcs ff_hot_wcs
 CROSS_SCHEMATIC := tb_core tb_core_loops
 crossings: all

@@ -235,7 +235,7 @@ def loop(d: Path) -> None:
 
 KINDS = {"nonlin": nonlin, "tran": tran, "startup": startup, "loop": loop,
          "bw": picks.bw, "feedthru": picks.feedthru, "power": picks.power, "noise": picks.noise,
-         "testmode": picks.testmode, "quadrants": picks.quadrants}
+         "testmode": picks.testmode, "quadrants": picks.quadrants, "dac": picks.dac}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -146,3 +146,28 @@ def quadrants(d: Path) -> None:
     emit("out_max_v", float(v["vout"].max()))
     emit("vds_out_casc_min_v", float(v["vdsn"].min()))
     emit("vsd_io1_casc_min_v", float(min(v["vsdp"].min(), v["vsdq"].min())))
+
+
+DAC_CODES = (32, 0, 63)
+
+
+def dac(d: Path) -> None:
+    """dac.dat: wrdata of hb_bias's IB2 sink (ib2) and the reference at its pin (iref) over the gain codes 32, 0
+    and 63, one row a code with the code as scale. K follows 1/Ib_m, so K at code G against code 32 is
+    r(32)/r(G) with r = IB2/IREF: k_up_pct at code 0 and k_down_pct (the fall, as a positive number) at code 63."""
+    codes, v = wrdata.read(d / "dac.dat", ["ib2", "iref"])
+    seen = sorted(int(round(c)) for c in codes)
+    if seen != sorted(DAC_CODES) or not np.allclose(codes, np.round(codes), rtol=0, atol=1e-9):
+        raise MeasurementError(f"dac.dat: codes {codes.tolist()}, expected each of {list(DAC_CODES)} once")
+
+    # refuse a dead or wrong-signed output or reference
+    r = {}
+    for c, ib2, iref in zip(codes, v["ib2"], v["iref"]):
+        if iref <= 0:
+            raise MeasurementError(f"dac.dat: IREF at its pin is {iref:g} A at code {c:g}")
+        if ib2 < 0.1 * iref:
+            raise MeasurementError(f"dac.dat: IB2 sinks {ib2:g} A at code {c:g}, under a tenth of IREF ({iref:g} A)")
+        r[int(round(c))] = ib2 / iref
+    emit("r_g32", r[32])
+    emit("k_up_pct", (r[32] / r[0] - 1) * 100)
+    emit("k_down_pct", (1 - r[32] / r[63]) * 100)

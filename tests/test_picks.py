@@ -328,3 +328,75 @@ def test_quadrants_refuses_a_broken_path(tmp_path, capsys, damage):
         path.write_text(path.read_text().replace("5.0000000000e-01", "nan", 1))
     code, got, err = run("quadrants", tmp_path, capsys)
     assert code == 1 and "quadrants.dat" in err and not got
+
+
+# ---- dac ----------------------------------------------------------------------------------------------
+def write_dac(d, rows):
+    """rows: (code, ib2, iref) in the order written"""
+    (d / "dac.dat").write_text("".join(f"{c:.10e} {i:.10e} {c:.10e} {r:.10e}\n" for c, i, r in rows))
+
+
+LAW = {32: 2.0e-6, 0: 1.3e-6, 63: 3.1e-6}
+
+
+@pytest.mark.parametrize("order", [(32, 0, 63), (63, 32, 0)])
+def test_dac_known_range_in_any_order(tmp_path, capsys, order):
+    # K follows 1/IB2: up 2.0/1.3 - 1 = 53.85%, down 1 - 2.0/3.1 = 35.48%
+    write_dac(tmp_path, [(c, LAW[c], 2e-6) for c in order])
+    code, got, _ = run("dac", tmp_path, capsys)
+    assert code == 0
+    assert got["k_up_pct"] == pytest.approx(53.846, abs=1e-3)
+    assert got["k_down_pct"] == pytest.approx(35.484, abs=1e-3)
+    assert got["r_g32"] == pytest.approx(1.0)
+
+
+def test_dac_divides_each_code_by_its_own_reference(tmp_path, capsys):
+    # IREF 5% low at code 63 only: r(63) = 3.1/1.9, the fall 1 - 1.0*1.9/3.1 = 38.71%
+    write_dac(tmp_path, [(32, 2.0e-6, 2e-6), (0, 1.3e-6, 2e-6), (63, 3.1e-6, 1.9e-6)])
+    code, got, _ = run("dac", tmp_path, capsys)
+    assert code == 0 and got["k_down_pct"] == pytest.approx(38.710, abs=1e-3)
+
+
+def test_dac_law_the_wrong_way_reads_negative(tmp_path, capsys):
+    # the two ends swapped: K rises with the code, both figures negative and the rows fail
+    write_dac(tmp_path, [(32, 2.0e-6, 2e-6), (0, 3.1e-6, 2e-6), (63, 1.3e-6, 2e-6)])
+    code, got, _ = run("dac", tmp_path, capsys)
+    assert code == 0
+    assert got["k_up_pct"] == pytest.approx(-35.484, abs=1e-3)
+    assert got["k_down_pct"] == pytest.approx(-53.846, abs=1e-3)
+
+
+def test_dac_with_half_the_log_span_reads_its_own_range(tmp_path, capsys):
+    # a DAC with half the span in log terms: r(0) = 1/sqrt(2/1.3), r(63) = sqrt(3.1/2)
+    write_dac(tmp_path, [(32, 2.0e-6, 2e-6), (0, 2e-6 * (1.3 / 2) ** 0.5, 2e-6), (63, 2e-6 * (3.1 / 2) ** 0.5, 2e-6)])
+    code, got, _ = run("dac", tmp_path, capsys)
+    assert code == 0
+    assert got["k_up_pct"] == pytest.approx(24.035, abs=1e-3)
+    assert got["k_down_pct"] == pytest.approx(19.678, abs=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["missing", "dead", "sourcing", "no_ref", "code_lost", "code_twice",
+                                    "wrong_code", "garbled"])
+def test_dac_refuses_a_broken_run(tmp_path, capsys, damage):
+    rows = [(32, 2.0e-6, 2e-6), (0, 1.3e-6, 2e-6), (63, 3.1e-6, 2e-6)]
+    if damage == "dead":
+        rows[2] = (63, 1e-12, 2e-6)
+    elif damage == "sourcing":
+        rows[1] = (0, -1.3e-6, 2e-6)
+    elif damage == "no_ref":
+        rows[0] = (32, 2.0e-6, 0.0)
+    elif damage == "code_lost":
+        rows = rows[:2]
+    elif damage == "code_twice":
+        rows[2] = (0, 1.3e-6, 2e-6)
+    elif damage == "wrong_code":
+        rows[2] = (62, 3.1e-6, 2e-6)
+    write_dac(tmp_path, rows)
+    path = tmp_path / "dac.dat"
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_text(path.read_text().replace("3.1000000000e-06", "3.1e-6x", 1))
+    code, got, err = run("dac", tmp_path, capsys)
+    assert code == 1 and "dac.dat" in err
+    assert "k_up_pct" not in got and "k_down_pct" not in got
