@@ -14,12 +14,12 @@ from meas import cli
 
 ROOT = Path(__file__).resolve().parent.parent
 KNOM = 12.5e-6
-DAC_RATIO = 2.37
+DAC_RATIO = 2.48
 LSB_NOM = 4e-9
 
 # The stand-in has the macro's pins and the real R_L (the trims read its r_dc), and drives OUT with
 #   I = K(G)*Vid1*Vid2 + f1*Vid1 + f2*Vid2 + I0 + LSB*OS,
-#   K(G) = K32*(1 + tk*(T - 27))*(1 + vk*(VDD - 1.2))*2.37^(-slope*(G - 32)/63),
+#   K(G) = K32*(1 + tk*(T - 27))*(1 + vk*(VDD - 1.2))*2.48^(-slope*(G - 32)/63),
 #   I0 = i0*(1 + tk*(T - 27)), LSB = lsb*(1 + vk*(VDD - 1.2)).
 # G and OS are decoded from the pins as fractions of VDD, so a code pin at the wrong level reads as a wrong code.
 STAND_IN = """* stand-in for the macro: the output follows known laws of the code pins
@@ -27,7 +27,7 @@ STAND_IN = """* stand-in for the macro: the output follows known laws of the cod
 + TEST_EN TCK
 BG gain 0 V='(v(G0) + 2*v(G1) + 4*v(G2) + 8*v(G3) + 16*v(G4) + 32*v(G5))/v(VDD)'
 BO os 0 V='(1 - 2*v(OSS)/v(VDD))*(v(OS0) + 2*v(OS1) + 4*v(OS2) + 8*v(OS3) + 16*v(OS4) + 32*v(OS5))/v(VDD)'
-BK k 0 V='{k32}*(1 + {tk}*(temper - 27))*(1 + {vk}*(v(VDD) - 1.2))*exp(-{slope}*(v(gain) - 32)/63*ln(2.37))'
+BK k 0 V='{k32}*(1 + {tk}*(temper - 27))*(1 + {vk}*(v(VDD) - 1.2))*exp(-{slope}*(v(gain) - 32)/63*ln(2.48))'
 BOUT VREF OUT I='v(k)*(v(INP1) - v(INN1))*(v(INP2) - v(INN2)) + {f1}*(v(INP1) - v(INN1))
 + + {f2}*(v(INP2) - v(INN2)) + {i0}*(1 + {tk}*(temper - 27)) + {lsb}*(1 + {vk}*(v(VDD) - 1.2))*v(os)'
 XRL OUT VREF VSS rhigh w=1u l=200u m=1 b=0
@@ -113,7 +113,7 @@ def k32_for(prediction):
 
 
 # The trim carries K between passes in ngspice string variables, rounded to six digits, so the percentages
-# below hold to 2e-3 % (a step of the DAC is 1.38 %).
+# below hold to 2e-3 % (a step of the DAC is 1.44 %).
 GAIN_TOL = 2e-3
 
 # name: (law, code the trim must keep)

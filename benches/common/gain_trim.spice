@@ -67,9 +67,9 @@ while $pass lt 9
     set next = 2
   end
 
-  * the DAC's law r = 0.65*2.37^(G/63) predicts the code; gain goes as 1/r
+  * the DAC's law r = 0.631*2.48^(G/63) predicts the code; gain goes as 1/r
   if $next = 2
-    let g0 = max(0, min(63, floor(32 + 63*ln($k32/$knom)/ln(2.37) + 0.5)))
+    let g0 = max(0, min(63, floor(32 + 63*ln($k32/$knom)/ln(2.48) + 0.5)))
     set cc = $&g0
     set lvl = 1.2
   end
@@ -77,7 +77,7 @@ while $pass lt 9
   if $pass = 2
     set gtrim = $cc
     set ktrim = $&k
-    let miss = abs(k/$knom - 1)/(ln(2.37)/63)
+    let miss = abs(k/$knom - 1)/(ln(2.48)/63)
     let n1 = max(0, min(63, $cc - 1 + 2*(k gt $knom)))
     set cc = $&n1
     set next = 3
