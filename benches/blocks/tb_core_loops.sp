@@ -1,7 +1,8 @@
 * tb_core_loops: the core's three loops and input 2's phase over the gain codes (block bench)
 * make loops' bench-only copy of hb_core, cut at the followers' gates (LG2, LG6) and at mp8's gate (LBX)
 * with a Tian pair each, driven by ideal sinks as in tb_core's fixture. Ib stands for the gain DAC's
-* Ib_m at codes 0, 32 and 63 (1.3, 2 and 3.08 uA), and 1.56 uA is the slow die's trimmed code.
+* Ib_m at codes 0, 32 and 63 (1.26, 2 and 3.12 uA, tb_bias's r(G) at tt and ss_cold), and 1.59 uA at the
+* slow die's trimmed code, 16.
 .include $ROOT/build/loop/hb_core_loop.spice
 .param bydrop=0.25
 VDD vdd 0 {vdd}
@@ -23,7 +24,7 @@ set labels = ( mm mp pm pp zz )
 
 * Margin of each loop at codes 0, 32 and 63 over the corners of the input square and zero
 set codes = ( 0 32 63 )
-set ibs = ( 1.3u 2u 3.08u )
+set ibs = ( 1.26u 2u 3.12u )
 foreach n 1 2 3
   set code = $codes[$n]
   set ib = $ibs[$n]
@@ -90,8 +91,8 @@ foreach n 1 2 3
 end
 
 * Input 2's phase at 100 kHz against 10 kHz, Iin1 at +FS, at Iin2 = -FS, 0 and +FS
-set codes = ( 13 32 )
-set ibs = ( 1.56u 2u )
+set codes = ( 16 32 )
+set ibs = ( 1.59u 2u )
 foreach n 1 2
   set code = $codes[$n]
   set ib = $ibs[$n]
