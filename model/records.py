@@ -16,7 +16,7 @@ from model import hornbeam as hb  # noqa: E402
 
 SEED = 20261225
 DICE = 1000
-GAIN_STEP_PCT = 1.45  # the gain DAC's largest relative step
+GAIN_STEP_PCT = 1.45  # the plan's budget for the gain DAC's relative step (the DAC's own largest: item dac-step)
 OFFSET_LSB = 4e-9
 
 
@@ -79,7 +79,7 @@ def spectrum(macro: hb.Macro) -> dict[str, float]:
 def dice(macro: hb.Macro, gm_over_i: dict[str, float]) -> dict[str, float]:
     """A population of dice drawn from the mismatch terms, each term's output a linear sum of its draw: the
     untrimmed offset and what the DAC's 4 nA step leaves of it, each input's odd feedthrough term, and the
-    gain's spread with what the gain DAC's 1.45% step leaves after the trim."""
+    gain's spread with what the plan's 1.45% gain step leaves after the trim."""
     rng = np.random.default_rng(SEED)
     eps = hb.term_sigmas(macro, gm_over_i)
     names = list(eps)

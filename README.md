@@ -34,7 +34,7 @@ ZERO on the second rising TCK edge, then (+,+), (+,−), (−,+), (−,−), ZER
 
 ## Results
 
-The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 14acc2b, run
+The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 3615ee4, run
 in a clean clone by `bash .ci/run`. hb_core and hb_sub are simulated from their extracted layouts (C only,
 the core's parallel fingers merged), every other block from its schematic with estimated wire loads; the
 model rows compare the error-and-noise model with those transistors. Offset is the worst of 30 fixed-seed
@@ -45,41 +45,44 @@ procedure and the curves.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical, tran.err_pct | at most 3% | 1.64% | | | met |
-| function_corners, quadrants.err_pct (untrimmed) | at most 30% | 5.90% | 20.9% | 19.7% | met |
+| function_typical, tran.err_pct | at most 3% | 1.65% | | | met |
+| function_corners, quadrants.err_pct (untrimmed) | at most 30% | 5.86% | 20.9% | 19.5% | met |
 | nonlinearity, nonlin.dev_pct | at most 4% | 1.66% | 1.71% | 2.72% | met |
-| gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −2.46% (70 °C, 1.32 V) | −2.45% (70 °C, 1.32 V) | −1.83% (70 °C, 1.32 V) | met |
-| gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −3.9% | −20.6% | +19.0% | printed |
-| offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 11.9 nA (70 °C) | | | met |
-| feedthrough, feedthru.max_na, 30 samples at each corner | at most 25 nA | 33.8 nA | 40.8 nA | 44.8 nA | misses on two of the 30 dice (random); the other 28 at most 24.8 nA |
-| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 455.2 kHz | 355.7 kHz | 538.5 kHz | met |
-| test_mode, testmode.err_pct | at most 8% | 5.13% | 5.03% | 4.47% | met |
-| power, power.uw | at most 70 µW | 67.7 µW | | | met |
+| gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −2.08% (70 °C, 1.32 V) | −2.27% (70 °C, 1.32 V) | −1.81% (70 °C, 1.32 V) | met |
+| gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −3.8% | −20.6% | +18.9% | printed |
+| gain DAC range, tb_dac.k_up_pct / k_down_pct: K at code 0 / code 63 against code 32 (own rows) | at least +35 / −35% | +58.4 / −36.0% | +58.5 / −36.0% | +57.5 / −35.7% | met |
+| offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 12.4 nA (70 °C) | | | met |
+| feedthrough, feedthru.max_na, 30 samples at each corner | at most 25 nA | 34.7 nA | 45.8 nA | 46.6 nA | misses on two of the 30 dice (random); the other 28 at most 24.3 nA |
+| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 455.2 kHz | 355.7 kHz | 538.8 kHz | met |
+| test_mode, testmode.err_pct | at most 8% | 5.13% | 4.99% | 4.78% | met |
+| power, power.uw | at most 70 µW | 68.0 µW | | | met |
 | loop_stability, loop.pm_deg, 30 loops and 64 margins | at least 45° | 57.2° | 57.0° | 55.4° | met |
-| startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 24.3 µs | 26.4 µs | 25.9 µs | met |
-| noise (stretch), noise.irms_na | at most 5 nA | 3.38 nA | 3.14 nA | 4.04 nA | printed |
-| supply_rejection (stretch), psrr.db | at least 30 dB | 16.0 dB | 14.6 dB | 13.0 dB | printed, missed |
-| single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 9.89 nA | | | met |
+| startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 23.5 µs | 25.9 µs | 24.9 µs | met |
+| noise (stretch), noise.irms_na | at most 5 nA | 3.38 nA | 3.14 nA | 4.05 nA | printed |
+| supply_rejection (stretch), psrr.db | at least 30 dB | 16.0 dB | 14.5 dB | 13.0 dB | printed, missed |
+| single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 10.0 nA | | | met |
 | input window, tb_gm_window low / high edge (own rows) | 0.475 / 0.725 V | 0.315 / ≥ 0.85 V | 0.375 / ≥ 0.85 V | 0.355 / ≥ 0.85 V | met |
-| systematic feedthrough, feedthru.max_na with no mismatch (own rows, 3 nA and the specification's 25 nA) | at most 3 nA | 2.37 nA | 2.81 nA | 1.75 nA | met |
-| spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 11.4 / 10.2 nA | | | printed, missed |
-| spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 38.0 nA | | | printed, missed |
+| systematic feedthrough, feedthru.max_na with no mismatch (own rows, 3 nA and the specification's 25 nA) | at most 3 nA | 2.37 nA | 2.81 nA | 1.76 nA | met |
+| spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 11.1 / 9.8 nA | | | printed, missed |
+| spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 37.9 nA | | | printed, missed |
 | model_agreement, model.nl_agree_pct (model against transistors) | at most 1% | 0.23% | 0.37% | 0.17% | met |
 | logic_bench, logic_checks, logic_reset (RTL and gate netlist in Icarus) | 0, ≥ 200, 0 | 0, 3853, 0 | | | met |
 | flow_routing, flow_slack_slow, flow_slack_fast (stock OpenROAD flow, 5% derate) | 0, ≥ 0, ≥ 0 ns | 0, 0.653 ns, 0.157 ns | | | met |
-| start-up kick, startup.su_bias_peak_na (own row) | at least 40 nA | 332.5 nA | 631.2 nA | 144.0 nA | met |
+| start-up kick, startup.su_bias_peak_na (own row) | at least 40 nA | 328.0 nA | 624.9 nA | 142.0 nA | met |
 | transconductor copy, model.gm_gain (own row) | 0.997 to 1.003 | 0.9992 | 0.9994 | 0.9998 | met |
 
-The feedthrough row misses on two dice, sample 21 at every corner and sample 12 at ss_cold and ff_hot (28.1
-and 31.9 nA). Both are random: sample 21 carries 109.6 nA of untrimmed offset and odd terms of 33 and 26 nA,
+The feedthrough row misses on two dice, sample 21 at every corner and sample 12 at ss_cold and ff_hot (28.3
+and 31.5 nA). Both are random: sample 21 carries 109.0 nA of untrimmed offset and odd terms of 35 and 23 nA,
 the pattern of a 2.7% error in hb_sub's copy of Io2. The die with no mismatch reads at most 2.81 nA.
 
-The whole run, with the measurement code's 242 tests and the layout rule check before it, took 1760 s of wall
-time and 12591 s of CPU time (210 CPU-minutes) on 8 cores, as `.ci/run` printed them: within 30 minutes, over
-the budget of 180 CPU-minutes (listed as ci-time). It ends SIGNOFF PASS for hb_core and hb_sub and SIGNOFF
-OPEN for the macro, with every failing item on the pending list. The block benches at the crossings beyond
-the three corners are in `doc/crossings.md`, the datasheet's curves in `doc/plots/`, and the model's records
-too long for CI in `doc/model_records.md`.
+The whole run, with the measurement code's 255 tests and the layout rule check before it, took 1191 s of wall
+time and 8696 s of CPU time (145 CPU-minutes) on 8 cores, as `.ci/run` printed them: within 30 minutes and
+within 180 CPU-minutes. The run of 83c4ca2 before it, the same circuit but for the transient operating
+point's setting, took 1772 s and 213 CPU-minutes (`.ci/run` as a whole, timed by /usr/bin/time), so the
+budget does not yet hold from run to run (listed as ci-time). It ends SIGNOFF PASS for hb_core and hb_sub
+and SIGNOFF OPEN for the macro, with every failing item on the pending list. The block benches at the
+crossings beyond the three corners are in `doc/crossings.md`, the datasheet's curves in `doc/plots/`, and the
+model's records too long for CI in `doc/model_records.md`.
 
 ## Layout
 
@@ -90,8 +93,8 @@ block alone. The macro's configuration simulates both blocks from their extracti
 
 | block | size | drawn | row on the block alone (commits named) |
 |---|---|---|---|
-| hb_core | 158.0 × 167.2 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes (the masters' among them) and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes; above them a band on BY with the pull-ups Mu6 and Mu2, the followers Mf2 and Mf6 in their own wells, and the IB2 and X2 MIMs (eleven 29 µm squares); a substrate ring | input 1's path through the core alone, driven by ideal sinks with IO1 and IO2 held by sources: 1121.5 / 1143.6 / 1137.5 kHz at tt / ss_cold / ff_hot (14acc2b), at least 512 kHz: met |
-| hb_sub | 65.8 × 44.5 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the output cascode, the amplifier, its compensation (MIM and rppd) and bias, a substrate ring | the Io2 path's delay at 100 kHz, at most 20 ns: 24.3 / 28.1 / 25.6 ns at tt / ss_cold / ff_hot before the amplifier (532f290), 7.9 / 9.5 / 6.4 ns with it (d47065a), 8.8 / 10.8 / 7.3 ns with its tail halved (2699100, the same on 14acc2b): met |
+| hb_core | 158.0 × 167.2 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes (the masters' among them) and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes; above them a band on BY with the pull-ups Mu6 and Mu2, the followers Mf2 and Mf6 in their own wells, and the IB2 and X2 MIMs (eleven 29 µm squares); a substrate ring | input 1's path through the core alone, driven by ideal sinks with IO1 and IO2 held by sources: 1121.5 / 1143.6 / 1137.5 kHz at tt / ss_cold / ff_hot (3615ee4), at least 512 kHz: met |
+| hb_sub | 65.8 × 44.5 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the output cascode, the amplifier, its compensation (MIM and rppd) and bias, a substrate ring | the Io2 path's delay at 100 kHz, at most 20 ns: 24.3 / 28.1 / 25.6 ns at tt / ss_cold / ff_hot before the amplifier (532f290), 7.9 / 9.5 / 6.4 ns with it (d47065a), 8.8 / 10.8 / 7.3 ns with its tail halved (2699100, the same on 3615ee4): met |
 
 ![hb_core](doc/hb_core_layout.png)
 ![hb_sub](doc/hb_sub_layout.png)

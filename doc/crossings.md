@@ -4,9 +4,10 @@ The sign-off runs the macro at tt, ss_cold and ff_hot. The specification's range
 below, where each block's own bench was run once, outside CI, by `make crossings` (configuration
 `crossings/crossings.toml`): hb_core and hb_sub from their drawn blocks' extractions as in the sign-off
 (tb_core_ac and tb_sub), tb_core and tb_core_loops on the schematic (device probes and the loop cuts exist
-only there), every other block from its schematic. The core's three benches ran on commit 14acc2b, with the
-regulated masters; tb_sub on the cells of 9eb656c and the others on those of ee06db2, whose blocks other
-than the core are unchanged since.
+only there), every other block from its schematic. tb_core and tb_core_ac ran on commit 14acc2b, with the
+regulated masters, and tb_core_loops on 6408956, its Ib at codes 0 and 63 following the gain DAC's range on
+Q = 18/17; tb_bias and tb_dac on the cells of 2bc5fbb, with that DAC; tb_sub on the cells of 9eb656c and the
+others on those of ee06db2, whose blocks are unchanged since.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -26,16 +27,17 @@ than the core are unchanged since.
 | tb_core, product error (+,+) / (+,−) / (−,+) / (−,−), ideal sinks | | −6.0 / −2.5 / −2.3 / −1.1% | −6.8 / −3.8 / −3.0 / −1.8% | −6.1 / −2.5 / −2.4 / −1.1% | −6.7 / −3.8 / −3.0 / −1.8% |
 | tb_core, divisor master's VSD | above 4.5 kT/q | 6.5 kT/q | 9.1 kT/q | 6.5 kT/q | 9.1 kT/q |
 | tb_core, K's drift from 27 to 70 °C | 1.5% | −0.47% | −0.79% | −0.46% | −0.80% |
-| tb_core_loops, G2 / G6 / BX loop's worst margin over codes 0, 32, 63 and the input square | 55 / 55 / 45° | 64.5 / 64.6 / 50.6° | 59.9 / 59.3 / 52.1° | 60.5 / 60.6 / 53.1° | 63.9 / 63.5 / 55.6° |
+| tb_core_loops, G2 / G6 / BX loop's worst margin over codes 0, 32, 63 and the input square | 55 / 55 / 45° | 64.5 / 64.6 / 50.5° | 59.9 / 59.3 / 51.9° | 60.5 / 60.6 / 53.0° | 63.9 / 63.4 / 55.6° |
 | tb_core_loops, lowest IB2 / X2 at code 63 | | 0.61 / 0.60 V | 0.69 / 0.68 V | 0.37 / 0.36 V | 0.93 / 0.92 V |
 | tb_core_ac, input 1's / input 2's path −3 dB, ideal sinks, drawn core | 512 kHz | 1092 / 1717 kHz | 983 / 1529 kHz | 1215 / 2101 kHz | 891 / 1262 kHz |
 | tb_sub, copy error at OUT = 0.3 / 0.7 V, drawn subtractor | | −0.012 / +0.0004% | −0.090 / +0.011% | −0.012 / +0.0006% | −0.050 / +0.002% |
 | tb_sub, lowest OUT with the copy within 1% | 0.28 V | 0.148 V | 0.206 V | 0.159 V | 0.193 V |
 | tb_sub, mirror delay at 100 kHz | 20 ns | 9.24 ns | 10.9 ns | 9.33 ns | 8.37 ns |
 | tb_sub, amplifier loop's worst margin (Io2 = 2 to 6 µA, OUT 0.5 or 0.28 V) | 45° | 85.8° | 63.2° | 73.4° | 75.1° |
-| tb_bias, gain DAC's largest step | 1.45% | 1.40% | 2.51% | 1.39% | 1.70% |
-| tb_bias, ITB1 / IT1 against IB2 and IREF/2 (test mode) | 0.3 / 0.5% | −0.009 / −0.050% | −0.29 / −0.32% | −0.015 / −0.074% | −0.20 / −0.019% |
-| tb_bias, TAIL1 against IB2 | 0.3% | −0.003% | −0.059% | −0.004% | −0.058% |
+| tb_bias, gain DAC's largest step | 1.45% | 1.50% | 2.54% | 1.49% | 1.82% |
+| tb_dac, K at code 0 / code 63 against code 32 | at least +35 / −35% | +58.4 / −36.0% | +58.3 / −35.6% | +58.5 / −36.0% | +57.5 / −35.7% |
+| tb_bias, ITB1 / IT1 against IB2 and IREF/2 (test mode) | 0.3 / 0.5% | −0.009 / −0.051% | −0.29 / −0.32% | −0.015 / −0.074% | −0.20 / −0.020% |
+| tb_bias, TAIL1 against IB2 | 0.3% | −0.003% | −0.061% | −0.004% | −0.060% |
 | tb_bias, offset DAC LSB | at most 5 nA | 4.13 nA | 4.16 nA | 4.12 nA | 4.17 nA |
 | tb_inj, worst X-node sink in any step | 1% | 0.56% | 0.70% | 0.24% | 0.83% |
 | tb_inj, leakage into X with TM low | | 0.001 nA | 0.013 nA | 0.0004 nA | 0.029 nA |
@@ -56,8 +58,8 @@ error at every corner.
 
 This misses:
 
-* The gain DAC's largest step is 2.51% at ff_hot_lv (1.70% at ff_hot), over the 1.45% budget. It is listed
-  as dac-step-ff_hot.
+* The gain DAC's largest step is 2.54% at ff_hot_lv (1.82% at ff_hot), over the 1.45% budget. It is listed
+  as dac-step.
 
 hb_sub's copy error at OUT = 0.3 V and its delay, which missed at every crossing before its amplifier
 (−1.1% and 25 to 28 ns on the schematic of 38afd57), are now met there.

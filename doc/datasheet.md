@@ -50,10 +50,14 @@ Hold TEST_EN low. Set the gain code and the offset code that the trim found (see
 follows Iout = K·Vid1·Vid2, linear in each input, with its sign set by both. OUT must stay between 0.30 and
 0.70 V, which the load keeps at full scale at every corner.
 
-The gain DAC sets the core's divisor and every Ib copy together as Ib_m = IREF·0.65·2.37^(G/63), so the gain
-K falls as the code rises, from +54% to −35% around code 32, in equal relative steps of 1.38% by design. The
-steps measured beside the trimmed codes are 1.32 to 1.42%; a step of 1.70% appears at ff_hot (listed). The
-offset DAC adds a signed current of code × 4 nA at OUT.
+The gain DAC sets the core's divisor and every Ib copy together as Ib_m = IREF·0.631·2.48^(G/63), so the gain
+K falls as the code rises. Against code 32, K is +58.4 / +58.5 / +57.5% at code 0 and −36.0 / −36.0 / −35.7%
+at code 63 at tt / ss_cold / ff_hot (hb_bias alone with its outputs held at the macro's node voltages, the
+whole run of 3615ee4), and at least +57.5 / −35.6% at the four crossings of supply, temperature and process
+(Crossings, Results). By design the ratio is 18/17 over every four codes, 1.44% a code; the whole-number
+device ratios give steps of 1.34 to 1.49%. The steps measured beside the trimmed codes are 1.26 to 1.52%
+(E); over all 64 codes the largest is 1.51 / 1.49 / 1.82% (hb_bias alone, `signoff sim` on commit 3615ee4), over the 1.45%
+budget at every corner (listed). The offset DAC adds a signed current of code × 4 nA at OUT.
 
 ## Trim procedure
 
@@ -62,12 +66,12 @@ temperature range.
 
 1. Set the gain code to 32 and the offset code to 0. Apply the four corners of the input square
    (Vid1, Vid2 = ±200 mV) and read Iout at each. K = (I(+,+) − I(−,+) + I(−,−) − I(+,−)) / (4·Vfs²).
-2. Predict the gain code as G = 32 + 63·ln(K/12.5 µA/V²)/ln(2.37), rounded. Measure K there and at the
+2. Predict the gain code as G = 32 + 63·ln(K/12.5 µA/V²)/ln(2.48), rounded. Measure K there and at the
    neighbour toward nominal, and keep the code whose K is nearer 12.5 µA/V².
 3. With both inputs at zero, read Iout at offset code 0. Predict the offset code as −Iout / 4 nA, rounded,
    measure there, correct once from the measured step, and keep the code with the smallest output.
 
-The trimmed gain codes of the typical, slow and fast dice are 29, 15 and 45.
+The trimmed gain codes of the typical, slow and fast dice are 29, 16 and 44.
 
 ## Test mode
 
@@ -94,35 +98,37 @@ A tester subtracts the ZERO reading from each step. Each step must have the expe
 
 Each figure names its source and run. **E**: the whole macro in ngspice with hb_core and hb_sub simulated from
 their extracted layouts and every other block from its schematic with estimated wire loads. **M**: the
-error-and-noise model (`model/hornbeam.py`), fitted at that corner from the blocks' own runs. Every E and M
-figure below comes from the whole sign-off run of commit 14acc2b (`bash .ci/run` in a clean clone), and the
+error-and-noise model (`model/hornbeam.py`), fitted at that corner from the blocks' own runs. **B**: hb_bias
+alone on its schematic, its outputs held at the macro's node voltages (bench tb_dac). Every E, M and B
+figure below comes from the whole sign-off run of commit 3615ee4 (`bash .ci/run` in a clean clone), and the
 M figures of the last table from `make model-records` on the same commit. Offset is the worst of 30
 fixed-seed mismatch samples at the typical corner, feedthrough the worst of 30 at each corner.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| gain error after trim, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −2.46% | −2.45% | −1.83% | E |
-| gain error after trim at 0 and 27 °C, worst | ±3% | 1.29% | 1.32% | 0.91% | E |
-| gain before trim, 27 °C and 1.2 V | | −3.9% | −20.6% | +19.0% | E |
-| output offset after trim, 0 and 70 °C, 30 samples | 15 nA | 11.9 nA | | | E |
-| feedthrough after offset trim, 30 samples | 25 nA | 33.8 nA | 40.8 nA | 44.8 nA | E |
-| feedthrough with no mismatch | 3 nA (own) | 2.37 nA | 2.81 nA | 1.75 nA | E |
-| product bandwidth, worst of four cases | ≥ 300 kHz | 455.2 kHz | 355.7 kHz | 538.5 kHz | E |
+| gain error after trim, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −2.08% | −2.27% | −1.81% | E |
+| gain error after trim at 0 and 27 °C, worst | ±3% | 1.68% | 1.55% | 1.28% | E |
+| gain before trim, 27 °C and 1.2 V | | −3.8% | −20.6% | +18.9% | E |
+| gain DAC range: K at code 0 / code 63 against code 32 | +35 / −35% | +58.4 / −36.0% | +58.5 / −36.0% | +57.5 / −35.7% | B |
+| output offset after trim, 0 and 70 °C, 30 samples | 15 nA | 12.4 nA | | | E |
+| feedthrough after offset trim, 30 samples | 25 nA | 34.7 nA | 45.8 nA | 46.6 nA | E |
+| feedthrough with no mismatch | 3 nA (own) | 2.37 nA | 2.81 nA | 1.76 nA | E |
+| product bandwidth, worst of four cases | ≥ 300 kHz | 455.2 kHz | 355.7 kHz | 538.8 kHz | E |
 | nonlinearity, peak residual from the bilinear fit | 4% | 1.66% | 1.71% | 2.72% | E |
-| test mode, worst step | 8% | 5.13% | 5.03% | 4.47% | E |
-| untrimmed quadrants, worst against 500 nA | 30% | 5.90% | 20.92% | 19.74% | E |
-| main transient, rms error against the ideal product | 3% | 1.64% | | | E |
-| supply power | 70 µW | 67.7 µW | | | E |
-| output noise, 1 kHz to 1 MHz (.noise) | 5 nA (stretch) | 3.38 nA | 3.14 nA | 4.04 nA | E |
-| supply rejection at 100 kHz | 30 dB (stretch) | 16.0 dB | 14.6 dB | 13.0 dB | E |
-| start-up from a dead supply | 100 µs | 24.3 µs | 26.4 µs | 25.9 µs | E |
+| test mode, worst step | 8% | 5.13% | 4.99% | 4.78% | E |
+| untrimmed quadrants, worst against 500 nA | 30% | 5.86% | 20.86% | 19.49% | E |
+| main transient, rms error against the ideal product | 3% | 1.65% | | | E |
+| supply power | 70 µW | 68.0 µW | | | E |
+| output noise, 1 kHz to 1 MHz (.noise) | 5 nA (stretch) | 3.38 nA | 3.14 nA | 4.05 nA | E |
+| supply rejection at 100 kHz | 30 dB (stretch) | 16.0 dB | 14.5 dB | 13.0 dB | E |
+| start-up from a dead supply | 100 µs | 23.5 µs | 25.9 µs | 24.9 µs | E |
 | worst loop phase margin, 30 loops, 64 margins | 45° | 57.2° | 57.0° | 55.4° | E |
 | model against transistors, nonlinearity surfaces | 1% | 0.23% | 0.37% | 0.17% | E and M |
 
 The feedthrough over 30 samples misses at every corner on one die (sample 21) and at ss_cold and ff_hot on a
-second (sample 12, 28.1 and 31.9 nA); the other 28 dice read at most 24.8 nA, and the die with no mismatch at
-most 2.81 nA. The misses are random: sample 21 carries 109.6 nA of untrimmed offset with odd terms of 33 and
-26 nA, the pattern of a 2.7% error in the subtractor's copy of Io2. They are listed in `signoff/pending`.
+second (sample 12, 28.3 and 31.5 nA); the other 28 dice read at most 24.3 nA, and the die with no mismatch at
+most 2.81 nA. The misses are random: sample 21 carries 109.0 nA of untrimmed offset with odd terms of 35 and
+23 nA, the pattern of a 2.7% error in the subtractor's copy of Io2. They are listed in `signoff/pending`.
 
 The model's own predictions at each corner, from the same runs:
 
@@ -136,7 +142,7 @@ The model's own predictions at each corner, from the same runs:
 | output noise, white terms only | 2.36 nA | 2.14 nA | 2.72 nA | M |
 | slope factor n of the core at its gate line | 1.25 | 1.24 | 1.28 | M |
 
-For comparison, the transistors give an untrimmed offset σ of 38.0 nA and feedthrough-term σ of 11.4 and 10.2
+For comparison, the transistors give an untrimmed offset σ of 37.9 nA and feedthrough-term σ of 11.1 and 9.8
 nA at tt (E, 30 samples). The model's bandwidth takes one pole for each input's path through the core and one
 for the output node, whose block leaves out the offset DAC, and it reads 27 kHz below to 6 kHz above the
 transistors: use E for bandwidth. Its noise leaves out flicker noise, the bias block and the core's followers. The
@@ -144,7 +150,7 @@ records too long for CI, with the model's population of dice and its spectrum, a
 
 ## Curves
 
-All curves are at tt, from `make main-tt` on commit 14acc2b (`tools/plots.py`).
+All curves are at tt, from `make main-tt` on commit 3615ee4 (`tools/plots.py`).
 
 ![DC family](plots/dcfamily.png)
 

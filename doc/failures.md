@@ -140,6 +140,18 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - The macro's transient stopped at 183 us ("trouble with node iref"): the regulated cascodes' boost amplifiers
   rang near 9 MHz (2 fF on their outputs). Fix: 0.29 pF MIM on each amplifier output; the macro's transient
   then ran 20 us in 25 s where it had taken almost 4 minutes.
+- **The gain DAC fell 34.25% from code 32 to 63, not 35%.** Built on Q = 19/18 over four codes, its
+  ratio from code 32 to 63 was Q^(31/4) = 1.521 by design (tb_dac 34.24 / 34.25 / 33.93% at tt / ss_cold /
+  ff_hot; no bench printed the range until then). Fix: Q = 18/17, the N diode's 17 + 1 units, with the
+  other stages' units chosen for Q^2, Q^4 and Q^8 and r(32) within 0.06% of 1 (commit 2bc5fbb). A first
+  choice of the closest fractions gave r(32) = 1.004: the slow die's trim then landed 0.41% low at 27 C and
+  its gain error reached -2.86% at 70 C (from -2.46%), so it was left out. Its g5 series switch widened from
+  4 to 6.5 um also left the gain bench's first operating point at ss_cold, 27 C, 1.08 V unsolved with KLU;
+  the switch stays 4 um. With the fix, feedthru's sample 21 at ss_cold rose from 40.8 to 45.8 nA: its offset
+  trim landed one code nearer zero (-25 for -26) and hb_bias's resized devices carry other mismatch. Over the
+  30 samples at ss_cold the figures moved both ways (13 up, 17 down, -7.1 to +4.9 nA), the odd terms' spreads
+  went from 11.1 / 10.0 to 10.9 / 9.6 nA and the same two dice miss (signoff sim feedthru at ss_cold on
+  5c3f5aa against the whole run of 3615ee4); the row's worst rose 4%, 44.8 to 46.6 nA. The fix was kept.
 
 ## hb_seq
 - Yosys's write_spice orders pins by Liberty and leaves VDD and VSS open: the netlist is written from
@@ -204,6 +216,11 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   on the whole layer and catches each case; its tests keep them.
 
 ## Benches
+- **One sample's offset trim found no operating point.** With the gain DAC on Q = 18/17, feedthru's sample
+  15 at tt stopped at its second operating point: gmin stepping, source stepping and ngspice's transient
+  operating point (100 ns steps over 10 us) all failed, and the row read "not measured". Fix: the transient
+  fallback takes 10 ns steps over 20 us (`optran` in the sign-off's [spice] init). It solved the sample; the
+  other 29 samples at tt read the same as before (signoff sim of the 30 samples, both settings).
 - **A dead macro read as started.** The settling time was measured to the record's own final value, so a
   flat zero settled at t = 0. Fix: the settled value must lie within 10% of the operating point's product,
   which itself must lie within 50% of 500 nA, and each ramp is read back from v(vdd).
@@ -269,10 +286,10 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 Figures of the whole runs named; "tb_core" runs are the core with ideal sinks.
 
 - **feedthrough** (at most 25 nA over 30 samples, at every corner since the limits name the three). 1: the
-  regulated masters removed the systematic term (39.8 nA at ff_hot with no mismatch, 1.75 nA now). The
-  samples still miss on two dice: sample 21 at every corner (33.8 / 40.8 / 44.8 nA at tt / ss_cold /
-  ff_hot) and sample 12 at ss_cold and ff_hot (28.1 / 31.9 nA), whole run of 14acc2b. They are random:
-  sample 21 carries 109.6 nA of untrimmed offset and odd terms of 33 and 26 nA, the pattern of a 2.7% error
+  regulated masters removed the systematic term (39.8 nA at ff_hot with no mismatch, 1.76 nA now). The
+  samples still miss on two dice: sample 21 at every corner (34.7 / 45.8 / 46.6 nA at tt / ss_cold /
+  ff_hot) and sample 12 at ss_cold and ff_hot (28.3 / 31.5 nA), whole run of 3615ee4. They are random:
+  sample 21 carries 109.0 nA of untrimmed offset and odd terms of 35 and 23 nA, the pattern of a 2.7% error
   in hb_sub's copy of Io2. The model's spread is unchanged (9.7 / 10.5 / 9.3 nA for each input's term); the
   extracted core's new device list gave every sample other draws, which is why tt's worst moved from 23.1
   to 33.8 nA. Listed, with random-feedthrough as its cause.

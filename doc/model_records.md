@@ -3,7 +3,7 @@
 These records are too long for CI, so they come from the error-and-noise model (`model/hornbeam.py`) rather
 than from the transistors. You make them with `make model-records`, which runs the model bench at tt,
 ss_cold and ff_hot (`signoff sim signoff/hornbeam.toml model --corner CORNER`), saves each corner's fitted
-model and evaluates it with `model/records.py`. The figures below come from that target on commit 14acc2b.
+model and evaluates it with `model/records.py`. The figures below come from that target on commit 3615ee4.
 The same commit's whole run compares each corner's model with the transistors' nonlinearity sweep
 (model_agreement: 0.23 / 0.37 / 0.17% of full scale at tt / ss_cold / ff_hot, against 1%).
 
@@ -52,7 +52,7 @@ With the core's masters regulated, input 2's single-input term no longer shows a
 
 Each die draws every mismatch term of the model at once (fixed seed): the seven core devices, each
 transconductor's output mirror and hb_sub's lower pair, each from the kit's Avt and its W·L with its own gm/I.
-The offset is trimmed with the DAC's 4 nA step and the gain with its 1.45% step.
+The offset is trimmed with the DAC's 4 nA step and the gain with the plan's 1.45% step.
 
 | corner | untrimmed offset σ | offset left after trim, worst | feedthrough after trim, worst | dice within 25 nA | gain σ before trim | gain left after trim, worst |
 |---|---|---|---|---|---|---|
@@ -60,8 +60,8 @@ The offset is trimmed with the DAC's 4 nA step and the gain with its 1.45% step.
 | ss_cold | 31.4 nA | 2.0 nA | 45.8 nA | 95.8% | 0.85% | 0.72% |
 | ff_hot | 25.9 nA | 2.0 nA | 40.1 nA | 98.2% | 0.80% | 0.72% |
 
-The 30 fixed samples of the sign-off read a worst feedthrough of 33.8 / 40.8 / 44.8 nA at tt / ss_cold /
-ff_hot, over 25 nA on 2 of the 30 dice, and an untrimmed offset σ of 38.0 nA at tt, which fits this
+The 30 fixed samples of the sign-off read a worst feedthrough of 34.7 / 45.8 / 46.6 nA at tt / ss_cold /
+ff_hot, over 25 nA on 2 of the 30 dice, and an untrimmed offset σ of 37.9 nA at tt, which fits this
 population: 2 to 4% of dice exceed the 25 nA limit, mostly through hb_sub's lower pair, which carries 6.9 of
 the 9.7 nA σ of input 1's term at tt (listed as random-feedthrough and sub-pair-ends). The feedthrough here adds each die's trimmed offset to its larger single-input term, which
 is an upper bound on the row's worst case.
@@ -77,7 +77,7 @@ run, the worse of (0, 0) and (FS, FS)).
 |---|---|---|---|
 | tt | 2.36 nA rms | 3.16 pA/√Hz | 3.38 nA rms |
 | ss_cold | 2.14 nA rms | 3.16 pA/√Hz | 3.14 nA rms |
-| ff_hot | 2.72 nA rms | 3.27 pA/√Hz | 4.04 nA rms |
+| ff_hot | 2.72 nA rms | 3.27 pA/√Hz | 4.05 nA rms |
 
 The rest, 2.3 to 3.0 nA rms in quadrature, is not in the model's white terms. Flicker noise, hb_bias's own
 noise and the core's followers, which the model leaves out, are the likely share; they were not separated
