@@ -10,8 +10,8 @@ raised findings P1 to P7. A review of the drawn stage (findings M1 to M11) and a
 the core's change, "regulated diodes with feed-forward followers" (findings F1 to F4), followed. The form
 that was built, regulated masters with self-biased followers, went through two more reviews that had no part
 in it (findings H1 to H5), and the feedthrough miss that it mends is row X1. Row X2 is the gain DAC's
-range. Each row below gives the failing case, its severity, the fix or the reason for none, and the test or
-run that covers it with what that run showed.
+range, row X3 the datasheet's test-mode timing and gain codes. Each row below gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it with what that run showed.
 Figures name their bench, corner and commit; up to commit f5a7949 every block is schematic, and from commit
 c7addce hb_core and hb_sub are simulated from their extracted layouts. A run named "whole run" is ``signoff run
 signoff/hornbeam.toml`` on the commit given; the others are ``signoff sim signoff/hornbeam.toml BENCH --corner
@@ -654,3 +654,8 @@ Findings
      - medium
      - Q = 18/17, r(32) = 0.9994; rows gain_dac_up, gain_dac_down.
      - tb_dac, whole run of 3615ee4: +58.4 / −36.0%, +58.5 / −36.0%, +57.5 / −35.7% at tt / ss_cold / ff_hot.
+   * - X3
+     - The datasheet gave no TCK rate, nor the gain code 32 of most rows.
+     - low
+     - TCK 50 kHz, each step read 19.9 us after its edge; gain codes stated.
+     - testmode deck: TCK 50 kHz, reads 0.1 us before edges; fixture gcode = 32.

@@ -39,15 +39,17 @@ in a clean clone by `bash .ci/run`. hb_core and hb_sub are simulated from their 
 the core's parallel fingers merged), every other block from its schematic with estimated wire loads; the
 model rows compare the error-and-noise model with those transistors. Offset is the worst of 30 fixed-seed
 mismatch samples at the typical corner, feedthrough the worst of 30 at each corner, and rows that the
-specification states at one corner leave the other columns empty. What misses is listed, with its reason,
-in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures for a user, each marked model or extracted, with the trim
-procedure and the curves.
+specification states at one corner leave the other columns empty. The gain error, the main transient and
+the single input run at each die's trimmed gain code; every other row of the macro runs at gain code 32,
+not at the trimmed code (hb_gm's own rows at its Ib of 2 µA, code 32's). What misses is listed, with its
+reason, in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives the same figures for a user, each
+marked model or extracted, with the trim procedure and the curves.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | function_typical, tran.err_pct | at most 3% | 1.65% | | | met |
 | function_corners, quadrants.err_pct (untrimmed) | at most 30% | 5.86% | 20.9% | 19.5% | met |
-| nonlinearity, nonlin.dev_pct | at most 4% | 1.66% | 1.71% | 2.72% | met |
+| nonlinearity, nonlin.dev_pct, at gain code 32 | at most 4% | 1.66% | 1.71% | 2.72% | met |
 | gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −2.08% (70 °C, 1.32 V) | −2.27% (70 °C, 1.32 V) | −1.81% (70 °C, 1.32 V) | met |
 | gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −3.8% | −20.6% | +18.9% | printed |
 | gain DAC range, tb_dac.k_up_pct / k_down_pct: K at code 0 / code 63 against code 32 (own rows) | at least +35 / −35% | +58.4 / −36.0% | +58.5 / −36.0% | +57.5 / −35.7% | met |

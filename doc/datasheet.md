@@ -92,7 +92,8 @@ macro to normal mode.
 | 8 onward | (+,+), (+,−), ... | the cycle of edges 3 to 7 |
 
 A tester subtracts the ZERO reading from each step. Each step must have the expected sign and lie within
-±8% of 500 nA.
+±8% of 500 nA. The figures (Results) hold with TCK at 50 kHz and each step read at its end, 19.9 µs after
+its rising edge: read no step sooner than that after its edge. No faster clock or earlier reading was run.
 
 ## Results
 
@@ -102,7 +103,9 @@ error-and-noise model (`model/hornbeam.py`), fitted at that corner from the bloc
 alone on its schematic, its outputs held at the macro's node voltages (bench tb_dac). Every E, M and B
 figure below comes from the whole sign-off run of commit 3615ee4 (`bash .ci/run` in a clean clone), and the
 M figures of the last table from `make model-records` on the same commit. Offset is the worst of 30
-fixed-seed mismatch samples at the typical corner, feedthrough the worst of 30 at each corner.
+fixed-seed mismatch samples at the typical corner, feedthrough the worst of 30 at each corner. The gain
+error and the main transient run at each die's trimmed gain code; every other E figure runs at gain code
+32, not at the trimmed code of Normal operation.
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
@@ -114,7 +117,7 @@ fixed-seed mismatch samples at the typical corner, feedthrough the worst of 30 a
 | feedthrough after offset trim, 30 samples | 25 nA | 34.7 nA | 45.8 nA | 46.6 nA | E |
 | feedthrough with no mismatch | 3 nA (own) | 2.37 nA | 2.81 nA | 1.76 nA | E |
 | product bandwidth, worst of four cases | ≥ 300 kHz | 455.2 kHz | 355.7 kHz | 538.8 kHz | E |
-| nonlinearity, peak residual from the bilinear fit | 4% | 1.66% | 1.71% | 2.72% | E |
+| nonlinearity, peak residual from the bilinear fit, at gain code 32 | 4% | 1.66% | 1.71% | 2.72% | E |
 | test mode, worst step | 8% | 5.13% | 4.99% | 4.78% | E |
 | untrimmed quadrants, worst against 500 nA | 30% | 5.86% | 20.86% | 19.49% | E |
 | main transient, rms error against the ideal product | 3% | 1.65% | | | E |
@@ -150,7 +153,8 @@ records too long for CI, with the model's population of dice and its spectrum, a
 
 ## Curves
 
-All curves are at tt, from `make main-tt` on commit 3615ee4 (`tools/plots.py`).
+All curves are at tt, from `make main-tt` on commit 3615ee4 (`tools/plots.py`), at gain code 32 but for the
+transient, which runs at the trimmed code.
 
 ![DC family](plots/dcfamily.png)
 
