@@ -19,7 +19,7 @@ LSB_NOM = 4e-9
 
 # The stand-in has the macro's pins and the real R_L (the trims read its r_dc), and drives OUT with
 #   I = K(G)*Vid1*Vid2 + f1*Vid1 + f2*Vid2 + I0 + LSB*OS,
-#   K(G) = K32*(1 + tk*(T - 27))*(1 + vk*(VDD - 1.2))*2.48^(-slope*(G - 32)/63),
+#   K(G) = K32*(1 + tk*(T - 27))*(1 + vk*(VDD - 1.2))*DAC_RATIO^(-slope*(G - 32)/63),
 #   I0 = i0*(1 + tk*(T - 27)), LSB = lsb*(1 + vk*(VDD - 1.2)).
 # G and OS are decoded from the pins as fractions of VDD, so a code pin at the wrong level reads as a wrong code.
 STAND_IN = """* stand-in for the macro: the output follows known laws of the code pins
@@ -27,7 +27,7 @@ STAND_IN = """* stand-in for the macro: the output follows known laws of the cod
 + TEST_EN TCK
 BG gain 0 V='(v(G0) + 2*v(G1) + 4*v(G2) + 8*v(G3) + 16*v(G4) + 32*v(G5))/v(VDD)'
 BO os 0 V='(1 - 2*v(OSS)/v(VDD))*(v(OS0) + 2*v(OS1) + 4*v(OS2) + 8*v(OS3) + 16*v(OS4) + 32*v(OS5))/v(VDD)'
-BK k 0 V='{k32}*(1 + {tk}*(temper - 27))*(1 + {vk}*(v(VDD) - 1.2))*exp(-{slope}*(v(gain) - 32)/63*ln(2.48))'
+BK k 0 V='{k32}*(1 + {tk}*(temper - 27))*(1 + {vk}*(v(VDD) - 1.2))*exp(-{slope}*(v(gain) - 32)/63*ln({ratio}))'
 BOUT VREF OUT I='v(k)*(v(INP1) - v(INN1))*(v(INP2) - v(INN2)) + {f1}*(v(INP1) - v(INN1))
 + + {f2}*(v(INP2) - v(INN2)) + {i0}*(1 + {tk}*(temper - 27)) + {lsb}*(1 + {vk}*(v(VDD) - 1.2))*v(os)'
 XRL OUT VREF VSS rhigh w=1u l=200u m=1 b=0
@@ -67,7 +67,7 @@ def inline(path: Path, stand_in: str) -> str:
 def run_bench(tmp_path: Path, bench: str, law: dict, temp: float = 27, vdd: float = 1.2, post: str | None = None):
     """Run benches/BENCH.sp on the stand-in at temp and vdd; return (exit status, figures, log)."""
     models = kit_models()
-    body = inline(ROOT / "benches" / f"{bench}.sp", STAND_IN.format(**{**LAW, **law}))
+    body = inline(ROOT / "benches" / f"{bench}.sp", STAND_IN.format(ratio=DAC_RATIO, **{**LAW, **law}))
     title, rest = body.split("\n", 1)
     deck = "\n".join([
         title,
@@ -113,7 +113,7 @@ def k32_for(prediction):
 
 
 # The trim carries K between passes in ngspice string variables, rounded to six digits, so the percentages
-# below hold to 2e-3 % (a step of the DAC is 1.44 %).
+# below hold to 2e-3 % (a step of the stand-in's DAC is 2.48^(1/63) - 1 = 1.45 %).
 GAIN_TOL = 2e-3
 
 # name: (law, code the trim must keep)

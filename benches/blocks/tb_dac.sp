@@ -16,22 +16,16 @@ let code[2] = 63
 let ib2 = vector(3)
 let iref = vector(3)
 let vh = @vvdd[dc]
-let x = 0
 let k = 0
 while k < 3
-  let c = code[k]
-  let x = (c % 2)*vh
-  alter vg0 dc = $&x
-  let x = (floor(c/2) % 2)*vh
-  alter vg1 dc = $&x
-  let x = (floor(c/4) % 2)*vh
-  alter vg2 dc = $&x
-  let x = (floor(c/8) % 2)*vh
-  alter vg3 dc = $&x
-  let x = (floor(c/16) % 2)*vh
-  alter vg4 dc = $&x
-  let x = (floor(c/32) % 2)*vh
-  alter vg5 dc = $&x
+  * code pin n carries bit n of the code, at VDD or 0
+  set kb = 0
+  foreach dv 1 2 4 8 16 32
+    let bk = (floor(code[k]/$dv) % 2)*vh
+    alter VG$kb dc=$&bk
+    let kn = $kb + 1
+    set kb = $&kn
+  end
   op
   let {$st}.ib2[{$st}.k] = -i(vib2)
   let {$st}.iref[{$st}.k] = 2e-6 - v(iref)/50e6
