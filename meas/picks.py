@@ -71,8 +71,15 @@ def feedthru(d: Path) -> None:
     emit("max_na", max(in1_pos, in1_neg, in2_pos, in2_neg))
 
     # signed odd terms, whose spread over the mismatch samples is each input's random part
-    emit("in1_term_na", (iout[1] - iout[3]) / 2 * 1e9)
-    emit("in2_term_na", (iout[5] - iout[7]) / 2 * 1e9)
+    in1_term, in2_term = odd_terms(iout)
+    emit("in1_term_na", in1_term)
+    emit("in2_term_na", in2_term)
+
+
+def odd_terms(iout: np.ndarray) -> tuple[float, float]:
+    """Each input's odd term along the feedthrough walk, in nA: half the difference of its two full-scale
+    outputs, signed."""
+    return (iout[1] - iout[3]) / 2 * 1e9, (iout[5] - iout[7]) / 2 * 1e9
 
 
 def power(d: Path) -> None:
