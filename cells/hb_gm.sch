@@ -138,12 +138,12 @@ C {lab_pin.sym} 1180 -540 0 0 {name=l82 lab=CMS}
 C {lab_pin.sym} 1220 -510 0 0 {name=l83 lab=D1}
 C {lab_pin.sym} 1220 -540 0 0 {name=l84 lab=VDD}
 T {MCG1: fold common gate at Ib/8, gate on the R_deg centre tap: E1 = CMS + VSG does not move with Vid, so the feed units see no signal} 1260 -560 0 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -540 0 0 {name=MNF1 l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -540 0 0 {name=MNF1 l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -570 0 0 {name=l85 lab=D1}
 C {lab_pin.sym} 1980 -540 0 0 {name=l86 lab=VN}
 C {lab_pin.sym} 2020 -510 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 2020 -540 0 0 {name=l88 lab=VSS}
-T {MNF1: fold sink Ib/8, copy of MNB (same size). D1 is loop 1 high-impedance node (break point for the loop probe: gate of M3)} 2060 -560 0 0 0 0.12 0.12 {}
+T {MNF1: fold sink Ib/8, copy of MNB (same size, 2u/32u). D1 is loop 1 high-impedance node (break point for the loop probe: gate of M3)} 2060 -560 0 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -540 0 0 {name=M3 l=20u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -570 0 0 {name=l89 lab=N3}
 C {lab_pin.sym} 2780 -540 0 0 {name=l90 lab=D1}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1980 -320 0 0 {name=l110 lab=CMS}
 C {lab_pin.sym} 2020 -290 0 0 {name=l111 lab=D2}
 C {lab_pin.sym} 2020 -320 0 0 {name=l112 lab=VDD}
 T {MCG2: as MCG1} 2060 -340 0 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -320 0 0 {name=MNF2 l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 -320 0 0 {name=MNF2 l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -350 0 0 {name=l113 lab=D2}
 C {lab_pin.sym} 2780 -320 0 0 {name=l114 lab=VN}
 C {lab_pin.sym} 2820 -290 0 0 {name=l115 lab=VSS}
@@ -240,12 +240,12 @@ C {lab_pin.sym} 380 120 0 0 {name=l150 lab=AD}
 C {lab_pin.sym} 420 150 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 420 120 0 0 {name=l152 lab=VSS}
 T {MAD: equaliser mirror diode} 460 100 0 0 0 0.12 0.12 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=MNB l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 120 0 0 {name=MNB l=32u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 90 0 0 {name=l153 lab=VN}
 C {lab_pin.sym} 1180 120 0 0 {name=l154 lab=VN}
 C {lab_pin.sym} 1220 150 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 1220 120 0 0 {name=l156 lab=VSS}
-T {MNB: fold-sink reference diode at Ib/8 (same size as MNF1/MNF2)} 1260 100 0 0 0 0.12 0.12 {}
+T {MNB: fold-sink reference diode at Ib/8, 2u/32u as MNF1/MNF2. The fold current sets the follower's share of the feed, so a fold error moves X's current against the divisor and shows as the other input's feedthrough. At 1u/16u the folds gave about a third of the gm's share of the spread; 4u/64u lowered VN by 33 mV and shifted the nominal odd terms by -0.9 nA, and 1u/64u left MNF2 near the edge of saturation at ff_hot} 1260 100 0 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 120 0 0 {name=MBC l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 90 0 0 {name=l157 lab=VC}
 C {lab_pin.sym} 1980 120 0 0 {name=l158 lab=VC}
