@@ -54,27 +54,28 @@ proc nwell_ring {x1 y1 x2 y2} {
 }
 
 # Set the unit pitches
-set pitch 1.18
-set unit_dx 11.8
-set dummy_dx 2.36
+set pitch 1.98
+set unit_dx 19.8
+set dummy_dx 3.96
+set gate_l 1.6
 
 # Set the drain bus heights
 array set bus_d {A 1.5 B 8.5 C 15.5 D 18.5}
 
 # Set the link columns
-array set link_x {D 105.42 C 106.42 B 107.42 A 108.42}
+array set link_x {D 172.62 C 173.62 B 174.62 A 175.62}
 
 set x0 5.0
 
 # Set the block's right edge
-# It leaves room for a fifth column of capacitors in the top band.
-set right_x 158.0
+# It leaves room for Cx2c at the right end of the top band.
+set right_x 225.2
 set row_end [expr {$x0 + 2 * $dummy_dx + 8 * $unit_dx + 0.3}]
 
 # Draw one common-centroid well
 # The dict dev gives each letter its drain and gate nets, and y2 is the lower row's Activ bottom.
 proc matched_well {tag y2 dev} {
-    global pitch unit_dx dummy_dx bus_d link_x x0 row_end
+    global pitch unit_dx dummy_dx gate_l bus_d link_x x0 row_end
     set y1 [expr {$y2 + 24.0}]
     set gb_lo [expr {$y2 + 20.9}]
     set ga_lo [expr {$y2 + 22.3}]
@@ -87,15 +88,15 @@ proc matched_well {tag y2 dev} {
     # Draw the well and its ring
     set wy0 [expr {$y2 - 2.9}]
     set wy1 [expr {$y1 + 22.9}]
-    nwell_ring 2.5 $wy0 110.42 $wy1
+    nwell_ring 2.5 $wy0 177.62 $wy1
 
     # Add an n-tap strip between the rows
     # It keeps the rows' far edges within 20 um of a well tie (LU.a). Its contacts sit at the unit
-    # boundaries, clear of the gate stubs, no more than 12 um apart (LU.d).
+    # boundaries and midpoints, clear of the gate stubs, no more than 12 um apart (LU.d).
     set ty [expr {$y2 + 21.7}]
-    rect nsd 2.5 [expr {$ty - 0.5}] 110.42 [expr {$ty + 0.5}]
-    for {set k 0} {$k <= 8} {incr k} {
-        set tx [expr {$x0 + $dummy_dx + $k * $unit_dx}]
+    rect nsd 2.5 [expr {$ty - 0.5}] 177.62 [expr {$ty + 0.5}]
+    for {set k 0} {$k <= 16} {incr k} {
+        set tx [expr {$x0 + $dummy_dx + $k * $unit_dx / 2.0}]
         rect nsc [expr {$tx - 0.15}] [expr {$ty - 0.15}] [expr {$tx + 0.15}] [expr {$ty + 0.15}]
         rect m1 [expr {$tx - 0.25}] [expr {$ty - 0.15}] [expr {$tx + 0.25}] [expr {$ty + 0.15}]
     }
@@ -106,12 +107,12 @@ proc matched_well {tag y2 dev} {
         set order [set $row]
 
         # Place the end dummies
-        pmos ${tag}_${row}_dl $x0 $ay 20 0.8 2 $topc
-        pmos ${tag}_${row}_dr [expr {$x0 + $dummy_dx + 8 * $unit_dx}] $ay 20 0.8 2 $topc
+        pmos ${tag}_${row}_dl $x0 $ay 20 $gate_l 2 $topc
+        pmos ${tag}_${row}_dr [expr {$x0 + $dummy_dx + 8 * $unit_dx}] $ay 20 $gate_l 2 $topc
 
         # Place the units on one diffusion
         for {set k 0} {$k < 8} {incr k} {
-            pmos ${tag}_${row}_u$k [expr {$x0 + $dummy_dx + $k * $unit_dx}] $ay 20 0.8 10 $topc
+            pmos ${tag}_${row}_u$k [expr {$x0 + $dummy_dx + $k * $unit_dx}] $ay 20 $gate_l 10 $topc
         }
 
         # Draw the outer VDD bus
@@ -122,7 +123,7 @@ proc matched_well {tag y2 dev} {
             set vb_lo [expr {$ay + 20.4}]; set vb_hi [expr {$ay + 21.4}]
             set s_lo [expr {$ay + 19.93}]; set s_hi $vb_hi
         }
-        rect m1 $x0 $vb_lo 108.9 $vb_hi
+        rect m1 $x0 $vb_lo 176.1 $vb_hi
         set nstrips [expr {int(round(($row_end - $x0 - 0.3) / $pitch)) + 1}]
         for {set j 0} {$j < $nstrips} {incr j} {
             set sx [expr {$x0 + 0.15 + $j * $pitch}]
@@ -131,21 +132,21 @@ proc matched_well {tag y2 dev} {
                 rect m1 [expr {$sx - 0.13}] $s_lo [expr {$sx + 0.13}] $s_hi
             }
         }
-        rect via1 108.0 [expr {$vb_lo + 0.05}] 108.7 [expr {$vb_hi - 0.05}]
-        rect m2 107.8 $vb_lo 115.0 $vb_hi
-        rect via1 114.2 [expr {$vb_lo + 0.05}] 114.8 [expr {$vb_hi - 0.05}]
+        rect via1 175.2 [expr {$vb_lo + 0.05}] 175.9 [expr {$vb_hi - 0.05}]
+        rect m2 175.0 $vb_lo 182.2 $vb_hi
+        rect via1 181.4 [expr {$vb_lo + 0.05}] 182.0 [expr {$vb_hi - 0.05}]
 
         # Tie the dummy gates to VDD
         foreach dx [list $x0 [expr {$x0 + $dummy_dx + 8 * $unit_dx}]] side {l r} {
             if {$topc} {set gy1 [expr {$ay + 19.93}]; set gy2 [expr {$ay + 20.40}]
             } else {set gy1 [expr {$ay - 0.40}]; set gy2 [expr {$ay + 0.07}]}
             set gl [expr {$dx + 0.36}]
-            set gr [expr {$dx + 2.30}]
+            set gr [expr {$dx + 2 * $pitch - 0.06}]
             if {$topc} {rect m1 $gl [expr {$ay + 20.14}] $gr $gy2} else {rect m1 $gl $gy1 $gr [expr {$ay - 0.14}]}
             if {$side eq "l"} {
                 rect m1 [expr {$dx + 0.02}] $gy1 $gl $gy2
             } else {
-                rect m1 $gr $gy1 [expr {$dx + 2.64}] $gy2
+                rect m1 $gr $gy1 [expr {$dx + 2 * $pitch + 0.28}] $gy2
             }
         }
 
@@ -170,13 +171,13 @@ proc matched_well {tag y2 dev} {
             # The two rows' stubs are offset 3 um either way so that they never meet.
             set glo $gate_bus([lindex [dict get $dev $letter] 1])
             set ghi [expr {$glo + 0.8}]
-            set cx [expr {$ax + 6.05}]
+            set cx [expr {$ax + $unit_dx / 2 + 0.15}]
             if {$topc} {
-                rect m1 [expr {$ax + 0.36}] [expr {$ay + 20.14}] [expr {$ax + 11.74}] [expr {$ay + 20.40}]
+                rect m1 [expr {$ax + 0.36}] [expr {$ay + 20.14}] [expr {$ax + $unit_dx - 0.06}] [expr {$ay + 20.40}]
                 set sx [expr {$cx + 3}]
                 rect m1 [expr {$sx - 0.25}] [expr {$ay + 20.14}] [expr {$sx + 0.25}] $ghi
             } else {
-                rect m1 [expr {$ax + 0.36}] [expr {$ay - 0.40}] [expr {$ax + 11.74}] [expr {$ay - 0.14}]
+                rect m1 [expr {$ax + 0.36}] [expr {$ay - 0.40}] [expr {$ax + $unit_dx - 0.06}] [expr {$ay - 0.14}]
                 set sx [expr {$cx - 3}]
                 rect m1 [expr {$sx - 0.25}] $glo [expr {$sx + 0.25}] [expr {$ay - 0.14}]
             }
@@ -185,10 +186,10 @@ proc matched_well {tag y2 dev} {
     }
 
     # Run the gate buses to the trunks
-    rect m2 [expr {$x0 + 0.5}] $ga_lo 111.6 [expr {$ga_lo + 0.8}]
-    rect m2 [expr {$x0 + 0.5}] $gb_lo 112.8 [expr {$gb_lo + 0.8}]
-    set trunk_x($ga_lo) 111.3
-    set trunk_x($gb_lo) 112.5
+    rect m2 [expr {$x0 + 0.5}] $ga_lo 178.8 [expr {$ga_lo + 0.8}]
+    rect m2 [expr {$x0 + 0.5}] $gb_lo 180.0 [expr {$gb_lo + 0.8}]
+    set trunk_x($ga_lo) 178.5
+    set trunk_x($gb_lo) 179.7
     foreach g [list $ga_lo $gb_lo] {
         rect via2 [expr {$trunk_x($g) - 0.2}] [expr {$g + 0.2}] [expr {$trunk_x($g) + 0.2}] [expr {$g + 0.6}]
     }
@@ -229,22 +230,22 @@ array set bx_exit $bx
 array set by_exit $by
 
 # Run the G2 and G6 trunks up to the pull-ups
-set g2_x 111.3
-set g6_x 112.5
+set g2_x 178.5
+set g6_x 179.7
 rect m3 [expr {$g2_x - 0.3}] [expr {$bx_y2 + 22.3}] [expr {$g2_x + 0.3}] 156.37
 rect m3 [expr {$g6_x - 0.3}] [expr {$bx_y2 + 20.9}] [expr {$g6_x + 0.3}] 113.2
 
 # Tie the substrate between the wells
-rect psd 1.0 53.3 110.4 54.3
-rect m1 1.0 53.3 110.4 54.3
-rect psc 1.2 53.65 110.25 53.95
+rect psd 1.0 53.3 177.6 54.3
+rect m1 1.0 53.3 177.6 54.3
+rect psc 1.2 53.65 177.45 53.95
 
 puts "hb_core: placing cascodes and the Ix mirror"
 
 # Draw the cascode well
-nwell_ring 114.0 2.5 128.5 105.1
+nwell_ring 181.2 2.5 195.7 105.1
 
-set cax 116.3
+set cax 183.5
 set cpitch 1.38
 
 # Place a cascode on a drain bus
@@ -253,7 +254,7 @@ proc cascode {name ye out_x} {
     set ay [expr {$ye - 1.5}]
     pmos $name $cax $ay 5 1 4 1
     foreach j {0 2 4} {via_at via1 [expr {$cax + 0.15 + $j * $cpitch}] [expr {$ye - 0.4}] [expr {$ye + 0.4}]}
-    rect m2 105.0 [expr {$ye - 0.4}] [expr {$cax + 5.8}] [expr {$ye + 0.4}]
+    rect m2 172.2 [expr {$ye - 0.4}] [expr {$cax + 5.8}] [expr {$ye + 0.4}]
 
     # Run the drain to its trunk
     set yd [expr {$ye + 2.0}]
@@ -265,17 +266,17 @@ proc cascode {name ye out_x} {
     set gt [expr {$ay + 5}]
     rect m1 [expr {$cax + 0.36}] [expr {$gt + 0.14}] [expr {$cax + 5.46}] [expr {$gt + 0.40}]
     rect via1 [expr {$cax + 0.5}] [expr {$gt + 0.17}] [expr {$cax + 5.3}] [expr {$gt + 0.37}]
-    rect m2 [expr {$cax + 0.36}] [expr {$gt + 0.07}] 123.6 [expr {$gt + 0.47}]
-    rect via2 123.1 [expr {$gt + 0.07}] 123.5 [expr {$gt + 0.47}]
+    rect m2 [expr {$cax + 0.36}] [expr {$gt + 0.07}] 190.8 [expr {$gt + 0.47}]
+    rect via2 190.3 [expr {$gt + 0.07}] 190.7 [expr {$gt + 0.47}]
     return [expr {$gt + 0.47}]
 }
 
-set vcp_x 123.3
-set io1_x 124.5
-set io2_x 125.7
-set x1_x 129.6
-set ib2_x 127.75
-set x2_x 132.2
+set vcp_x 190.5
+set io1_x 191.7
+set io2_x 192.9
+set x1_x 196.8
+set ib2_x 194.95
+set x2_x 199.4
 cascode mc3 $bx_exit(upper,A) $io2_x
 cascode mc4 $bx_exit(upper,B) $x1_x
 cascode mc5 $bx_exit(upper,C) $io1_x
@@ -302,32 +303,32 @@ foreach name {mpx1 mpx2} ay {5.0 17.5} {
     pmos $name $cax $ay 10 2 4 1
     set ys [expr {$ay + 1.4}]
     foreach j {0 2 4} {via_at via1 [expr {$cax + 0.15 + $j * $mpitch}] [expr {$ys - 0.4}] [expr {$ys + 0.4}]}
-    rect m2 114.0 [expr {$ys - 0.4}] 128.5 [expr {$ys + 0.4}]
-    via_at via1 114.5 [expr {$ys - 0.4}] [expr {$ys + 0.4}]
-    via_at via1 128.0 [expr {$ys - 0.4}] [expr {$ys + 0.4}]
+    rect m2 181.2 [expr {$ys - 0.4}] 195.7 [expr {$ys + 0.4}]
+    via_at via1 181.7 [expr {$ys - 0.4}] [expr {$ys + 0.4}]
+    via_at via1 195.2 [expr {$ys - 0.4}] [expr {$ys + 0.4}]
     set yd($name) [expr {$ay + 6.4}]
     foreach j {1 3} {via_at via1 [expr {$cax + 0.15 + $j * $mpitch}] [expr {$yd($name) - 0.4}] [expr {$yd($name) + 0.4}]}
     set gt [expr {$ay + 10}]
     rect m1 [expr {$cax + 0.36}] [expr {$gt + 0.14}] [expr {$cax + 9.46}] [expr {$gt + 0.40}]
     rect via1 [expr {$cax + 0.5}] [expr {$gt + 0.17}] [expr {$cax + 9.3}] [expr {$gt + 0.37}]
     rect m2 [expr {$cax + 0.36}] [expr {$gt + 0.07}] [expr {$cax + 9.46}] [expr {$gt + 0.47}]
-    rect via2 123.1 [expr {$gt + 0.07}] 123.5 [expr {$gt + 0.47}]
+    rect via2 190.3 [expr {$gt + 0.07}] 190.7 [expr {$gt + 0.47}]
     set gtop($name) [expr {$gt + 0.47}]
 }
 rect m2 [expr {$cax + 1.5}] [expr {$yd(mpx1) - 0.4}] [expr {$cax + 8.0}] [expr {$yd(mpx1) + 0.4}]
-rect via2 123.1 [expr {$yd(mpx1) - 0.2}] 123.5 [expr {$yd(mpx1) + 0.2}]
-rect m3 123.0 [expr {$yd(mpx1) - 0.4}] 123.6 $gtop(mpx2)
+rect via2 190.3 [expr {$yd(mpx1) - 0.2}] 190.7 [expr {$yd(mpx1) + 0.2}]
+rect m3 190.2 [expr {$yd(mpx1) - 0.4}] 190.8 $gtop(mpx2)
 
 # Run BX between the rings
-rect m2 109.42 [expr {$yd(mpx2) - 0.4}] 132.0 [expr {$yd(mpx2) + 0.4}]
-via_at via1 109.92 [expr {$yd(mpx2) - 0.4}] [expr {$yd(mpx2) + 0.4}]
-via_at via1 131.5 [expr {$yd(mpx2) - 0.4}] [expr {$yd(mpx2) + 0.4}]
+rect m2 176.62 [expr {$yd(mpx2) - 0.4}] 199.2 [expr {$yd(mpx2) + 0.4}]
+via_at via1 177.12 [expr {$yd(mpx2) - 0.4}] [expr {$yd(mpx2) + 0.4}]
+via_at via1 198.7 [expr {$yd(mpx2) - 0.4}] [expr {$yd(mpx2) + 0.4}]
 
 puts "hb_core: placing mp8, Rz and Cx1"
 
 # Place mp8 in its own well
-nwell_ring 131.0 16.0 138.06 30.5
-set m8x 133.0
+nwell_ring 198.2 16.0 205.26 30.5
+set m8x 200.2
 set m8y 18.0
 pmos mp8 $m8x $m8y 10 1 2 1
 foreach j {0 2} {
@@ -345,7 +346,7 @@ rect m2 [expr {$x1_x - 0.3}] [expr {$gt + 0.07}] [expr {$m8x + 2.70}] [expr {$gt
 rect via2 [expr {$x1_x - 0.2}] [expr {$gt + 0.07}] [expr {$x1_x + 0.2}] [expr {$gt + 0.47}]
 
 # Place Rz in four segments
-set rzx 132.5
+set rzx 199.7
 set rzy 32.0
 device rz rppd $rzx $rzy w 0.5 l 39 nx 4 m 1 bar 0 guard 0 doports 0
 set pb_lo [expr {$rzy + 0.005}]
@@ -376,41 +377,41 @@ proc rise {x y top} {
 }
 
 # Run XC up to Cx1
-set xc_x 136.8
+set xc_x 204.0
 rect m2 [pad_x 3 l] $pb_lo [expr {$xc_x + 0.3}] $pb_hi
 rect via2 [expr {$xc_x - 0.2}] [expr {$pb_lo + 0.085}] [expr {$xc_x + 0.2}] [expr {$pb_hi - 0.085}]
-rect m3 [expr {$xc_x - 0.3}] $pb_lo [expr {$xc_x + 0.3}] 74.8
-rise $xc_x 74.4 81.0
+rect m3 [expr {$xc_x - 0.3}] $pb_lo [expr {$xc_x + 0.3}] 71.8
+rise $xc_x 71.4 78.0
 
 # Place Cx1 over the cascodes
-set cx 116.0
-set cy 79.9
-device cx1 cap_cmim $cx $cy w 24 l 24 doports 0
+set cx 183.2
+set cy 76.9
+device cx1 cap_cmim $cx $cy w 27 l 27 doports 0
 
 # Drop the bottom plate to VDD
-rect m5 114.0 103.9 116.2 105.1
-rect via4 114.3 104.4 114.7 104.8
-rect m4 114.1 104.25 115.7 104.95
-rect via3 115.1 104.4 115.5 104.8
-rect m3 114.9 104.25 116.5 104.95
-rect via2 115.9 104.4 116.3 104.8
-rect m2 115.7 104.25 117.3 104.95
-rect via1 116.7 104.4 117.1 104.8
+rect m5 181.2 103.9 183.4 105.1
+rect via4 181.5 104.4 181.9 104.8
+rect m4 181.3 104.25 182.9 104.95
+rect via3 182.3 104.4 182.7 104.8
+rect m3 182.1 104.25 183.7 104.95
+rect via2 183.1 104.4 183.5 104.8
+rect m2 182.9 104.25 184.5 104.95
+rect via1 183.9 104.4 184.3 104.8
 
 # Place Cx2a and Cx2b under Cx1
 # 29 um a side, just inside the cmim generator's 30 um limit; the schematic has the same pieces.
 foreach name {cx2a cx2b} cy0 {3.0 34.2} {
-    device $name cap_cmim 113.4 $cy0 w 29 l 29 doports 0
+    device $name cap_cmim 180.6 $cy0 w 29 l 29 doports 0
 }
-rect m5 113.4 33.2 143.6 34.2
-rect m6 141.1 31.0 142.8 36.0
+rect m5 180.6 33.2 210.8 34.2
+rect m6 208.3 31.0 210.0 36.0
 
 # Drop their bottom plates to the Ix mirror's VDD line
-rect via4 114.3 6.2 114.7 6.6
-rect m4 114.1 6.05 115.7 6.75
-rect via3 115.1 6.2 115.5 6.6
-rect m3 114.9 6.05 116.5 6.75
-rect via2 115.9 6.2 116.3 6.6
+rect via4 181.5 6.2 181.9 6.6
+rect m4 181.3 6.05 182.9 6.75
+rect via3 182.3 6.2 182.7 6.6
+rect m3 182.1 6.05 183.7 6.75
+rect via2 183.1 6.2 183.5 6.6
 
 puts "hb_core: placing the pull-ups, followers, Cb2 and Cx2c"
 
@@ -422,10 +423,10 @@ rect psc 0.35 106.95 [expr {$right_x - 0.35}] 107.25
 # Place a row of pull-up units
 # Gates and drains share one net, so one Metal2 band carries both and runs on to x_end.
 proc pullup_row {name ay units topc x_end} {
-    global pitch unit_dx x0
+    global pitch unit_dx gate_l x0
     set row_end [expr {$x0 + $units * $unit_dx + 0.3}]
     for {set k 0} {$k < $units} {incr k} {
-        pmos ${name}_u$k [expr {$x0 + $k * $unit_dx}] $ay 20 0.8 10 $topc
+        pmos ${name}_u$k [expr {$x0 + $k * $unit_dx}] $ay 20 $gate_l 10 $topc
     }
     if {$topc} {
         set vb_lo [expr {$ay - 1.4}]; set vb_hi [expr {$ay - 0.4}]
@@ -459,19 +460,19 @@ proc pullup_row {name ay units topc x_end} {
 # Draw the pull-up well
 # Mu6 fills the lower row and Mu2 the left half of the upper one; the two rings share an edge, so the
 # well is one L on BY.
-nwell_ring 2.5 108.6 102.2 134.0
-nwell_ring 2.5 133.0 55.0 158.4
+nwell_ring 2.5 108.6 166.2 134.0
+nwell_ring 2.5 133.0 87.0 158.4
 
 # Place Mu6 and Mu2
-# 20 um fingers at L = 0.8 um like the core, ten to a unit: Mu6 is 8 units, Mu2 is 4. Mu6 has its gates
+# 20 um fingers at L = 1.6 um like the core, ten to a unit: Mu6 is 8 units, Mu2 is 4. Mu6 has its gates
 # below and Mu2 above, so both VDD buses face the shared tap edge.
-pullup_row mu6 111.1 8 0 115.7
+pullup_row mu6 111.1 8 0 182.9
 pullup_row mu2 135.9 4 1 [expr {$g2_x + 0.3}]
 rect via2 [expr {$g2_x - 0.2}] 154.9 [expr {$g2_x + 0.2}] 155.3
 
 # Feed VDD up from the BY well's outer bus
-# Each Metal3 spine also drops the Cb2 bottom plates; the two under Mu2 reach its bus as well.
-foreach sx {20.0 50.0 80.0} top {135.5 135.5 132.5} {
+# Each Metal3 spine also drops the Cb2 bottom plates and reaches Mu2's bus as well.
+foreach sx {20.0 50.0 80.0} top {135.5 135.5 135.5} {
     rect m2 [expr {$sx - 0.3}] 102.6 [expr {$sx + 0.3}] 104.2
     rect via1 [expr {$sx - 0.1}] 102.7 [expr {$sx + 0.1}] 103.5
     rect via2 [expr {$sx - 0.2}] 103.6 [expr {$sx + 0.2}] 104.0
@@ -511,59 +512,59 @@ proc strip_x {ax j} {
 
 # Place Mf6 in its own G6 well
 # 100 um as five 20 um fingers. Its sources and ring sit on the Mu6 band, which is G6 already.
-nwell_ring 104.5 108.6 115.7 133.6
-follower mf6 106.5 111.1 5 1
-foreach j {0 2 4} {via_at via1 [strip_x 106.5 $j] 111.15 112.05}
-foreach rx {105.0 115.2} {via_at via1 $rx 111.0 112.9}
+nwell_ring 171.7 108.6 182.9 133.6
+follower mf6 173.7 111.1 5 1
+foreach j {0 2 4} {via_at via1 [strip_x 173.7 $j] 111.15 112.05}
+foreach rx {172.2 182.4} {via_at via1 $rx 111.0 112.9}
 rect via2 [expr {$g6_x - 0.2}] 112.5 [expr {$g6_x + 0.2}] 112.9
 
 # Run Mf6's gate to X2
-rect m2 106.9 131.17 107.5 134.5
-rect m2 106.9 133.9 [expr {$x2_x + 0.3}] 134.5
+rect m2 174.1 131.17 174.7 134.5
+rect m2 174.1 133.9 [expr {$x2_x + 0.3}] 134.5
 rect via2 [expr {$x2_x - 0.2}] 134.0 [expr {$x2_x + 0.2}] 134.4
 
 # Place Mf2 in its own G2 well
 # 40 um as two 20 um fingers
-nwell_ring 118.0 108.6 125.06 133.6
-follower mf2 120.0 111.1 2 0
-rect m2 [expr {$g2_x - 0.3}] 125.0 125.06 125.8
-foreach j {0 2} {via_at via1 [strip_x 120.0 $j] 125.0 125.8}
-foreach rx {118.5 124.56} {via_at via1 $rx 125.0 125.8}
+nwell_ring 185.2 108.6 192.26 133.6
+follower mf2 187.2 111.1 2 0
+rect m2 [expr {$g2_x - 0.3}] 125.0 192.26 125.8
+foreach j {0 2} {via_at via1 [strip_x 187.2 $j] 125.0 125.8}
+foreach rx {185.7 191.76} {via_at via1 $rx 125.0 125.8}
 rect via2 [expr {$g2_x - 0.2}] 125.2 [expr {$g2_x + 0.2}] 125.6
 
 # Run both drains to VSS
-rect m2 106.5 120.6 121.9 121.4
-foreach j {1 3 5} {via_at via1 [strip_x 106.5 $j] 120.6 121.4}
-via_at via1 [strip_x 120.0 1] 120.6 121.4
-rect via2 109.3 120.8 109.7 121.2
-rect m3 109.2 106.8 109.8 121.4
-rect via2 109.3 106.9 109.7 107.3
-rect m2 108.4 106.6 109.8 107.6
-rect via1 108.6 106.65 108.8 107.55
+rect m2 173.7 120.6 189.1 121.4
+foreach j {1 3 5} {via_at via1 [strip_x 173.7 $j] 120.6 121.4}
+via_at via1 [strip_x 187.2 1] 120.6 121.4
+rect via2 176.5 120.8 176.9 121.2
+rect m3 176.4 106.8 177.0 121.4
+rect via2 176.5 106.9 176.9 107.3
+rect m2 175.6 106.6 177.0 107.6
+rect via1 175.8 106.65 176.0 107.55
 
 # Run Mf2's gate to the IB2 trunk
-rect m2 122.7 110.63 126.4 111.03
-rect m2 126.0 107.4 126.4 111.03
-rect m2 126.0 107.4 128.05 108.0
-rect via2 127.55 107.5 127.95 107.9
+rect m2 189.9 110.63 193.6 111.03
+rect m2 193.2 107.4 193.6 111.03
+rect m2 193.2 107.4 195.25 108.0
+rect via2 194.75 107.5 195.15 107.9
 
-# Place Cb2a to Cb2h and Cx2c in two rows over the band, clear of the matched rows
-# Five columns: IB2's eight squares fill the first four, and Cx2c, with no room left under Cx1, the fifth of
-# the upper row. The lower row's fifth slot stays empty for the IB2 riser and X2's strap.
+# Place Cb2a to Cb2h in two rows over the band, clear of the matched rows
+# IB2's eight squares fill four columns on the left. Cx2c, with no room left under Cx1, sits at the right
+# end of the upper row, above the followers, where X2's strap reaches it.
 set cap_y 105.8
 set cap_dx 31.2
 set row2_y [expr {$cap_y + $cap_dx}]
-foreach name {cb2a cb2b cb2c cb2d cb2e cb2f cb2g cb2h cx2c} k {0 1 2 3 0 1 2 3 4} row {0 0 0 0 1 1 1 1 1} {
+foreach name {cb2a cb2b cb2c cb2d cb2e cb2f cb2g cb2h} k {0 1 2 3 0 1 2 3} row {0 0 0 0 1 1 1 1} {
     device $name cap_cmim [expr {3.0 + $cap_dx * $k}] [expr {$cap_y + $cap_dx * $row}] w 29 l 29 doports 0
 }
+device cx2c cap_cmim 195.0 $row2_y w 29 l 29 doports 0
 
 # Join the bottom plates into one VDD sheet
-foreach k {0 1 2 3} {
+foreach k {0 1 2} {
     set gx [expr {33.2 + $cap_dx * $k}]
-    set bottom [expr {$k < 3 ? $cap_y : $row2_y}]
-    rect m5 $gx $bottom [expr {$gx + 1.0}] [expr {$row2_y + 30.2}]
+    rect m5 $gx $cap_y [expr {$gx + 1.0}] [expr {$row2_y + 30.2}]
 }
-rect m5 3.0 [expr {$cap_y + 30.2}] 126.8 $row2_y
+rect m5 3.0 [expr {$cap_y + 30.2}] 196.0 $row2_y
 
 # Join IB2's top plates
 foreach k {0 1 2} {
@@ -583,10 +584,10 @@ rect m6 125.0 112.0 [expr {$ib2_x + 2.4}] 114.0
 
 # Run X2 past Cx1 and climb onto a strap from Cx2b to Cx2c
 # TopMetal1 beside a MIM plate needs 1.64 um (TM1.b); the strap keeps 11 um from Cx1's.
-rect m3 [expr {$x2_x - 0.3}] 87.7 151.3 88.3
-rise 151.0 88.0 92.0
-rect m6 151.7 60.0 153.4 [expr {$row2_y + 2.0}]
-rect m6 141.5 60.0 153.4 62.0
+rect m3 [expr {$x2_x - 0.3}] 87.7 218.5 88.3
+rise 218.2 88.0 92.0
+rect m6 218.9 60.0 220.6 [expr {$row2_y + 2.0}]
+rect m6 208.7 60.0 220.6 62.0
 
 # Draw the substrate guard ring
 ring psd psc 0.0 0.0 $right_x [expr {$row2_y + 30.2}]
@@ -603,14 +604,14 @@ proc port_label {name layer x y} {
     select area label
     port make
 }
-port_label VDD m1 114.1 60.0
+port_label VDD m1 181.3 60.0
 port_label VSS m1 0.1 60.0
 port_label IB2 m3 $ib2_x 104.0
 port_label X2 m3 $x2_x 104.0
 port_label BX m1 2.6 12.9
 port_label BY m1 2.6 65.7
 port_label X1 m3 $x1_x 33.0
-port_label IX m3 123.3 15.0
+port_label IX m3 190.5 15.0
 port_label VCP m3 $vcp_x 60.0
 port_label IO1 m3 $io1_x 60.0
 port_label IO2 m3 $io2_x 60.0

@@ -35,11 +35,11 @@ Xw14 IT1 VSS cparasitic c=15f
 Xw15 IT2 VSS cparasitic c=15f
 Xw16 TM VSS cparasitic c=20f
 * The core's BX and BY n-wells to the substrate. The kit's Magic extraction rules leave the n-well junction
-* out, so the drawn wells are added here: BX's well and mp8's 5563 um2 and 362 um, BY's matched well and the
-* pull-ups' well 9336 um2 and 618 um, at an estimated 0.1 fF/um2 and 0.5 fF/um (the lightly doped
+* out, so the drawn wells are added here: BX's well and mp8's 8942 um2 and 497 um, BY's matched well and the
+* pull-ups' well 15152 um2 and 881 um, at an estimated 0.1 fF/um2 and 0.5 fF/um (the lightly doped
 * substrate's side of the junction at about 1 V of reverse bias; neither the kit's models nor its process
 * specification give a figure). The followers' own wells on G2 and G6 (about 0.05 and 0.07 pF) sit inside
-* the core, against 8 pF and more of gates on each line, and are left out.
-Xw17 BX VSS cparasitic c=740f
-Xw18 BY VSS cparasitic c=1243f
+* the core, against 16 pF and more of gates on each line, and are left out.
+Xw17 BX VSS cparasitic c=1143f
+Xw18 BY VSS cparasitic c=1956f
 .ends hornbeam

@@ -19,5 +19,5 @@ VO2 io2 0 0.37
 xdut vdd vss ib2 x1 x2 ix by io1 io2 vcp bx hb_core
 
 * the drawn n-wells to the substrate, which the extraction leaves out (as in the top)
-XwBX bx vss cparasitic c=740f
-XwBY by vss cparasitic c=1243f
+XwBX bx vss cparasitic c=1143f
+XwBY by vss cparasitic c=1956f

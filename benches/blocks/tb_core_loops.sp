@@ -16,8 +16,8 @@ VCP vcp 0 {vdd-0.25-0.35}
 VO1 io1 0 0.5
 VO2 io2 0 0.37
 xl vdd vss ib2 x1 x2 ix by io1 io2 vcp bx hb_core_loop
-XwBX bx vss cparasitic c=740f
-XwBY by vss cparasitic c=1243f
+XwBX bx vss cparasitic c=1143f
+XwBY by vss cparasitic c=1956f
 .control
 set num_threads=1
 set labels = ( mm mp pm pp zz )

@@ -15,8 +15,8 @@ XRL out vref vss rhigh w=1u l=200u m=1 b=0
 VREF vref 0 0.5
 COUT out 0 1p
 Xw11 out vss cparasitic c=8f
-XwBX bx vss cparasitic c=740f
-XwBY by vss cparasitic c=1243f
+XwBX bx vss cparasitic c=1143f
+XwBY by vss cparasitic c=1956f
 IPROBE 0 out dc 0 ac 1
 .control
 set num_threads=1
