@@ -45,7 +45,7 @@ def bisect(func, low, high, target, iterations: int = 60) -> np.ndarray:
 
 @dataclass(frozen=True)
 class CoreDevice:
-    """One core PMOS (sg13_lv_pmos 800u/0.8u) in the EKV long-channel form, in well-referenced voltages.
+    """One core PMOS (sg13_lv_pmos 800u/1.6u) in the EKV long-channel form, in well-referenced voltages.
 
     With the source at VDD and the well at VDD - vsw, the gate, source and drain sit at vsg - vsw, -vsw and
     vsd - vsw against the well (mirrored to n-channel signs). The pinch-off voltage is
@@ -350,7 +350,7 @@ class MismatchTerm:
     group: str = "core"  # whose gm/I applies
 
 
-CORE_WIDTH, CORE_LENGTH = 800e-6, 0.8e-6
+CORE_WIDTH, CORE_LENGTH = 800e-6, 1.6e-6
 MISMATCH_TERMS = (
     *(MismatchTerm(name, CORE_WIDTH, CORE_LENGTH, True) for name in ("mp1", "mp2", "mp3", "mp4", "mp5", "mp6", "mp7")),
     MismatchTerm("gm1", 10e-6, 20e-6, False, 2, "gm"),  # output mirror M3 against its master
