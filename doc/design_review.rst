@@ -10,8 +10,9 @@ raised findings P1 to P7. A review of the drawn stage (findings M1 to M11) and a
 the core's change, "regulated diodes with feed-forward followers" (findings F1 to F4), followed. The form
 that was built, regulated masters with self-biased followers, went through two more reviews that had no part
 in it (findings H1 to H5), and the feedthrough miss that it mends is row X1. Row X2 is the gain DAC's
-range, row X3 the datasheet's test-mode timing and gain codes. Each row below gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it with what that run showed.
+range, row X3 the datasheet's test-mode timing and gain codes, row X4 the random feedthrough. Each row below
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it
+with what that run showed.
 Figures name their bench, corner and commit; up to commit f5a7949 every block is schematic, and from commit
 c7addce hb_core and hb_sub are simulated from their extracted layouts. A run named "whole run" is ``signoff run
 signoff/hornbeam.toml`` on the commit given; the others are ``signoff sim signoff/hornbeam.toml BENCH --corner
@@ -30,13 +31,14 @@ These depart from the plan, each for the reason given.
   follower's pull-up ("Plan change: regulated diodes in the core"). A cascode inside a plain diode needs VSG
   above VSD + 0.1 V, which the core devices' 0.06 to 0.27 V of VSG does not give.
 * hb_sub's lower pair is 4u/10u (W·L = 40 um²) in strong inversion. Its gates are regulated by a small
-  amplifier, as the plan has it, and the loop needs the pair's transit frequency (16.5 MHz here, 4 to 8 MHz
-  at the plan's 400 um²). The amplifier's tail and the output cascode's bias are made inside hb_sub from
-  always-on PMOS sources, so hb_bias's VCN is no longer used (the port stays): with the cascode on VCN the
+  amplifier, as the plan has it, and the loop needs the pair's transit frequency (16.5 MHz here). At 160 and
+  360 um² the pair's gate pole falls to about 2 and 1 MHz, and the copy's gain rise near 300 kHz costs the
+  product's bandwidth (274 and 186 kHz at ss_cold, see X4). The amplifier's tail and the output cascode's
+  bias are made inside hb_sub from always-on PMOS sources, so hb_bias's VCN is no longer used (the port stays): with the cascode on VCN the
   macro's operating points failed their gmin stepping.
 * One input common mode, VCM_IN = 0.60 V, serves every corner, supply and temperature (C1).
-* The core devices are 800u/0.8u (W/L = 1000, W·L = 640 um²). At nearly the plan's area the lower inversion
-  coefficient lowers the error from the gate-voltage dependence of the back gate's leverage.
+* The core devices are 800u/1.6u (W/L = 500, W·L = 1280 um²), near the plan's W/L at 1.8 times its area, since
+  their threshold errors set the largest share of the random feedthrough (X4).
 * The main transient is 400 us (two triangle periods, forty sine periods), not 1 ms, to fit CI's time.
 * The gain DAC's law is r(G) = 0.631·2.48^(G/63), built on Q = 18/17 over four codes, not the plan's example
   0.65·2.37^(G/63): from code 32 to 63 that example falls 34.6%, short of the specification's 35%. Its step
@@ -62,8 +64,8 @@ Findings
      - high
      - k = 1: mp1 to mp7 and mpd are one size; wells of mp1, mp2, mp6, mp7 on BY.
      - tb_core with ideal input sinks (tt): feedthrough 0.15 nA at (0, ±FS) and 0.03 nA at (±FS, 0).
-       feedthru without mismatch, the project's row systematic_feedthrough: 2.37 / 2.81 / 1.76 nA at tt /
-       ss_cold / ff_hot against 3 nA (the whole run of 3615ee4), where it read 39.8 nA at ff_hot with the
+       feedthru without mismatch, the project's row systematic_feedthrough: 2.26 / 2.58 / 1.65 nA at tt /
+       ss_cold / ff_hot against 3 nA (the whole run of 1f5a8bd), where it read 39.8 nA at ff_hot with the
        diodes out of saturation (b7c4cdc, see X1).
    * - R2
      - The kit's PMOS slope factor is about 1.13, so BX swings further and the wells may conduct at 70 °C.
@@ -79,16 +81,16 @@ Findings
        V at tt, 0.345 to 0.658 V at ss_cold and 0.381 to 0.619 V at ff_hot; hb_sub's output cascode keeps 85,
        50 and 130 mV (the whole run of 38afd57, before hb_sub's amplifier). With the amplifier (the whole run
        of b7c4cdc): OUT 0.358 to 0.645, 0.342 to 0.660 and 0.381 to 0.621 V, the output cascode left 28, 18
-       and 53 mV, where the amplifier holds the copy (L14); on 3615ee4 0.358 to 0.646, 0.342 to 0.662 and
-       0.383 to 0.620 V, with 27, 18 and 54 mV.
+       and 53 mV, where the amplifier holds the copy (L14); on 1f5a8bd 0.358 to 0.646, 0.343 to 0.662 and
+       0.383 to 0.620 V, with 28, 18 and 54 mV.
    * - R4
      - No transconductor input window at a 0.30 V common mode.
      - high
      - VCM_IN = 0.60 V; the shunt current copied by an NMOS mirror that sinks from X.
      - tb_gm_window at every corner, rows case1_window_low and case1_window_high: tb_gm_window (mirror-fed
-       tails, sweeps to 0.85 V): 0.315 to at least 0.85 V at tt, from 0.375 V at ss_cold and from 0.355 V at
-       ff_hot (the whole runs of b7c4cdc and 3615ee4), and from 0.355 to 0.375 V at the four crossings (commit 38afd57; the
-       transconductor has not changed since). Met at every corner.
+       tails, sweeps to 0.85 V): 0.318 to at least 0.85 V at tt, from 0.375 V at ss_cold and from 0.355 V at
+       ff_hot (the whole run of 1f5a8bd, 0.315 V at tt on b7c4cdc), and from 0.355 to 0.375 V at the four
+       crossings (commit 38afd57, before hb_gm's fold sinks were resized). Met at every corner.
    * - R5
      - The gain DAC's middle code is 12.7% off nominal and its step at G = 0 is 1.72%.
      - high
@@ -96,39 +98,39 @@ Findings
      - tb_bias, all 64 codes with the outputs at the macro's voltages: r(32) = 0.998, range 0.630 to 1.559,
        largest step 1.51% at tt; 1.49 and 1.82% at ss_cold and ff_hot, over budget (listed; signoff sim on
        3615ee4). gain prints the trimmed code and its steps: codes 29, 16 and 44 at tt, ss_cold and ff_hot,
-       steps of 1.46/1.52%, 1.49/1.38% and 1.50/1.26% to the codes above and below (the whole run of
-       3615ee4).
+       steps of 1.47/1.53%, 1.50/1.39% and 1.51/1.27% to the codes above and below (the whole run of
+       1f5a8bd).
    * - R6
      - Only Io2 passes the mirror, so the two paths' delays differ and leave single-input error at 100 kHz.
      - high
      - A strong-inversion mirror whose gates a small amplifier drives (P7).
-     - tran's single-input cases, row case2_single_input_100k: 10.0 nA peak at tt against 21 nA (the whole run
-       of 3615ee4; 6.62 nA on b7c4cdc, 14.8 nA before the amplifier); hb_sub's row sub_delay_100k on the
+     - tran's single-input cases, row case2_single_input_100k: 20.4 nA peak at tt against 21 nA (the whole run
+       of 1f5a8bd; 6.62 nA on b7c4cdc, 14.8 nA before the amplifier); hb_sub's row sub_delay_100k on the
        extracted subtractor: 8.8 / 10.8 / 7.3 ns at tt / ss_cold / ff_hot against 20 ns (same run).
    * - R7
      - The bandwidth budget was optimistic, and only input 1 was measured.
      - high
      - Budget of 363 kHz for the load pole at ss_cold; bw drives each input in turn with the other at ±FS.
-     - bw at every corner prints all four cases: tt 496.8 / 602.7 / 455.2 / 601.5 kHz, ss_cold 388.3 / 463.8 /
-       355.7 / 538.8 kHz, ff_hot 580.3 / 733.4 / 538.8 / 602.5 kHz, the third (AC on input 2, input 1 at +FS)
-       the worst everywhere (the whole run of 3615ee4). See L2.
+     - bw at every corner prints all four cases: tt 463.5 / 547.8 / 462.9 / 520.6 kHz, ss_cold 410.9 / 478.3 /
+       402.2 / 508.8 kHz, ff_hot 480.5 / 592.1 / 492.0 / 488.3 kHz, the third (AC on input 2, input 1 at +FS)
+       the worst at tt and ss_cold and the first (AC on input 1) at ff_hot (the whole run of 1f5a8bd). See L2.
    * - R8
      - The feedthrough margin over 30 fixed samples was thin (about 28% chance to fail at σ = 9 nA).
      - medium
      - Core pairs matched to about 0.35% (W·L = 640 um²).
-     - feedthru and offset with 30 samples: offset at most 12.4 nA over 60 runs (30 samples at 0 and 70 °C);
-       feedthrough, now at every corner, misses on sample 21 (34.7 / 45.8 / 46.6 nA) and at ss_cold and ff_hot
-       on sample 12 (28.3 / 31.5 nA), the other 28 at most 24.3 nA (the whole run of 3615ee4; 23.1 nA worst at
-       27 °C on b7c4cdc). Listed; see X1 and the model's population of dice in doc/model_records.md.
+     - feedthru and offset with 30 samples: offset at most 9.3 nA over 60 runs (30 samples at 0 and 70 °C);
+       feedthrough, now at every corner, misses on sample 21 (25.2 / 31.7 / 37.3 nA), the other 29 at most
+       24.8 nA (the whole run of 1f5a8bd; 23.1 nA worst at 27 °C on b7c4cdc). Listed; see X1 and the model's
+       population of dice in doc/model_records.md.
    * - L1
      - The macro stays dead after power-up at ss_cold, and the start-up figure called it met.
      - high
      - A start-up path for the PB master in hb_bias and one keyed on TAIL in hb_gm; the other loops start once
        PB runs. The figure fails on a dead macro: the output must settle within 2% of full scale of a final
        value that lies within 10% of the product from the DC operating point at that corner.
-     - startup runs a 1 us and a 1 ms supply ramp and reports the worse: 23.5, 25.9 and 24.9 us after the fast
-       ramp at tt, ss_cold and ff_hot, each settling to the operating point's product (470.7, 395.7 and 567.2
-       nA); the slow ramp settles before the ramp ends (the whole run of 3615ee4). Each start-up device's
+     - startup runs a 1 us and a 1 ms supply ramp and reports the worse: 23.5, 25.5 and 24.5 us after the fast
+       ramp at tt, ss_cold and ff_hot, each settling to the operating point's product (462.7, 387.6 and 560.8
+       nA); the slow ramp settles before the ramp ends (the whole run of 1f5a8bd). Each start-up device's
        current is printed (M3). Start-up paths: MSUS, MSUK,
        MSU in hb_bias and MSUS, MSUD, MSU in hb_gm; the other loops start once PB runs. tests/test_meas.py: a
        flat zero fails.
@@ -138,10 +140,10 @@ Findings
      - C_X1 0.9 pF with an 80 kohm zero in place of 2.4 pF, so the bias loop crosses 2 to 3 times higher.
        The coupling of BX into the divisor's gate line that then set input 1's path is held by the G2 loop of
        the regulated masters.
-     - bw at every corner: 455.2 kHz at tt, 355.7 kHz at ss_cold, 538.8 kHz at ff_hot (the whole run of
-       3615ee4; 294.3 / 252.8 / 349.8 kHz with the plain divisor on b7c4cdc); C_X1 going from 2.4 pF to 0.9 pF
+     - bw at every corner: 462.9 kHz at tt, 402.2 kHz at ss_cold, 480.5 kHz at ff_hot (the whole run of
+       1f5a8bd; 294.3 / 252.8 / 349.8 kHz with the plain divisor on b7c4cdc); C_X1 going from 2.4 pF to 0.9 pF
        with an 80 kohm zero took tt from 272 to 289.8 kHz (the whole run of 38afd57). The load alone reaches
-       450.3, 342.4 and 659.2 kHz (3615ee4). Input 1's path through the core alone: 1033 / 1081 / 976 kHz
+       450.2, 342.3 and 659.1 kHz (1f5a8bd). Input 1's path through the core alone: 1033 / 1081 / 976 kHz
        (tb_core --schematic on 14acc2b) against 570 / 605 / 565 kHz with the plain divisor (5b7c3d2).
    * - L3
      - Test mode misses at ff_hot (21.4%) and ss_cold (8.2%).
@@ -151,16 +153,16 @@ Findings
        (H-rows).
      - tb_inj with TM and the step lines forced prints each X node's sink per step; testmode at every
        corner: tb_inj: every X-node sink within 0.83% at every corner and crossing (commit 38afd57; the
-       injector has not changed since). testmode: 5.13% at tt, 4.99% at ss_cold, 4.78% at ff_hot (the whole
-       run of 3615ee4), the (+,+) step the worst at every corner; 17.0% at ff_hot with the plain diodes
+       injector has not changed since). testmode: 6.67% at tt, 6.82% at ss_cold, 5.81% at ff_hot (the whole
+       run of 1f5a8bd), the (+,+) step the worst at every corner; 17.0% at ff_hot with the plain diodes
        (b7c4cdc).
    * - L4
      - The gain drifts -4.6% from 27 to 70 °C after trim (tt).
      - high
      - The core's share, its diodes out of saturation, is removed by the regulated masters. R_deg's +170
        ppm/K still gives about -1.5%.
-     - gain at every supply and temperature: after trim -2.08% at tt, -2.27% at ss_cold and -1.81% at ff_hot
-       at 70 °C and 1.32 V, the worst; within ±1.69% at 0 and 27 °C everywhere (the whole run of 3615ee4;
+     - gain at every supply and temperature: after trim -2.50% at tt, -2.63% at ss_cold and -2.29% at ff_hot
+       at 70 °C and 1.32 V, the worst; within ±0.94% at 0 and 27 °C everywhere (the whole run of 1f5a8bd;
        -3.97 / -3.13 / -5.28% on b7c4cdc). tb_core with ideal sinks: the core's own K drifts -0.61 / -0.46 /
        -0.80% from 27 to 70 °C at tt / ss_cold / ff_hot (signoff sim --schematic on 14acc2b), against -1.53 /
        -0.59 / -6.71% with the plain diodes (5b7c3d2). Met.
@@ -170,8 +172,8 @@ Findings
      - hb_bias's X-node copies track IB2 within 0.3% at every corner (the leaking pull-downs removed). The
        core's systematic term at ff_hot is removed by the regulated masters (X1); the random terms remain.
      - feedthru and offset with 30 samples, each case printed (in1_pos_na, in1_neg_na, in2_pos_na,
-       in2_neg_na): feedthrough 34.7 / 45.8 / 46.6 nA worst of 30 at tt / ss_cold / ff_hot, two dice over
-       25 nA (the whole run of 3615ee4, listed); tb_bias at the macro's voltages: TAIL -0.06% and ITB -0.20%
+       in2_neg_na): feedthrough 25.2 / 31.7 / 37.3 nA worst of 30 at tt / ss_cold / ff_hot, one die over
+       25 nA (the whole run of 1f5a8bd, listed); tb_bias at the macro's voltages: TAIL -0.06% and ITB -0.20%
        against IB2 at ff_hot, within 0.3% at every corner (signoff sim on 3615ee4) and crossing (make
        crossings on the cells of 2bc5fbb).
        From commit 532f290 the feedthru deck prints each input's signed odd term, whose spread over the 30
@@ -179,15 +181,15 @@ Findings
        nA), the offset trim prints the untrimmed offset (spread 28.2 nA, against 20 nA), and the project's
        row systematic_feedthrough holds the single-input terms with no mismatch at every corner: 3.01 / 2.36 /
        42.7 nA at tt / ss_cold / ff_hot against 3 nA (whole run of 532f290). On b7c4cdc: spreads 7.58 and
-       9.03 nA, untrimmed offset 29.4 nA, systematic 2.92 / 4.35 / 39.8 nA. On 3615ee4: spreads 11.1 and 9.8
-       nA, untrimmed offset 37.9 nA (other draws, since the extracted core's and hb_bias's devices changed;
-       the model's spreads are unchanged), systematic 2.37 / 2.81 / 1.76 nA.
+       9.03 nA, untrimmed offset 29.4 nA, systematic 2.92 / 4.35 / 39.8 nA. On 1f5a8bd: spreads 8.9 and 8.8
+       nA, untrimmed offset 33.0 nA (other draws, since the extracted core's, hb_gm's and hb_bias's devices
+       changed), systematic 2.26 / 2.58 / 1.65 nA.
    * - L6
      - One wildcard in the pending list covered every row, so a met row could fail unseen.
      - high
      - signoff/pending holds one row per failing item (row and corner) from a finished whole run, and one
        row per part not built.
-     - The whole run of 3615ee4 ends SIGNOFF OPEN with only the listed items failing.
+     - The whole run of 1f5a8bd ends SIGNOFF OPEN with only the listed items failing.
    * - L7
      - Figures that cannot fail: start-up, the nonlinearity reach, the untrimmed gain, the function fit, the
        loop states.
@@ -212,8 +214,8 @@ Findings
        inputs at +FS; 50.2 / 50.8 / 48.1 degrees with hb_sub's tail halved (the whole run of 2699100). Now 28
        loops and 48 margins; the worst 49.3 / 49.0 / 48.5 degrees, the bias loop with both inputs at +FS (the
        whole run of b7c4cdc, after the merge of M1). With the two follower loops of the regulated masters,
-       30 loops and 64 margins: the worst 57.2 / 57.0 / 55.4 degrees, the bias loop with both inputs at +FS
-       (the whole run of 3615ee4).
+       30 loops and 64 margins: the worst 53.7 / 56.1 / 50.9 degrees, the divisor loop at the product's -FS
+       at tt and ff_hot and the inputdiode loop at its +FS at ss_cold (the whole run of 1f5a8bd).
    * - L9
      - Operating points fail or need gmin stepping; the nonlinearity sweep stops at ss_cold.
      - high
@@ -222,8 +224,8 @@ Findings
        converge directly from zero: nodesets on every node converge directly, but no subset short of
        nearly all of them does, and the sequencer's latches are a third of those nodes (runs of the
        macro's operating point at tt with gmin and source stepping off).
-     - nonlin at ss_cold: 1.71% over the full 9 x 9 grid, reach 1 uA on both inputs (the whole run of
-       3615ee4). Every remaining fresh operating point still needs gmin stepping (listed as op-direct), and
+     - nonlin at ss_cold: 2.34% over the full 9 x 9 grid, reach 1 uA on both inputs (the whole run of
+       1f5a8bd). Every remaining fresh operating point still needs gmin stepping (listed as op-direct), and
        KLU needs rshunt = 1e12 to get past singular r3_cmc inner nodes.
    * - L10
      - Runs named after who ran them, a review document the project did not have, figures from superseded
@@ -243,14 +245,14 @@ Findings
        to 1321 s and 146 CPU-minutes (6c36519) and, with hb_sub's loop probed, 1325 s and 149
        CPU-minutes (ee06db2); 1387 s and 157 CPU-minutes on 2699100; 1302 s and 143 CPU-minutes on b7c4cdc,
        with the model, the sequencer's bench and flow and two more fault checks; 1760 s and 210 CPU-minutes on
-       14acc2b, with the feedthrough row's samples at all three corners; 1191 s and 145 CPU-minutes on
-       3615ee4, after 1772 s and 213 CPU-minutes on 83c4ca2, the same circuit (listed as ci-time).
+       14acc2b, with the feedthrough row's samples at all three corners; 2349 s and 281 CPU-minutes on
+       1f5a8bd, after 1772 s and 213 CPU-minutes on 83c4ca2 (listed as ci-time).
    * - L12
      - The top had no wire loads on the nets between blocks.
      - medium
      - cparasitic on X1, X2, IB2, TAIL1, TAIL2, IX, BY, VCP, VCN, IO2, OUT and the test-mode nets, from a
        floorplan estimate (top/hornbeam.spice).
-     - Included in every bench of the whole run of 3615ee4. From commit c7addce hb_core and hb_sub lose
+     - Included in every bench of the whole run of 1f5a8bd. From commit c7addce hb_core and hb_sub lose
        their estimated loads and are simulated from their extractions; the core's two wells keep an
        estimate in the top (P1).
    * - L13
@@ -258,9 +260,9 @@ Findings
      - high
      - The gain bench prints the steps on both sides of the trimmed code, and tb_bias holds its outputs at the
        macro's voltages. The largest step at ff_hot (1.82%, 2.54% at a crossing) is listed.
-     - gain prints the step beside the trimmed code at every corner: steps of 1.49/1.38% beside code 16 at
-       ss_cold, 1.46/1.52% beside code 29 at tt and 1.50/1.26% beside code 44 at ff_hot, above and below (the
-       whole run of 3615ee4). The 6.5% step of the first landing no longer appears.
+     - gain prints the step beside the trimmed code at every corner: steps of 1.50/1.39% beside code 16 at
+       ss_cold, 1.47/1.53% beside code 29 at tt and 1.51/1.27% beside code 44 at ff_hot, above and below (the
+       whole run of 1f5a8bd). The 6.5% step of the first landing no longer appears.
    * - L14
      - The output cannot swing low enough at ss_cold (OUT no lower than 0.345 V).
      - high
@@ -292,7 +294,7 @@ Findings
      - medium
      - nonlin sweeps to the larger of ±Vfs and ±1 uA·R_deg read in the run; the reach is read from the data.
      - rows case3_nonlin_reach1 and case3_nonlin_reach2: 1 uA at tt and ss_cold, 1.10 uA at ff_hot, read from
-       the swept currents (the whole run of 3615ee4).
+       the swept currents (the whole run of 1f5a8bd).
    * - C4
      - Which TCK edge starts which step.
      - medium
@@ -508,21 +510,21 @@ Findings
        ramp), each hb_gm's 1337 / 2227 / 1259 nA (the 1 ms ramp), idle at most 0.012 nA. With the fault (signoff
        sim startup at each corner on a patched copy of b7c4cdc) the kick reads 10.6 / 3.7 / 5.7 nA and the
        macro settles in 55.7 / 150 / 23.9 us, 150 us meaning never; the whole run's fault check passed both
-       entries, startup catching it at ss_cold and startup_kick at every corner. The whole run of 3615ee4:
-       kicks of 328.0 / 624.9 / 142.0 nA, and the fault check passed both entries again.
+       entries, startup catching it at ss_cold and startup_kick at every corner. The whole run of 1f5a8bd:
+       kicks of 328.0 / 624.9 / 141.9 nA, and the fault check passed both entries again.
    * - M4
      - The review table cited superseded runs for rows whose circuits had changed.
      - low
      - Every row that quotes a whole run names the latest one whose circuit it describes, now the whole run of
-       3615ee4, or says which earlier run it quotes and why.
+       1f5a8bd, or says which earlier run it quotes and why.
      - This table; README and datasheet from the same run.
    * - M5
      - hb_sub's mirror pair is not matched at its ends (Cc's plate over Mn1's gate only, end dummies on their
        own diffusions).
      - medium
      - Not changed (listed as sub-pair-ends).
-     - The spread of each input's feedthrough term over 30 samples, which hb_sub's pair leads: 11.1 and 9.8
-       nA at tt against the plan's 7 nA (stretch rows, the whole run of 3615ee4; 7.58 and 9.03 nA on b7c4cdc
+     - The spread of each input's feedthrough term over 30 samples, which hb_sub's pair leads: 8.9 and 8.8
+       nA at tt against the plan's 7 nA (stretch rows, the whole run of 1f5a8bd; 7.58 and 9.03 nA on b7c4cdc
        with other draws); the model puts hb_sub's pair at 6.9 nA of the 9.7 nA it predicts for input 1's
        term (the model of tt from make model-records on b7c4cdc, the same 9.7 nA on 3615ee4).
    * - M6
@@ -537,7 +539,7 @@ Findings
      - Each wide line's facing edges are merged into runs (gaps narrower than the space bridged) before the
        run is judged; a p+ area counts as a tie only with a contact on it.
      - tests/test_rulecheck.py (20 cases: the notched 0.5 um line, two wide Metal2 lines, a tie without a
-       contact, the smallest space in both orders). make rules in the whole run of 3615ee4: no violation on
+       contact, the smallest space in both orders). make rules in the whole run of 1f5a8bd: no violation on
        either layout.
    * - M8
      - hb_core's own row is measured with ideal sinks and held outputs, and was quoted as met while the
@@ -545,14 +547,14 @@ Findings
      - low
      - Its conditions are stated wherever it is quoted: input 1's path through the core alone, driven by
        ideal sinks, with IO1 and IO2 held by sources. The macro's bw stays the binding figure.
-     - signoff run signoff/hb_core.toml (in the whole run of 3615ee4): 1121.5 / 1143.6 / 1137.5 kHz against
-       512 kHz; the macro's bw 455.2 / 355.7 / 538.8 kHz.
+     - signoff run signoff/hb_core.toml (in the whole run of 1f5a8bd): 614.6 / 644.7 / 570.1 kHz against
+       512 kHz; the macro's bw 462.9 / 402.2 / 480.5 kHz.
    * - M9
      - hb_sub's amplifier tail and output cascode are biased from the supply.
      - medium
      - Not changed (listed as sub-bias-supply).
-     - psrr at 100 kHz: 16.0 / 14.5 / 13.0 dB at tt / ss_cold / ff_hot (stretch row, the whole run of
-       3615ee4).
+     - psrr at 100 kHz: 15.6 / 14.0 / 12.9 dB at tt / ss_cold / ff_hot (stretch row, the whole run of
+       1f5a8bd).
    * - M10
      - TEST_EN had no source impedance; the README counted 44 loops; the layout scripts' comments were full
        sentences; the plots' titles said "schematic".
@@ -569,15 +571,15 @@ Findings
      - The core's masters regulated ("Plan change: regulated diodes in the core", reviewed as H1 to H5).
      - The whole run of b7c4cdc: gain error -3.97 / -3.13 / -5.28% at 70 °C, bandwidth 294.3 / 252.8 kHz at
        tt / ss_cold, test mode 17.0% at ff_hot, systematic feedthrough 4.35 / 39.8 nA at ss_cold / ff_hot.
-       The whole run of 3615ee4: all four met (-2.27% worst, 355.7 kHz worst, 5.13% worst, 2.81 nA worst).
+       The whole run of 1f5a8bd: all four met (-2.63% worst, 402.2 kHz worst, 6.82% worst, 2.58 nA worst).
    * - F1
      - The load alone is 342.8 kHz at ss_cold, since OUT carries about 0.18 pF of its own; one-pole paths of
        500 kHz then give 260 kHz.
      - high
      - Each input's path through the core alone reaches 976 kHz or more with the regulated masters; OUT's own
        capacitance is unchanged.
-     - bw's load case: 450.3 / 342.4 / 659.2 kHz at tt / ss_cold / ff_hot, and the product 455.2 / 355.7 /
-       538.8 kHz (the whole run of 3615ee4): the row is met with the load as it is. The model's output-node
+     - bw's load case: 450.2 / 342.3 / 659.1 kHz at tt / ss_cold / ff_hot, and the product 462.9 / 402.2 /
+       480.5 kHz (the whole run of 1f5a8bd): the row is met with the load as it is. The model's output-node
        block (R_L, 1 pF, the extracted core's IO1 and hb_sub's OUT, no offset DAC) gives 1.05 pF, so hb_bias's
        offset DAC and the wiring carry the rest.
    * - F2
@@ -588,16 +590,16 @@ Findings
      - tb_core_loops (ideal sinks, --schematic on 6408956), worst over the square and zero: G2 62.2 / 62.2 /
        62.1° at codes 0 / 32 / 63 at tt, 64.5 / 64.5 / 64.5° at ss_cold, 62.1 / 60.6 / 59.9° at ff_hot; G6
        62.3 / 62.2 / 62.0°, 64.9 / 64.8 / 64.7°, 60.5 / 59.7 / 59.3°. The loop bench in the macro: the
-       divisor and inputdiode loops at eight input and mode states, every margin above the bias loop's 55.4°
-       (the whole run of 3615ee4).
+       divisor and inputdiode loops at eight input and mode states, the lowest 50.9°, below the bias loop's 59.2°
+       (the whole run of 1f5a8bd).
    * - F3
      - Input 2's gain at 100 kHz follows its level below the follower's compensation zero.
      - high
      - The built form has no follower capacitor, so the G6 loop has one integrator; input 2's phase at 100
        kHz over ±FS is budgeted against the plain diode's (H1).
      - tb_core_loops (6408956): input 2's phase at 100 kHz with Iin1 at +FS, -8.1 / -4.2 / -2.9° at Iin2 =
-       -FS / 0 / +FS at tt, code 32. tran's fits: gain 12.25 / 12.41 uA/V² with the sine on input 2 / input 1 and error
-       1.65 / 1.48% at tt (the whole run of 3615ee4; 12.04 / 11.88 uA/V² and 1.61 / 1.42% with the plain
+       -FS / 0 / +FS at tt, code 32. tran's fits: gain 12.24 / 12.56 uA/V² with the sine on input 2 / input 1 and error
+       2.05 / 2.40% at tt (the whole run of 1f5a8bd; 12.04 / 11.88 uA/V² and 1.61 / 1.42% with the plain
        diode on b7c4cdc).
    * - F4
      - At ff_hot, code 0 and Iin2 = -FS a follower on G6 cannot regulate.
@@ -616,13 +618,13 @@ Findings
        X2. A budget on the phase over ±FS against the plain diode's.
      - Both reviews of the form (the reviewers' own circuits of the plan, tt, ss_cold and ff_hot).
        tb_core_loops on 6408956: -13.4 / -5.2 / -3.3° at ss_cold, code 16 (the slow die's trim); -8.1 /
-       -4.2 / -2.9° at tt, code 32. tran at tt: 1.65% (the whole run of 3615ee4).
+       -4.2 / -2.9° at tt, code 32. tran at tt: 2.05% (the whole run of 1f5a8bd).
    * - H2
      - Test mode at ff_hot with the macro's VCP (VSD 0.21 V) and BY: (+,+) -7.09% with an ideal injector,
        0.9% left of the ±8% row.
      - medium
      - None in the core: shown on the whole circuit with the real injector.
-     - testmode: 5.13 / 4.99 / 4.78% at tt / ss_cold / ff_hot (the whole run of 3615ee4).
+     - testmode: 6.67 / 6.82 / 5.81% at tt / ss_cold / ff_hot (the whole run of 1f5a8bd).
    * - H3
      - Headroom at ss_cold, 1.08 V, code 63 and Iin2 = +FS: IB2 0.305 V and X2 0.318 V, where a cascoded sink
        runs 0.7 to 0.9% low.
@@ -633,29 +635,34 @@ Findings
    * - H4
      - The pull-ups' wells on BY double BY's forward junction load at ff_hot (135 nA with BY at VDD - 0.3 V).
      - low
-     - None: BY's replica drives it; the wells' capacitance is added to BY's estimate in the top (1243 fF).
+     - None: BY's replica drives it; the wells' capacitance is added to BY's estimate in the top (1956 fF).
      - tb_core at ff_hot: 52 to 55 nA into the BY wells with BY at VDD - 0.25 V (--schematic on 14acc2b);
        gain error and test mode met at ff_hot, BY's follower loops in the loop bench (the whole run of
-       3615ee4).
+       1f5a8bd).
    * - H5
      - The plan's "masters and copies within about 14 mV of VSD" is wrong: mp5 sits 32 mV from mp2 at tt,
        (+FS, +FS).
      - low
      - The plan's text corrected; the shifts of mp4 against mp2 and of mp5 against mp6 cancel in the loop.
-     - feedthru with no mismatch: 2.37 / 2.81 / 1.76 nA at tt / ss_cold / ff_hot (the whole run of 3615ee4).
+     - feedthru with no mismatch: 2.26 / 2.58 / 1.65 nA at tt / ss_cold / ff_hot (the whole run of 1f5a8bd).
    * - X1
      - Feedthrough 39.8 nA at ff_hot with no mismatch: diodes out of saturation; the sampled row ran at tt
        only.
      - high
      - Regulated masters; both rows at every corner.
-     - feedthru, whole run of 3615ee4 (R8, L5).
+     - feedthru, whole run of 1f5a8bd (R8, L5).
    * - X2
      - The gain DAC fell 34.25% from code 32 to 63; no bench printed it.
      - medium
      - Q = 18/17, r(32) = 0.9994; rows gain_dac_up, gain_dac_down.
-     - tb_dac, whole run of 3615ee4: +58.4 / −36.0%, +58.5 / −36.0%, +57.5 / −35.7% at tt / ss_cold / ff_hot.
+     - tb_dac, whole run of 1f5a8bd: +58.4 / −36.0%, +58.5 / −36.0%, +57.5 / −35.7% at tt / ss_cold / ff_hot.
    * - X3
      - The datasheet gave no TCK rate, nor the gain code 32 of most rows.
      - low
      - TCK 50 kHz, each step read 19.9 us after its edge; gain codes stated.
      - testmode deck: TCK 50 kHz, reads 0.1 us before edges; fixture gcode = 32.
+   * - X4
+     - Random feedthrough over 25 nA on two dice; the shares were not measured.
+     - high
+     - Shares measured; hb_gm's folds 2u/32u, core 800u/1.6u; a larger hb_sub pair cost bandwidth. Listed.
+     - feedthru, whole run of 1f5a8bd: sample 21 25.2 / 31.7 / 37.3 nA, others ≤ 24.8 nA.

@@ -20,7 +20,7 @@ steps a test mode through zero and the four quadrants.
 | block | what | source |
 |---|---|---|
 | hb_gm (two) | degenerated NMOS transconductor, gm-boosted followers, R_deg = 2 × 100 kΩ rppd, output mirror sinking from X | `cells/hb_gm.sch` |
-| hb_core | mp1 to mp7 equal (W/L = 800u/0.8u), wells of mp3, mp4, mp5 on BX driven by the follower mp8 (the bias loop, compensated by 0.9 pF with an 80 kΩ zero on X1), every device cascoded from VCP; the masters mp2 and mp6 regulated, each gate line driven by a source follower from the master's node with a copy of the master as its pull-up | `cells/hb_core.sch` |
+| hb_core | mp1 to mp7 equal (W/L = 800u/1.6u), wells of mp3, mp4, mp5 on BX driven by the follower mp8 (the bias loop, compensated by 1.1 pF with an 80 kΩ zero on X1), every device cascoded from VCP; the masters mp2 and mp6 regulated, each gate line driven by a source follower from the master's node with a copy of the master as its pull-up | `cells/hb_core.sch` |
 | hb_sub | cascoded NMOS mirror whose gates are driven by a small amplifier that holds its input drain at the output device's drain: OUT receives Io1 − Io2, down to OUT = 0.16 V | `cells/hb_sub.sch` |
 | hb_bias | IREF copies, 6-bit gain DAC (equal relative steps, r(32) = 1), signed offset DAC (4 nA LSB), Ix, It, BY, VCP, VCN, a start-up path for the PB master | `cells/hb_bias.sch` |
 | hb_inj | test-current injector, biased only in test mode: hb_bias's It sink switched onto X for +It, a PMOS copy of It sourced below the base switch for −It | `cells/hb_inj.sch` |
@@ -34,7 +34,7 @@ ZERO on the second rising TCK edge, then (+,+), (+,−), (−,+), (−,−), ZER
 
 ## Results
 
-The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 3615ee4, run
+The figures below come from the whole sign-off run `signoff run signoff/hornbeam.toml` of commit 1f5a8bd, run
 in a clean clone by `bash .ci/run`. hb_core and hb_sub are simulated from their extracted layouts (C only,
 the core's parallel fingers merged), every other block from its schematic with estimated wire loads; the
 model rows compare the error-and-noise model with those transistors. Offset is the worst of 30 fixed-seed
@@ -47,41 +47,40 @@ marked model or extracted, with the trim procedure and the curves.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
-| function_typical, tran.err_pct | at most 3% | 1.65% | | | met |
-| function_corners, quadrants.err_pct (untrimmed) | at most 30% | 5.86% | 20.9% | 19.5% | met |
-| nonlinearity, nonlin.dev_pct, at gain code 32 | at most 4% | 1.66% | 1.71% | 2.72% | met |
-| gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −2.08% (70 °C, 1.32 V) | −2.27% (70 °C, 1.32 V) | −1.81% (70 °C, 1.32 V) | met |
-| gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −3.8% | −20.6% | +18.9% | printed |
+| function_typical, tran.err_pct | at most 3% | 2.40% | | | met |
+| function_corners, quadrants.err_pct (untrimmed) | at most 30% | 7.46% | 22.5% | 19.6% | met |
+| nonlinearity, nonlin.dev_pct, at gain code 32 | at most 4% | 2.20% | 2.34% | 3.25% | met |
+| gain_error, gain.err_pct, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −2.50% (70 °C, 1.32 V) | −2.63% (70 °C, 1.32 V) | −2.29% (70 °C, 1.32 V) | met |
+| gain_untrimmed (stretch), at 27 °C and 1.2 V | printed | −4.5% | −21.1% | +18.3% | printed |
 | gain DAC range, tb_dac.k_up_pct / k_down_pct: K at code 0 / code 63 against code 32 (own rows) | at least +35 / −35% | +58.4 / −36.0% | +58.5 / −36.0% | +57.5 / −35.7% | met |
-| offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 12.4 nA (70 °C) | | | met |
-| feedthrough, feedthru.max_na, 30 samples at each corner | at most 25 nA | 34.7 nA | 45.8 nA | 46.6 nA | misses on two of the 30 dice (random); the other 28 at most 24.3 nA |
-| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 455.2 kHz | 355.7 kHz | 538.8 kHz | met |
-| test_mode, testmode.err_pct | at most 8% | 5.13% | 4.99% | 4.78% | met |
+| offset, offset.abs_na at 0 and 70 °C, 30 samples | at most 15 nA | 9.35 nA (70 °C) | | | met |
+| feedthrough, feedthru.max_na, 30 samples at each corner | at most 25 nA | 25.2 nA | 31.7 nA | 37.3 nA | misses on one of the 30 dice (random); the other 29 at most 24.8 nA |
+| bandwidth, bw.f3db_khz, worst of four cases | at least 300 kHz | 462.9 kHz | 402.2 kHz | 480.5 kHz | met |
+| test_mode, testmode.err_pct | at most 8% | 6.67% | 6.82% | 5.81% | met |
 | power, power.uw | at most 70 µW | 68.0 µW | | | met |
-| loop_stability, loop.pm_deg, 30 loops and 64 margins | at least 45° | 57.2° | 57.0° | 55.4° | met |
-| startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 23.5 µs | 25.9 µs | 24.9 µs | met |
-| noise (stretch), noise.irms_na | at most 5 nA | 3.38 nA | 3.14 nA | 4.05 nA | printed |
-| supply_rejection (stretch), psrr.db | at least 30 dB | 16.0 dB | 14.5 dB | 13.0 dB | printed, missed |
-| single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 10.0 nA | | | met |
-| input window, tb_gm_window low / high edge (own rows) | 0.475 / 0.725 V | 0.315 / ≥ 0.85 V | 0.375 / ≥ 0.85 V | 0.355 / ≥ 0.85 V | met |
-| systematic feedthrough, feedthru.max_na with no mismatch (own rows, 3 nA and the specification's 25 nA) | at most 3 nA | 2.37 nA | 2.81 nA | 1.76 nA | met |
-| spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 11.1 / 9.8 nA | | | printed, missed |
-| spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 37.9 nA | | | printed, missed |
-| model_agreement, model.nl_agree_pct (model against transistors) | at most 1% | 0.23% | 0.37% | 0.17% | met |
+| loop_stability, loop.pm_deg, 30 loops and 64 margins | at least 45° | 53.7° | 56.1° | 50.9° | met |
+| startup, startup.settle_us, 1 µs and 1 ms ramps | at most 100 µs | 23.5 µs | 25.5 µs | 24.5 µs | met |
+| noise (stretch), noise.irms_na | at most 5 nA | 3.37 nA | 3.20 nA | 4.01 nA | printed |
+| supply_rejection (stretch), psrr.db | at least 30 dB | 15.6 dB | 14.0 dB | 12.9 dB | printed, missed |
+| single input at 100 kHz, tran.single_pk_na (own row) | at most 21 nA | 20.4 nA | | | met |
+| input window, tb_gm_window low / high edge (own rows) | 0.475 / 0.725 V | 0.318 / ≥ 0.85 V | 0.375 / ≥ 0.85 V | 0.355 / ≥ 0.85 V | met |
+| systematic feedthrough, feedthru.max_na with no mismatch (own rows, 3 nA and the specification's 25 nA) | at most 3 nA | 2.26 nA | 2.58 nA | 1.65 nA | met |
+| spread of each input's feedthrough term (own stretch rows), 30 samples | 7 nA | 8.9 / 8.8 nA | | | printed, missed |
+| spread of the untrimmed offset (own stretch row), 30 samples | 20 nA | 33.0 nA | | | printed, missed |
+| model_agreement, model.nl_agree_pct (model against transistors) | at most 1% | 0.45% | 0.62% | 0.18% | met |
 | logic_bench, logic_checks, logic_reset (RTL and gate netlist in Icarus) | 0, ≥ 200, 0 | 0, 3853, 0 | | | met |
 | flow_routing, flow_slack_slow, flow_slack_fast (stock OpenROAD flow, 5% derate) | 0, ≥ 0, ≥ 0 ns | 0, 0.653 ns, 0.157 ns | | | met |
-| start-up kick, startup.su_bias_peak_na (own row) | at least 40 nA | 328.0 nA | 624.9 nA | 142.0 nA | met |
-| transconductor copy, model.gm_gain (own row) | 0.997 to 1.003 | 0.9992 | 0.9994 | 0.9998 | met |
+| start-up kick, startup.su_bias_peak_na (own row) | at least 40 nA | 328.0 nA | 624.9 nA | 141.9 nA | met |
+| transconductor copy, model.gm_gain (own row) | 0.997 to 1.003 | 0.9987 | 0.9987 | 0.9996 | met |
 
-The feedthrough row misses on two dice, sample 21 at every corner and sample 12 at ss_cold and ff_hot (28.3
-and 31.5 nA). Both are random: sample 21 carries 109.0 nA of untrimmed offset and odd terms of 35 and 23 nA,
-the pattern of a 2.7% error in hb_sub's copy of Io2. The die with no mismatch reads at most 2.81 nA.
+The feedthrough row misses on one die, sample 21, at every corner. It is random: the die carries 80.3 nA of
+untrimmed offset and odd terms of 24.8 and 11.8 nA at tt, and after the trim at 27 °C its offset moves by 7 to
+10 nA at ss_cold and ff_hot. The die with no mismatch reads at most 2.58 nA.
 
-The whole run, with the measurement code's 255 tests and the layout rule check before it, took 1191 s of wall
-time and 8696 s of CPU time (145 CPU-minutes) on 8 cores, as `.ci/run` printed them: within 30 minutes and
-within 180 CPU-minutes. The run of 83c4ca2 before it, the same circuit but for the transient operating
-point's setting, took 1772 s and 213 CPU-minutes (`.ci/run` as a whole, timed by /usr/bin/time), so the
-budget does not yet hold from run to run (listed as ci-time). It ends SIGNOFF PASS for hb_core and hb_sub
+The whole run, with the measurement code's 268 tests and the layout rule check before it, took 2349 s of wall
+time and 16886 s of CPU time (281 CPU-minutes) on 8 cores, as `.ci/run` printed them: over the budget of 30
+minutes and 180 CPU-minutes, and on a 2-core machine it would take longer than CI's 120 minutes (listed as
+ci-time). It ends SIGNOFF PASS for hb_core and hb_sub
 and SIGNOFF OPEN for the macro, with every failing item on the pending list. The block benches at the
 crossings beyond the three corners are in `doc/crossings.md`, the datasheet's curves in `doc/plots/`, and the
 model's records too long for CI in `doc/model_records.md`.
@@ -95,14 +94,14 @@ block alone. The macro's configuration simulates both blocks from their extracti
 
 | block | size | drawn | row on the block alone (commits named) |
 |---|---|---|---|
-| hb_core | 158.0 × 167.2 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes (the masters' among them) and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes; above them a band on BY with the pull-ups Mu6 and Mu2, the followers Mf2 and Mf6 in their own wells, and the IB2 and X2 MIMs (eleven 29 µm squares); a substrate ring | input 1's path through the core alone, driven by ideal sinks with IO1 and IO2 held by sources: 1121.5 / 1143.6 / 1137.5 kHz at tt / ss_cold / ff_hot (3615ee4), at least 512 kHz: met |
+| hb_core | 225.2 × 167.2 µm | the BY-well devices mp1, mp2, mp6, mp7 and the BX-well devices mp3, mp4, mp5, mpd each as four units of ten 20 µm fingers of 1.6 µm in two rows (ABCDDCBA over DCBAABCD), two-finger dummies at the row ends, an n-tap ring a well with a tie strip between the rows, the cascodes (the masters' among them) and the Ix mirror in a VDD well, mp8 in its own BX well, Rz as four rppd segments, Cx1 over the cascodes; above them a band on BY with the pull-ups Mu6 and Mu2, the followers Mf2 and Mf6 in their own wells, and the IB2 and X2 MIMs (eleven 29 µm squares); a substrate ring | input 1's path through the core alone, driven by ideal sinks with IO1 and IO2 held by sources: 614.6 / 644.7 / 570.1 kHz at tt / ss_cold / ff_hot (1f5a8bd), at least 512 kHz: met |
 | hb_sub | 65.8 × 44.5 µm | the mirror pair as one row Mn1 Mn2 Mn2 Mn1 with a dummy finger at each end, the output cascode, the amplifier, its compensation (MIM and rppd) and bias, a substrate ring | the Io2 path's delay at 100 kHz, at most 20 ns: 24.3 / 28.1 / 25.6 ns at tt / ss_cold / ff_hot before the amplifier (532f290), 7.9 / 9.5 / 6.4 ns with it (d47065a), 8.8 / 10.8 / 7.3 ns with its tail halved (2699100, the same on 3615ee4): met |
 
 ![hb_core](doc/hb_core_layout.png)
 ![hb_sub](doc/hb_sub_layout.png)
 
-Magic's extraction leaves out the n-well junction, so the top carries the core's wells (740 fF on BX,
-1243 fF on BY with the pull-ups' well) as estimates. The project's own rule script (`tools/rulecheck.py`, `make rules`) measures the
+Magic's extraction leaves out the n-well junction, so the top carries the core's wells (1143 fF on BX,
+1956 fF on BY with the pull-ups' well) as estimates. The project's own rule script (`tools/rulecheck.py`, `make rules`) measures the
 kit's rules LU.b and the wide-metal spacing on both layouts, because the kit's deck misses the space between
 two wide lines.
 
@@ -151,7 +150,8 @@ netlist or layout is edited by hand.
 - `layout/`: the Magic scripts of hb_core and hb_sub.
 - `tools/`: the loop bench (`loopbench.py`, a command bench that opens every feedback loop in bench-only
   copies made by `loopcut.py`), the layout rule script (`rulecheck.py`), the finger merge of the core's
-  extraction (`mergefingers.py`), the layout pictures (`layout_png.py`) and the datasheet plots (`plots.py`).
+  extraction (`mergefingers.py`), the layout pictures (`layout_png.py`), the datasheet plots (`plots.py`) and
+  the mismatch shares of the feedthrough (`mmshare.py`, run by hand on a feedthru run of `signoff sim`).
 - `meas/`: the measurement code (bilinear fit, gain-and-delay fit, settling time, phase margin, each bench's
   worst case in `picks.py`) run as the benches' post scripts; `tests/`: the known-answer tests of it, of the
   trims, the model, the tools and the sequencer's scripts.

@@ -4,10 +4,10 @@ The sign-off runs the macro at tt, ss_cold and ff_hot. The specification's range
 below, where each block's own bench was run once, outside CI, by `make crossings` (configuration
 `crossings/crossings.toml`): hb_core and hb_sub from their drawn blocks' extractions as in the sign-off
 (tb_core_ac and tb_sub), tb_core and tb_core_loops on the schematic (device probes and the loop cuts exist
-only there), every other block from its schematic. tb_core and tb_core_ac ran on commit 14acc2b, with the
-regulated masters, and tb_core_loops on 6408956, its Ib at codes 0 and 63 following the gain DAC's range on
-Q = 18/17; tb_bias and tb_dac on the cells of 2bc5fbb, with that DAC; tb_sub on the cells of 9eb656c and the
-others on those of ee06db2, whose blocks are unchanged since.
+only there), every other block from its schematic. tb_gm_window, tb_gm, tb_core, tb_core_loops and
+tb_core_ac ran on commit 1f5a8bd, with hb_gm's fold sinks at 2u/32u and the core's devices at 800u/1.6u;
+tb_bias and tb_dac on the cells of 2bc5fbb, with the gain DAC on Q = 18/17; tb_sub on the cells of 9eb656c
+and the others on those of ee06db2, whose blocks are unchanged since.
 
 | corner | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -21,15 +21,15 @@ others on those of ee06db2, whose blocks are unchanged since.
 | bench, figure | budget | ss_cold_hv | ff_hot_lv | ss_cold_bcs | ff_hot_wcs |
 |---|---|---|---|---|---|
 | tb_gm_window, input window low / high edge | 0.475 / 0.725 V | 0.375 / ≥ 0.85 | 0.355 / ≥ 0.85 | 0.37 / ≥ 0.85 | 0.36 / ≥ 0.85 |
-| tb_gm, Gm against 1/R_deg | | −0.48% | −0.77% | −0.50% | −0.74% |
-| tb_gm, source tracking | | 0.9982 | 0.9964 | 0.9981 | 0.9967 |
-| tb_gm, boost loops' worst margin | 45° | 59.0° | 59.2° | 60.9° | 57.7° |
-| tb_core, product error (+,+) / (+,−) / (−,+) / (−,−), ideal sinks | | −6.0 / −2.5 / −2.3 / −1.1% | −6.8 / −3.8 / −3.0 / −1.8% | −6.1 / −2.5 / −2.4 / −1.1% | −6.7 / −3.8 / −3.0 / −1.8% |
+| tb_gm, Gm against 1/R_deg | | −0.45% | −0.73% | −0.46% | −0.70% |
+| tb_gm, source tracking | | 0.9983 | 0.9965 | 0.9981 | 0.9967 |
+| tb_gm, boost loops' worst margin | 45° | 59.0° | 59.3° | 60.9° | 57.8° |
+| tb_core, product error (+,+) / (+,−) / (−,+) / (−,−), ideal sinks | | −7.8 / −3.2 / −3.0 / −1.3% | −7.9 / −4.0 / −3.4 / −1.8% | −7.9 / −3.2 / −3.1 / −1.3% | −7.9 / −4.1 / −3.4 / −1.8% |
 | tb_core, divisor master's VSD | above 4.5 kT/q | 6.5 kT/q | 9.1 kT/q | 6.5 kT/q | 9.1 kT/q |
-| tb_core, K's drift from 27 to 70 °C | 1.5% | −0.47% | −0.79% | −0.46% | −0.80% |
-| tb_core_loops, G2 / G6 / BX loop's worst margin over codes 0, 32, 63 and the input square | 55 / 55 / 45° | 64.5 / 64.6 / 50.5° | 59.9 / 59.3 / 51.9° | 60.5 / 60.6 / 53.0° | 63.9 / 63.4 / 55.6° |
-| tb_core_loops, lowest IB2 / X2 at code 63 | | 0.61 / 0.60 V | 0.69 / 0.68 V | 0.37 / 0.36 V | 0.93 / 0.92 V |
-| tb_core_ac, input 1's / input 2's path −3 dB, ideal sinks, drawn core | 512 kHz | 1092 / 1717 kHz | 983 / 1529 kHz | 1215 / 2101 kHz | 891 / 1262 kHz |
+| tb_core, K's drift from 27 to 70 °C | 1.5% | −0.32% | −0.57% | −0.31% | −0.58% |
+| tb_core_loops, G2 / G6 / BX loop's worst margin over codes 0, 32, 63 and the input square | 55 / 55 / 45° | 52.7 / 53.6 / 56.9° | 47.8 / 48.3 / 52.4° | 48.5 / 49.2 / 54.4° | 52.0 / 52.7 / 59.8° |
+| tb_core_loops, lowest IB2 / X2 at code 63 | | 0.60 / 0.59 V | 0.68 / 0.67 V | 0.36 / 0.35 V | 0.92 / 0.91 V |
+| tb_core_ac, input 1's / input 2's path −3 dB, ideal sinks, drawn core | 512 kHz | 646 / 1652 kHz | 568 / 1431 kHz | 718 / 1904 kHz | 516 / 1234 kHz |
 | tb_sub, copy error at OUT = 0.3 / 0.7 V, drawn subtractor | | −0.012 / +0.0004% | −0.090 / +0.011% | −0.012 / +0.0006% | −0.050 / +0.002% |
 | tb_sub, lowest OUT with the copy within 1% | 0.28 V | 0.148 V | 0.206 V | 0.159 V | 0.193 V |
 | tb_sub, mirror delay at 100 kHz | 20 ns | 9.24 ns | 10.9 ns | 9.33 ns | 8.37 ns |
@@ -53,10 +53,13 @@ No block stops working at a crossing. One miss was mended:
   59.1° with delays of 8.8 / 10.8 / 7.3 ns.
 
 The core read 21% low at (+,+) and (+,−) at the two fast and hot crossings with its plain diodes (2 to 3.5
-kT/q of VSD, cells of ee06db2); with the regulated masters it reads −6.8% at worst there, its own (+,+)
+kT/q of VSD, cells of ee06db2); with the regulated masters it reads −7.9% at worst there, its own (+,+)
 error at every corner.
 
 This misses:
+
+* The G2 and G6 loops keep 47.8 to 53.6° at the crossings (47.8° at ff_hot_lv), below the plan's 55°, with
+  the core's 1.6 um gates; the bias loop keeps 52.4° or more. It is listed as core-loop-budgets.
 
 * The gain DAC's largest step is 2.54% at ff_hot_lv (1.82% at ff_hot), over the 1.45% budget. It is listed
   as dac-step.

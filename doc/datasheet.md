@@ -42,7 +42,7 @@ transfer is Iout = K·Vid1·Vid2 with K = 12.5 µA/V².
 | logic levels | 0 and VDD |
 
 The input window is the range over which each transconductor keeps its Gm within 1% of its value at 0.6 V.
-It reaches down to 0.315 / 0.375 / 0.355 V and up to at least 0.85 V at tt / ss_cold / ff_hot.
+It reaches down to 0.318 / 0.375 / 0.355 V and up to at least 0.85 V at tt / ss_cold / ff_hot.
 
 ## Normal operation
 
@@ -53,9 +53,9 @@ follows Iout = K·Vid1·Vid2, linear in each input, with its sign set by both. O
 The gain DAC sets the core's divisor and every Ib copy together as Ib_m = IREF·0.631·2.48^(G/63), so the gain
 K falls as the code rises. Against code 32, K is +58.4 / +58.5 / +57.5% at code 0 and −36.0 / −36.0 / −35.7%
 at code 63 at tt / ss_cold / ff_hot (hb_bias alone with its outputs held at the macro's node voltages, the
-whole run of 3615ee4), and at least +57.5 / −35.6% at the four crossings of supply, temperature and process
+whole run of 1f5a8bd), and at least +57.5 / −35.6% at the four crossings of supply, temperature and process
 (Crossings, Results). By design the ratio is 18/17 over every four codes, 1.44% a code; the whole-number
-device ratios give steps of 1.34 to 1.49%. The steps measured beside the trimmed codes are 1.26 to 1.52%
+device ratios give steps of 1.34 to 1.49%. The steps measured beside the trimmed codes are 1.27 to 1.53%
 (E); over all 64 codes the largest is 1.51 / 1.49 / 1.82% (hb_bias alone, `signoff sim` on commit 3615ee4), over the 1.45%
 budget at every corner (listed). The offset DAC adds a signed current of code × 4 nA at OUT.
 
@@ -101,7 +101,7 @@ Each figure names its source and run. **E**: the whole macro in ngspice with hb_
 their extracted layouts and every other block from its schematic with estimated wire loads. **M**: the
 error-and-noise model (`model/hornbeam.py`), fitted at that corner from the blocks' own runs. **B**: hb_bias
 alone on its schematic, its outputs held at the macro's node voltages (bench tb_dac). Every E, M and B
-figure below comes from the whole sign-off run of commit 3615ee4 (`bash .ci/run` in a clean clone), and the
+figure below comes from the whole sign-off run of commit 1f5a8bd (`bash .ci/run` in a clean clone), and the
 M figures of the last table from `make model-records` on the same commit. Offset is the worst of 30
 fixed-seed mismatch samples at the typical corner, feedthrough the worst of 30 at each corner. The gain
 error and the main transient run at each die's trimmed gain code; every other E figure runs at gain code
@@ -109,51 +109,50 @@ error and the main transient run at each die's trimmed gain code; every other E 
 
 | figure | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|
-| gain error after trim, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −2.08% | −2.27% | −1.81% | E |
-| gain error after trim at 0 and 27 °C, worst | ±3% | 1.68% | 1.55% | 1.28% | E |
-| gain before trim, 27 °C and 1.2 V | | −3.8% | −20.6% | +18.9% | E |
+| gain error after trim, worst over 0 to 70 °C and 1.08 to 1.32 V | ±3% | −2.50% | −2.63% | −2.29% | E |
+| gain error after trim at 0 and 27 °C, worst | ±3% | 0.94% | 0.92% | 0.71% | E |
+| gain before trim, 27 °C and 1.2 V | | −4.5% | −21.1% | +18.3% | E |
 | gain DAC range: K at code 0 / code 63 against code 32 | +35 / −35% | +58.4 / −36.0% | +58.5 / −36.0% | +57.5 / −35.7% | B |
-| output offset after trim, 0 and 70 °C, 30 samples | 15 nA | 12.4 nA | | | E |
-| feedthrough after offset trim, 30 samples | 25 nA | 34.7 nA | 45.8 nA | 46.6 nA | E |
-| feedthrough with no mismatch | 3 nA (own) | 2.37 nA | 2.81 nA | 1.76 nA | E |
-| product bandwidth, worst of four cases | ≥ 300 kHz | 455.2 kHz | 355.7 kHz | 538.8 kHz | E |
-| nonlinearity, peak residual from the bilinear fit, at gain code 32 | 4% | 1.66% | 1.71% | 2.72% | E |
-| test mode, worst step | 8% | 5.13% | 4.99% | 4.78% | E |
-| untrimmed quadrants, worst against 500 nA | 30% | 5.86% | 20.86% | 19.49% | E |
-| main transient, rms error against the ideal product | 3% | 1.65% | | | E |
+| output offset after trim, 0 and 70 °C, 30 samples | 15 nA | 9.35 nA | | | E |
+| feedthrough after offset trim, 30 samples | 25 nA | 25.2 nA | 31.7 nA | 37.3 nA | E |
+| feedthrough with no mismatch | 3 nA (own) | 2.26 nA | 2.58 nA | 1.65 nA | E |
+| product bandwidth, worst of four cases | ≥ 300 kHz | 462.9 kHz | 402.2 kHz | 480.5 kHz | E |
+| nonlinearity, peak residual from the bilinear fit, at gain code 32 | 4% | 2.20% | 2.34% | 3.25% | E |
+| test mode, worst step | 8% | 6.67% | 6.82% | 5.81% | E |
+| untrimmed quadrants, worst against 500 nA | 30% | 7.46% | 22.47% | 19.62% | E |
+| main transient, rms error against the ideal product | 3% | 2.40% | | | E |
 | supply power | 70 µW | 68.0 µW | | | E |
-| output noise, 1 kHz to 1 MHz (.noise) | 5 nA (stretch) | 3.38 nA | 3.14 nA | 4.05 nA | E |
-| supply rejection at 100 kHz | 30 dB (stretch) | 16.0 dB | 14.5 dB | 13.0 dB | E |
-| start-up from a dead supply | 100 µs | 23.5 µs | 25.9 µs | 24.9 µs | E |
-| worst loop phase margin, 30 loops, 64 margins | 45° | 57.2° | 57.0° | 55.4° | E |
-| model against transistors, nonlinearity surfaces | 1% | 0.23% | 0.37% | 0.17% | E and M |
+| output noise, 1 kHz to 1 MHz (.noise) | 5 nA (stretch) | 3.37 nA | 3.20 nA | 4.01 nA | E |
+| supply rejection at 100 kHz | 30 dB (stretch) | 15.6 dB | 14.0 dB | 12.9 dB | E |
+| start-up from a dead supply | 100 µs | 23.5 µs | 25.5 µs | 24.5 µs | E |
+| worst loop phase margin, 30 loops, 64 margins | 45° | 53.7° | 56.1° | 50.9° | E |
+| model against transistors, nonlinearity surfaces | 1% | 0.45% | 0.62% | 0.18% | E and M |
 
-The feedthrough over 30 samples misses at every corner on one die (sample 21) and at ss_cold and ff_hot on a
-second (sample 12, 28.3 and 31.5 nA); the other 28 dice read at most 24.3 nA, and the die with no mismatch at
-most 2.81 nA. The misses are random: sample 21 carries 109.0 nA of untrimmed offset with odd terms of 35 and
-23 nA, the pattern of a 2.7% error in the subtractor's copy of Io2. They are listed in `signoff/pending`.
+The feedthrough over 30 samples misses at every corner on one die (sample 21, 80.3 nA of untrimmed offset
+with odd terms of 24.8 and 11.8 nA at tt); the other 29 dice read at most 24.8 nA, and the die with no mismatch
+at most 2.58 nA. The miss is random. They are listed in `signoff/pending`.
 
 The model's own predictions at each corner, from the same runs:
 
 | figure | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|
-| untrimmed offset σ | 29.8 nA | 32.1 nA | 26.4 nA | M |
-| feedthrough σ of input 1's / input 2's odd term | 9.7 / 9.7 nA | 10.5 / 10.5 nA | 9.3 / 9.3 nA | M |
-| dice within 25 nA of feedthrough, of 1000 | 97.7% | 95.8% | 98.2% | M |
-| gain σ before trim, of 1000 dice | 0.78% | 0.85% | 0.80% | M |
-| product bandwidth, single poles | 427.8 kHz | 344.7 kHz | 544.8 kHz | M |
-| output noise, white terms only | 2.36 nA | 2.14 nA | 2.72 nA | M |
-| slope factor n of the core at its gate line | 1.25 | 1.24 | 1.28 | M |
+| untrimmed offset σ | 28.8 nA | 30.9 nA | 25.6 nA | M |
+| feedthrough σ of input 1's / input 2's odd term | 9.0 / 9.0 nA | 9.7 / 9.7 nA | 8.7 / 8.7 nA | M |
+| dice within 25 nA of feedthrough, of 1000 | 98.9% | 97.7% | 98.9% | M |
+| gain σ before trim, of 1000 dice | 0.69% | 0.75% | 0.72% | M |
+| product bandwidth, single poles | 356.9 kHz | 303.7 kHz | 408.6 kHz | M |
+| output noise, white terms only | 2.35 nA | 2.13 nA | 2.72 nA | M |
+| slope factor n of the core at its gate line | 1.24 | 1.24 | 1.27 | M |
 
-For comparison, the transistors give an untrimmed offset σ of 37.9 nA and feedthrough-term σ of 11.1 and 9.8
+For comparison, the transistors give an untrimmed offset σ of 33.0 nA and feedthrough-term σ of 8.9 and 8.8
 nA at tt (E, 30 samples). The model's bandwidth takes one pole for each input's path through the core and one
-for the output node, whose block leaves out the offset DAC, and it reads 27 kHz below to 6 kHz above the
+for the output node, whose block leaves out the offset DAC, and it reads 72 to 106 kHz below the
 transistors: use E for bandwidth. Its noise leaves out flicker noise, the bias block and the core's followers. The
 records too long for CI, with the model's population of dice and its spectrum, are in `doc/model_records.md`.
 
 ## Curves
 
-All curves are at tt, from `make main-tt` on commit 3615ee4 (`tools/plots.py`), at gain code 32 but for the
+All curves are at tt, from `make main-tt` on commit 1f5a8bd (`tools/plots.py`), at gain code 32 but for the
 transient, which runs at the trimmed code.
 
 ![DC family](plots/dcfamily.png)
@@ -184,7 +183,7 @@ hb_core and hb_sub are drawn; the other blocks are schematics with estimated wir
 
 ![hb_core](hb_core_layout.png)
 
-hb_core, 158.0 × 167.2 µm: the seven core devices and the dummy in common centroid in two n-wells (BX and BY),
+hb_core, 225.2 × 167.2 µm: the seven core devices and the dummy in common centroid in two n-wells (BX and BY),
 and above them the masters' pull-ups and followers with the compensation capacitors.
 
 ![hb_sub](hb_sub_layout.png)

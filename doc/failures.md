@@ -46,6 +46,16 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   singular matrix at their joints in 8 runs of a whole run (quadrants at ff_hot, nonlin at ss_cold among
   them); with the resistors ideal the same decks converged. Fix: plain MIMs of 10 and 3.8 pF.
 
+- **Loop margins fell with the gates twice as long.** L of mp1 to mp7, mpd, Mu2 and Mu6 from 0.8 to 1.6 um
+  doubled the gate capacitance on G2, G6 and BX and halved each loop's second pole. The three loops lost 10
+  to 13 degrees, and the bias loop reached 44.5 degrees at ff_hot, code 0 (tb_core_loops, schematic). Fix:
+  Cx1 27 um a side in place of 24, which keeps the bias loop at 52.4 degrees or more at every corner and code
+  for 3 to 5% of input 1's bandwidth. G2 and G6 keep 50.3 / 52.7 / 47.8 and 51.0 / 53.6 / 48.3 degrees at
+  tt / ss_cold / ff_hot (signoff sim on 1f5a8bd), below the plan's 55 (listed). Twelve MIM squares on IB2
+  in place of eight brought G2's loop back to 55.7 to 60.6 degrees but took the macro's bandwidth to 410.9
+  / 365.4 / 429.8 kHz, because BX's swing reaches G2 and G2's loop sits in input 1's path. They were left
+  out.
+
 ## hb_sub
 - **No headroom with a weak-inversion lower pair.** The kit's lv NMOS threshold is low (VGS 0.27 V at 4 uA
   for 12u/5u), so the wide-swing connection left the lower pair in triode. Fix: strong inversion, 4u/10u
@@ -60,6 +70,13 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   supply. A twice larger Cc did not help (29.0 degrees); a 30u-long tail gave 86 degrees. Fix: Mp3
   0.5u/15u, which fits the drawn place: 59.1 degrees worst over the three corners and four crossings, the
   delay at most 10.9 ns against 20.
+
+- **A larger lower pair cost the product's bandwidth.** The pair at 12u/30u, 8u/20u and 6u/15u (360, 160
+  and 90 um2), each with Cc, Rc, Rd and the tail retuned, kept tb_sub's margin and 100 kHz delay, but the
+  copy's gain rose 3.9% (160 um2) to 11% (360 um2) at 300 kHz, since the pair's gate pole fell to about 2
+  and 1 MHz against 8 MHz at 40 um2. The macro's bandwidth fell to 350 / 274 kHz at tt / ss_cold with 160
+  um2, 228 / 186 kHz with 360 um2 and 411 kHz at tt with 90 um2, against 455 / 356 kHz (schematic hb_sub
+  put in copies of the sign-off's decks of 94884c5). Not built: the pair stays 4u/10u.
 
 ## hb_inj
 - **+It copy 9 to 11% high (second cut).** The PMOS-to-NMOS It copy chain ran its devices at 0.83 to 1.0 V
@@ -123,6 +140,16 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   is a self-cascode. Tracking 0.997 to 0.998 at every corner.
 - The bench's probe copies shared an input resistor and coupled through the gate capacitance (24 dB read
   for 46 dB): separate resistors per copy.
+
+- The fold sinks MNF1, MNF2 and their diode MNB (1u/16u) set about a third of hb_gm's share of the
+  feedthrough spread: a fold error moves the follower's share of the feed, and so X's current against the
+  divisor. Fix: 2u/32u. At 4u/64u VN fell 33 mV, the nominal die's odd terms moved by -0.9 nA and its
+  feedthrough reached 3.10 nA at ss_cold (own row 3 nA); at 1u/64u MNF2 sat near the edge of saturation at
+  ff_hot and X's current at zero input read 0.56% high (tb_gm).
+- Input followers M1, M2 at 14u/1.4u, for a smaller offset, left MK1 holding M1 at only 0.076 to 0.085 V, and
+  the tracking at full scale fell from 0.995 to 0.990 at ff_hot (tb_gm). Not kept.
+- The output mirror M3 to M6 at 14.2u/28.4u (W·L 403 um2, for a third less mismatch) put the gm's bandwidth at
+  1.0 / 1.4 / 0.73 MHz against 4.0 / 5.8 / 2.5 MHz at tt / ss_cold / ff_hot (tb_gm). Not kept.
 
 ## hb_bias
 - **Dead after power-up at ss_cold.** The PB master's regulated cascode took its only pull-up from PB itself,
@@ -216,6 +243,15 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
   on the whole layer and catches each case; its tests keep them.
 
 ## Benches
+- **Two offset trims at ss_cold on a macro that had not started.** With the core's longer gates the second
+  operating point of samples 16 and 29 at ss_cold fell back to ngspice's transient operating point, whose
+  20 us ended before the macro had started, and the trim read a step of -297 nA and an LSB of 57 nA. Fix:
+  60 us (`optran` in the sign-off's [spice] init), which gave LSBs of 4.77 and 4.05 nA.
+- **Mismatch shares that did not add up.** The first share runs set mm_ok=0 on the other groups' devices. The
+  kit then hands agauss a zero sigma, ngspice draws no number, and every later device moves onto another
+  draw, so the two hb_gm instances' mirrors read the same term and the parts missed the whole by 29 / 20 nA
+  rms on two samples. Fix: tools/mmshare.py runs a copy of the kit's mismatch models that multiplies the
+  draw by zero, and the parts add to the whole within 0.07 / 0.06 nA rms over 30 samples.
 - **One sample's offset trim found no operating point.** With the gain DAC on Q = 18/17, feedthru's sample
   15 at tt stopped at its second operating point: gmin stepping, source stepping and ngspice's transient
   operating point (100 ns steps over 10 us) all failed, and the row read "not measured". Fix: the transient
@@ -285,14 +321,29 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 ## Rows missed, and the attempts on each
 Figures of the whole runs named; "tb_core" runs are the core with ideal sinks.
 
-- **feedthrough** (at most 25 nA over 30 samples, at every corner since the limits name the three). 1: the
-  regulated masters removed the systematic term (39.8 nA at ff_hot with no mismatch, 1.76 nA now). The
-  samples still miss on two dice: sample 21 at every corner (34.7 / 45.8 / 46.6 nA at tt / ss_cold /
-  ff_hot) and sample 12 at ss_cold and ff_hot (28.3 / 31.5 nA), whole run of 3615ee4. They are random:
-  sample 21 carries 109.0 nA of untrimmed offset and odd terms of 35 and 23 nA, the pattern of a 2.7% error
-  in hb_sub's copy of Io2. The model's spread is unchanged (9.7 / 10.5 / 9.3 nA for each input's term); the
-  extracted core's new device list gave every sample other draws, which is why tt's worst moved from 23.1
-  to 33.8 nA. Listed, with random-feedthrough as its cause.
+- **feedthrough** (at most 25 nA over 30 samples, at every corner since the limits name the three).
+  Systematic cause: the regulated masters removed the die with no mismatch's 39.8 nA at ff_hot (2.26 / 2.58 /
+  1.65 nA at tt / ss_cold / ff_hot now). Random cause: on 94884c5 sample 21 read 34.7 / 45.8 / 46.6 nA and
+  sample 12 28.3 / 31.5 nA at ss_cold / ff_hot (whole run of 3615ee4; tt and ss_cold the same on 94884c5, signoff sim feedthru). The shares of
+  the two odd terms' spread over the 30 samples at tt, with mismatch on one group at a time
+  (tools/mmshare.py on 94884c5, input 1 / input 2): the core's mp1 to mp7 6.5 / 5.7 nA, hb_sub's lower pair
+  5.1 / 5.1, hb_gm's mirrors M3 to M6 4.1 / 4.1, the rest of hb_gm 3.7 / 5.1 (its fold sinks the largest),
+  hb_bias 2.2 / 1.6, all else 0.5; the parts add to the whole within 0.07 nA rms. Attempts at the random
+  cause:
+  1. hb_gm's fold sinks at 2u/32u (27276c8): sample 21 34.3 / 45.2 / 46.4 nA, sample 12 21.5 / 28.3 / 31.0
+     nA, spreads 11.1 / 9.6 nA at tt (signoff sim feedthru). hb_gm's mirror at 403 um2 and its input
+     followers at four times their area were turned back by the gm's bandwidth and tracking (hb_gm above).
+  2. hb_sub's lower pair at 90, 160 and 360 um2, each with its amplifier retuned: the product's bandwidth fell
+     to 274 and 186 kHz at ss_cold for 160 and 360 um2 and 411 kHz at tt for 90 um2 (hb_sub above). Not
+     built.
+  3. The core's devices at 800u/1.6u, twice their gate area, with Cx1 at 27 um (213b5af): sample 21 reads
+     25.2 / 31.7 / 37.3 nA and every other sample at most 24.8 nA, spreads 8.9 / 8.8 nA and the untrimmed
+     offset's 33.0 nA at tt (whole run of 1f5a8bd). Every other row still holds, with less margin: the
+     single input at 100 kHz 20.4 nA against 21 (10.0 before), nonlinearity 3.25% at ff_hot (2.72%), test
+     mode 6.82% (5.13%), the main transient 2.40% (1.65%), the core's input 1 path alone 570 kHz at ff_hot
+     against 512 (1138 kHz), figures before from the whole run of 3615ee4. The whole run took 2349 s and 281 CPU-minutes (item ci-time).
+  Sample 21 carries 80.3 nA of untrimmed offset and odd terms of 24.8 and 11.8 nA at tt, and its trimmed
+  offset moves by 7 to 10 nA at ss_cold and ff_hot. Listed as unmet with the figures of attempt 3.
 
 - **bandwidth** (at least 300 kHz). 1: a faster bias loop (wider mp8, a local Ix ratio up to 4, a smaller
   C_X1) moved the loop's crossover to 4 to 6 MHz, but input 1's path in tb_core stayed at 520 to 600 kHz.

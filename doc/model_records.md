@@ -3,9 +3,9 @@
 These records are too long for CI, so they come from the error-and-noise model (`model/hornbeam.py`) rather
 than from the transistors. You make them with `make model-records`, which runs the model bench at tt,
 ss_cold and ff_hot (`signoff sim signoff/hornbeam.toml model --corner CORNER`), saves each corner's fitted
-model and evaluates it with `model/records.py`. The figures below come from that target on commit 3615ee4.
+model and evaluates it with `model/records.py`. The figures below come from that target on commit 1f5a8bd.
 The same commit's whole run compares each corner's model with the transistors' nonlinearity sweep
-(model_agreement: 0.23 / 0.37 / 0.17% of full scale at tt / ss_cold / ff_hot, against 1%).
+(model_agreement: 0.45 / 0.62 / 0.18% of full scale at tt / ss_cold / ff_hot, against 1%).
 
 ## How the model is made
 
@@ -29,9 +29,9 @@ transistors' 9 x 9 sweep of the same commit is beside it.
 
 | corner | model, 41 x 41 | transistors, 9 x 9 (nonlin) |
 |---|---|---|
-| tt | 1.59% | 1.66% |
-| ss_cold | 1.49% | 1.71% |
-| ff_hot | 2.77% | 2.72% |
+| tt | 1.93% | 2.20% |
+| ss_cold | 1.91% | 2.34% |
+| ff_hot | 3.31% | 3.25% |
 
 ## Spectrum of the main transient
 
@@ -41,9 +41,9 @@ largest other component.
 
 | corner | largest wanted line | largest other line |
 |---|---|---|
-| tt | 190 nA | -50.1 dB of full scale at 100 kHz (1.6 nA) |
-| ss_cold | 188 nA | -51.3 dB of full scale at 100 kHz (1.4 nA) |
-| ff_hot | 230 nA | -48.1 dB of full scale at 90 kHz (2.0 nA) |
+| tt | 189 nA | -46.7 dB of full scale at 100 kHz (2.3 nA) |
+| ss_cold | 187 nA | -46.5 dB of full scale at 100 kHz (2.4 nA) |
+| ff_hot | 229 nA | -46.9 dB of full scale at 90 kHz (2.3 nA) |
 
 With the core's masters regulated, input 2's single-input term no longer shows at ff_hot, where it read
 42 nA with the plain diodes (commit b7c4cdc).
@@ -56,14 +56,13 @@ The offset is trimmed with the DAC's 4 nA step and the gain with the plan's 1.45
 
 | corner | untrimmed offset σ | offset left after trim, worst | feedthrough after trim, worst | dice within 25 nA | gain σ before trim | gain left after trim, worst |
 |---|---|---|---|---|---|---|
-| tt | 29.1 nA | 2.0 nA | 42.0 nA | 97.7% | 0.78% | 0.72% |
-| ss_cold | 31.4 nA | 2.0 nA | 45.8 nA | 95.8% | 0.85% | 0.72% |
-| ff_hot | 25.9 nA | 2.0 nA | 40.1 nA | 98.2% | 0.80% | 0.72% |
+| tt | 28.2 nA | 2.0 nA | 36.7 nA | 98.9% | 0.69% | 0.72% |
+| ss_cold | 30.3 nA | 2.0 nA | 39.8 nA | 97.7% | 0.75% | 0.72% |
+| ff_hot | 25.1 nA | 2.0 nA | 35.6 nA | 98.9% | 0.72% | 0.72% |
 
-The 30 fixed samples of the sign-off read a worst feedthrough of 34.7 / 45.8 / 46.6 nA at tt / ss_cold /
-ff_hot, over 25 nA on 2 of the 30 dice, and an untrimmed offset σ of 37.9 nA at tt, which fits this
-population: 2 to 4% of dice exceed the 25 nA limit, mostly through hb_sub's lower pair, which carries 6.9 of
-the 9.7 nA σ of input 1's term at tt (listed as random-feedthrough and sub-pair-ends). The feedthrough here adds each die's trimmed offset to its larger single-input term, which
+The 30 fixed samples of the sign-off read a worst feedthrough of 25.2 / 31.7 / 37.3 nA at tt / ss_cold /
+ff_hot, over 25 nA on 1 of the 30 dice, and an untrimmed offset σ of 33.0 nA at tt, which fits this
+population: 1 to 2% of dice exceed the 25 nA limit (listed as random-feedthrough). The feedthrough here adds each die's trimmed offset to its larger single-input term, which
 is an upper bound on the row's worst case.
 
 ## Noise, 1 kHz to 1 MHz
@@ -75,9 +74,9 @@ run, the worse of (0, 0) and (FS, FS)).
 
 | corner | model | density at (FS, FS) | .noise on the transistors |
 |---|---|---|---|
-| tt | 2.36 nA rms | 3.16 pA/√Hz | 3.38 nA rms |
-| ss_cold | 2.14 nA rms | 3.16 pA/√Hz | 3.14 nA rms |
-| ff_hot | 2.72 nA rms | 3.27 pA/√Hz | 4.05 nA rms |
+| tt | 2.35 nA rms | 3.15 pA/√Hz | 3.37 nA rms |
+| ss_cold | 2.13 nA rms | 3.15 pA/√Hz | 3.20 nA rms |
+| ff_hot | 2.72 nA rms | 3.26 pA/√Hz | 4.01 nA rms |
 
 The rest, 2.3 to 3.0 nA rms in quadrature, is not in the model's white terms. Flicker noise, hb_bias's own
 noise and the core's followers, which the model leaves out, are the likely share; they were not separated

@@ -28,7 +28,7 @@ carries the current sunk from its node.
 | mp2 | gate and drain on IB2 | gate on G2 (the gates of mp1 to mp4); drain through its own cascode Mc2 (20u/1u, gate on VCP) to IB2 |
 | mp6 | gate and drain on X2 | gate on G6 (the gates of mp5, mp6, mp7, mpd); drain through its own cascode Mc6 (20u/1u, gate on VCP) to X2 |
 | Mf2, Mf6 | none | PMOS source followers, gate on IB2 (X2), source on G2 (G6), drain to VSS, each in its own n-well tied to its source: Mf2 40u/1u, Mf6 100u/1u |
-| Mu2, Mu6 | none | the followers' pull-ups: diode-connected copies of the master on its own gate line, source VDD, well BY, L = 0.8u like the core: Mu2 800u (one master width), Mu6 1600u (two) |
+| Mu2, Mu6 | none | the followers' pull-ups: diode-connected copies of the master on its own gate line, source VDD, well BY, the core's L (1.6u): Mu2 800u (one master width), Mu6 1600u (two) |
 | IB2 | no capacitor | 10 pF of MIM to VDD, the G2 loop's dominant pole |
 | X2 | no capacitor | 3.8 pF of MIM to VDD, the G6 loop's dominant pole |
 | mpd | gate on X2 | gate on G6, so G6 carries the same two BX-well gates as G2 (mp3, mp4) |
