@@ -245,7 +245,7 @@ C {lab_pin.sym} 1220 90 0 0 {name=l153 lab=VN}
 C {lab_pin.sym} 1180 120 0 0 {name=l154 lab=VN}
 C {lab_pin.sym} 1220 150 0 0 {name=l155 lab=VSS}
 C {lab_pin.sym} 1220 120 0 0 {name=l156 lab=VSS}
-T {MNB: fold-sink reference diode at Ib/8, 2u/32u as MNF1/MNF2. The fold current sets the follower's share of the feed, so a fold error moves X's current against the divisor and shows as the other input's feedthrough. At 1u/16u the folds gave about a third of the gm's share of the spread; 4u/64u lowered VN by 33 mV and shifted the nominal odd terms by -0.9 nA, and 1u/64u left MNF2 near the edge of saturation at ff_hot} 1260 100 0 0 0 0.12 0.12 {}
+T {MNB: fold-sink reference diode at Ib/8, 2u/32u as MNF1/MNF2. The fold current sets the follower's share of the feed, so a fold error moves X's current against the divisor and shows as the other input's feedthrough. 2u/32u about halves the spread they give at 1u/16u; 4u/64u lowered VN by 33 mV and shifted the nominal odd terms by -0.9 nA, and 1u/64u left MNF2 near the edge of saturation at ff_hot} 1260 100 0 0 0 0.12 0.12 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 120 0 0 {name=MBC l=40u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 90 0 0 {name=l157 lab=VC}
 C {lab_pin.sym} 1980 120 0 0 {name=l158 lab=VC}

@@ -141,9 +141,9 @@ Each entry: what failed, its cause, the fix. Schematic level, tt unless named.
 - The bench's probe copies shared an input resistor and coupled through the gate capacitance (24 dB read
   for 46 dB): separate resistors per copy.
 
-- The fold sinks MNF1, MNF2 and their diode MNB (1u/16u) set about a third of hb_gm's share of the
-  feedthrough spread: a fold error moves the follower's share of the feed, and so X's current against the
-  divisor. Fix: 2u/32u. At 4u/64u VN fell 33 mV, the nominal die's odd terms moved by -0.9 nA and its
+- The fold sinks MNF1, MNF2 and their diode MNB (1u/16u) gave 3.6 / 1.6 nA of spread to the two inputs'
+  feedthrough terms over six samples at tt (tools/mmshare.py on 94884c5): a fold error moves the follower's share of the feed, and so X's current against the
+  divisor. Fix: 2u/32u, 2.0 / 0.7 nA on the same samples. At 4u/64u VN fell 33 mV, the nominal die's odd terms moved by -0.9 nA and its
   feedthrough reached 3.10 nA at ss_cold (own row 3 nA); at 1u/64u MNF2 sat near the edge of saturation at
   ff_hot and X's current at zero input read 0.56% high (tb_gm).
 - Input followers M1, M2 at 14u/1.4u, for a smaller offset, left MK1 holding M1 at only 0.076 to 0.085 V, and
